@@ -1,0 +1,298 @@
+import dataclasses
+import re
+import sys
+from types import SimpleNamespace
+
+import gdstk
+import pytest
+
+from wevolt.lef import LefError, cell_lef, library_lef, main, site_lef
+from wevolt.library import CellSpec, Port
+from wevolt.rules import kit_rules
+
+TEMPLATE = SimpleNamespace(site_name="wevolt_site", site_width=0.48, row_height=9.24)
+WIDTH = 1.44
+HEIGHT = 9.24
+
+PROBE = CellSpec(
+    "probe",
+    (Port("A", "input", "VDD"), Port("VDD", "inout", "VDD"), Port("VSS", "inout", "VSS")),
+    {},
+    ("VDD", "VSS"),
+    "logic",
+    False,
+)
+UPSHIFT = CellSpec(
+    "probe_upshift",
+    (Port("A", "input", "VDD"), Port("Y", "output", "VDDH"),
+     Port("VDD", "inout", "VDD"), Port("VDDH", "inout", "VDDH"), Port("VSS", "inout", "VSS")),
+    {"Y": "A"},
+    ("VDD", "VDDH", "VSS"),
+    "upshift",
+    False,
+)
+
+
+def layer(name):
+    number, datatype = kit_rules().layer(name)
+    return {"layer": number, "datatype": datatype}
+
+
+def text_layer(name):
+    number, texttype = kit_rules().layer(name)
+    return {"layer": number, "texttype": texttype}
+
+
+def port(cell, metal, name, shapes, label_at):
+    for corners in shapes:
+        cell.add(gdstk.rectangle(*corners, **layer(f"{metal}.drawing")))
+        cell.add(gdstk.rectangle(*corners, **layer(f"{metal}.pin")))
+    if label_at:
+        cell.add(gdstk.Label(name, label_at, **text_layer(f"{metal}.text")))
+
+
+def write(cell, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(path)
+    return path
+
+
+def probe_gds(path, outline=True, a_label=(0.45, 1.7), a_name="A", height=HEIGHT):
+    cell = gdstk.Cell("probe")
+    if outline:
+        cell.add(gdstk.rectangle((0, 0), (WIDTH, height), **layer("prBoundary.boundary")))
+    port(cell, "Metal1", "VDD", [((0, HEIGHT - 0.22), (WIDTH, HEIGHT + 0.22))], (WIDTH / 2, HEIGHT))
+    port(cell, "Metal1", "VSS", [((0, -0.22), (WIDTH, 0.22))], (WIDTH / 2, 0))
+    port(cell, "Metal1", a_name, [((0.3, 1.5), (0.6, 1.9))], a_label)
+    cell.add(gdstk.rectangle((0.2, 3), (1.2, 3.2), **layer("Metal2.drawing")))
+    return write(cell, path / "probe.gds")
+
+
+def upshift_gds(path):
+    cell = gdstk.Cell("probe_upshift")
+    cell.add(gdstk.rectangle((0, 0), (WIDTH, HEIGHT), **layer("prBoundary.boundary")))
+    port(cell, "Metal1", "VDD", [((0, HEIGHT - 0.22), (WIDTH, HEIGHT + 0.22))], (WIDTH / 2, HEIGHT))
+    port(cell, "Metal1", "VSS", [((0, -0.22), (WIDTH, 0.22))], (WIDTH / 2, 0))
+    port(cell, "Metal3", "VDDH", [((0, 4.42), (WIDTH, 4.82))], (WIDTH / 2, 4.62))
+    port(cell, "Metal1", "A", [((0.3, 1.5), (0.6, 1.9))], (0.45, 1.7))
+
+    # Y is two touching pin shapes with one label; its metal runs on past the pins
+    port(cell, "Metal1", "Y", [((0.9, 1.0), (1.1, 3.0)), ((0.9, 2.8), (1.3, 3.0))], (1.0, 1.5))
+    cell.add(gdstk.rectangle((0.9, 3.0), (1.1, 3.5), **layer("Metal1.drawing")))
+    cell.add(gdstk.Polygon([(0.2, 5), (0.8, 5), (0.8, 5.6), (0.6, 5.6), (0.6, 5.2), (0.2, 5.2)],
+                           **layer("Metal2.drawing")))
+    return write(cell, path / "probe_upshift.gds")
+
+
+def tap_gds(path):
+    cell = gdstk.Cell("wevolt_tap")
+    cell.add(gdstk.rectangle((0, 0), (0.48, HEIGHT), **layer("prBoundary.boundary")))
+    port(cell, "Metal1", "VDD", [((0, HEIGHT - 0.22), (0.48, HEIGHT + 0.22))], (0.24, HEIGHT))
+    port(cell, "Metal1", "VSS", [((0, -0.22), (0.48, 0.22))], (0.24, 0))
+    return write(cell, path / "wevolt_tap.gds")
+
+
+def block(text, start, end):
+    match = re.search(rf"^{re.escape(start)}\n(.*?)^{re.escape(end)}\n", text, re.S | re.M)
+    assert match, f"no {start} block"
+    return match.group(1)
+
+
+def test_site():
+    assert site_lef(TEMPLATE) == (
+        "SITE wevolt_site\n"
+        "  CLASS CORE ;\n"
+        "  SYMMETRY Y ;\n"
+        "  SIZE 0.48 BY 9.24 ;\n"
+        "END wevolt_site\n"
+    )
+
+
+def test_macro_head(tmp_path):
+    text = cell_lef(probe_gds(tmp_path), PROBE, TEMPLATE)
+    assert text.startswith(
+        "MACRO probe\n"
+        "  CLASS CORE ;\n"
+        "  ORIGIN 0 0 ;\n"
+        "  FOREIGN probe 0 0 ;\n"
+        "  SIZE 1.44 BY 9.24 ;\n"
+        "  SYMMETRY X Y ;\n"
+        "  SITE wevolt_site ;\n"
+        "  PIN A\n"
+    )
+    assert text.endswith("END probe\n")
+
+
+def test_pins(tmp_path):
+    text = cell_lef(probe_gds(tmp_path), PROBE, TEMPLATE)
+    assert re.findall(r"^  PIN (\S+)$", text, re.M) == ["A", "VDD", "VSS"]
+    assert block(text, "  PIN A", "  END A") == (
+        "    DIRECTION INPUT ;\n"
+        "    USE SIGNAL ;\n"
+        "    PORT\n"
+        "      LAYER Metal1 ;\n"
+        "        RECT 0.3 1.5 0.6 1.9 ;\n"
+        "    END\n"
+    )
+    assert block(text, "  PIN VDD", "  END VDD") == (
+        "    DIRECTION INOUT ;\n"
+        "    USE POWER ;\n"
+        "    SHAPE ABUTMENT ;\n"
+        "    PORT\n"
+        "      LAYER Metal1 ;\n"
+        "        RECT 0 9.02 1.44 9.46 ;\n"
+        "    END\n"
+    )
+    vss = block(text, "  PIN VSS", "  END VSS")
+    assert "USE GROUND ;" in vss and "SHAPE ABUTMENT ;" in vss
+    assert "RECT 0 -0.22 1.44 0.22 ;" in vss
+
+
+def test_internal_wire_in_obstructions(tmp_path):
+    text = cell_lef(probe_gds(tmp_path), PROBE, TEMPLATE)
+    assert block(text, "  OBS", "  END") == (
+        "    LAYER Metal2 ;\n"
+        "      RECT 0.2 3 1.2 3.2 ;\n"
+    )
+
+
+def test_supply_metal3_and_obstructions(tmp_path):
+    text = cell_lef(upshift_gds(tmp_path), UPSHIFT, TEMPLATE)
+    assert re.findall(r"^  PIN (\S+)$", text, re.M) == ["A", "Y", "VDD", "VDDH", "VSS"]
+    vddh = block(text, "  PIN VDDH", "  END VDDH")
+    assert "USE POWER ;" in vddh and "SHAPE" not in vddh
+    assert "      LAYER Metal3 ;\n        RECT 0 4.42 1.44 4.82 ;\n" in vddh
+    assert block(text, "  PIN Y", "  END Y") == (
+        "    DIRECTION OUTPUT ;\n"
+        "    USE SIGNAL ;\n"
+        "    PORT\n"
+        "      LAYER Metal1 ;\n"
+        "        RECT 0.9 1 1.1 3 ;\n"
+        "        RECT 0.9 2.8 1.3 3 ;\n"
+        "    END\n"
+    )
+    assert block(text, "  OBS", "  END") == (
+        "    LAYER Metal1 ;\n"
+        "      RECT 0.9 3 1.1 3.5 ;\n"
+        "    LAYER Metal2 ;\n"
+        "      POLYGON 0.2 5 0.8 5 0.8 5.6 0.6 5.6 0.6 5.2 0.2 5.2 ;\n"
+    )
+
+
+def test_library(tmp_path):
+    text = library_lef({"wevolt_tap": tap_gds(tmp_path)}, TEMPLATE)
+
+    lines = text.splitlines()
+    assert lines[0].startswith("# generated by wevolt.lef")
+    assert lines[1:4] == ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
+    assert "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n" in text
+    assert text.index("SITE wevolt_site") < text.index("MACRO wevolt_tap") < text.index("END LIBRARY")
+    assert text.endswith("END wevolt_tap\n\nEND LIBRARY\n")
+    assert "OBS" not in text
+
+
+def test_main_writes_library(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "wevolt.template", SimpleNamespace(TEMPLATE=TEMPLATE))
+    tap_gds(tmp_path)
+    main(["--gds", str(tmp_path), "--out", str(tmp_path / "lef"), "wevolt_tap"])
+    assert (tmp_path / "lef" / "wevolt.lef").read_text() == library_lef({"wevolt_tap": tmp_path / "wevolt_tap.gds"}, TEMPLATE)
+
+
+def test_main_fails_on_missing_gds(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "wevolt.template", SimpleNamespace(TEMPLATE=TEMPLATE))
+    with pytest.raises(SystemExit, match="cannot read the GDS file"):
+        main(["--gds", str(tmp_path), "--out", str(tmp_path / "lef"), "wevolt_tap"])
+    assert not (tmp_path / "lef").exists()
+
+
+def test_library_refuses_unknown_cell(tmp_path):
+    with pytest.raises(LefError, match="nocell"):
+        library_lef({"nocell": probe_gds(tmp_path)}, TEMPLATE)
+
+
+def test_same_output_twice(tmp_path):
+    first = cell_lef(upshift_gds(tmp_path), UPSHIFT, TEMPLATE)
+    second = cell_lef(upshift_gds(tmp_path), UPSHIFT, TEMPLATE)
+    assert first == second
+
+
+def test_missing_outline(tmp_path):
+    with pytest.raises(LefError, match="0 outlines"):
+        cell_lef(probe_gds(tmp_path, outline=False), PROBE, TEMPLATE)
+
+
+def test_outline_off_row_height(tmp_path):
+    with pytest.raises(LefError, match="not the row height 9.24"):
+        cell_lef(probe_gds(tmp_path, height=3.78), PROBE, TEMPLATE)
+
+
+def test_missing_label(tmp_path):
+    with pytest.raises(LefError, match="port A of probe has no label"):
+        cell_lef(probe_gds(tmp_path, a_label=None), PROBE, TEMPLATE)
+
+
+def test_unknown_label(tmp_path):
+    with pytest.raises(LefError, match="label B on Metal1 .* is not a port of probe"):
+        cell_lef(probe_gds(tmp_path, a_name="B"), PROBE, TEMPLATE)
+
+
+def test_label_off_pin_shapes(tmp_path):
+    with pytest.raises(LefError, match=r"label A of probe at \(1.2, 5\) .* not on a Metal1 pin shape"):
+        cell_lef(probe_gds(tmp_path, a_label=(1.2, 5)), PROBE, TEMPLATE)
+
+
+def test_pin_shape_without_label(tmp_path):
+    path = probe_gds(tmp_path)
+    library = gdstk.read_gds(path)
+    library.cells[0].add(gdstk.rectangle((1.0, 6), (1.2, 6.5), **layer("Metal1.pin")))
+    library.cells[0].add(gdstk.rectangle((1.0, 6), (1.2, 6.5), **layer("Metal1.drawing")))
+    library.write_gds(path)
+    with pytest.raises(LefError, match=r"pin shape of probe at \(1, 6\) .* has no label"):
+        cell_lef(path, PROBE, TEMPLATE)
+
+
+def test_pin_shape_without_metal(tmp_path):
+    path = probe_gds(tmp_path)
+    library = gdstk.read_gds(path)
+    library.cells[0].add(gdstk.rectangle((0.6, 1.5), (0.8, 1.9), **layer("Metal1.pin")))
+    library.write_gds(path)
+    with pytest.raises(LefError, match="not on drawn Metal1"):
+        cell_lef(path, PROBE, TEMPLATE)
+
+
+def test_two_labels_on_one_pin(tmp_path):
+    path = probe_gds(tmp_path)
+    library = gdstk.read_gds(path)
+    library.cells[0].add(gdstk.Label("VSS", (0.45, 1.6), **text_layer("Metal1.text")))
+    library.write_gds(path)
+    with pytest.raises(LefError, match="pin shapes of A and VSS .* touch"):
+        cell_lef(path, PROBE, TEMPLATE)
+
+
+def test_missing_gds_file(tmp_path):
+    with pytest.raises(LefError, match="cannot read the GDS file"):
+        cell_lef(tmp_path / "probe.gds", PROBE, TEMPLATE)
+
+
+def test_garbled_gds_file(tmp_path):
+    path = tmp_path / "probe.gds"
+    path.write_bytes(b"not a GDS stream\n" * 8)
+    with pytest.raises(LefError, match="cannot read the GDS file"):
+        cell_lef(path, PROBE, TEMPLATE)
+
+
+def test_gds_without_the_cell(tmp_path):
+    path = probe_gds(tmp_path)
+    with pytest.raises(LefError, match="has no cell wevolt_tap"):
+        cell_lef(path, dataclasses.replace(PROBE, name="wevolt_tap"), TEMPLATE)
+
+
+
+def test_label_on_metal_without_pins(tmp_path):
+    path = probe_gds(tmp_path)
+    library = gdstk.read_gds(path)
+    library.cells[0].add(gdstk.Label("A", (0.7, 3.1), **text_layer("Metal2.text")))
+    library.write_gds(path)
+    with pytest.raises(LefError, match="not on a Metal2 pin shape"):
+        cell_lef(path, PROBE, TEMPLATE)
