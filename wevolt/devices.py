@@ -66,8 +66,10 @@ def spread(low, high, size, pitch):
         raise DeviceError(f"no room for a {size} um cut between {low} and {high}")
     count = int(math.floor((room - size) / pitch + 1e-9)) + 1
     used = size + (count - 1) * pitch
-    start = low + (room - used) / 2 + size / 2
-    return [snap(start + index * pitch) for index in range(count)]
+    start = snap(low + (room - used) / 2 + size / 2)
+    if start - size / 2 < low - 1e-9:
+        start = snap(start + 0.005)
+    return [round(start + index * pitch, 3) for index in range(count)]
 
 
 @dataclass(frozen=True)

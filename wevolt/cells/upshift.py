@@ -103,8 +103,9 @@ def _draw(schematic, r, pmos_shift, nmos_shift):
     strap_half = snap(r("Cnt.a") / 2 + r("M1.c1"))
     pad_reach = 0.07
 
-    # horizontal plan of the PMOS band
-    lv_pmos_x = t.device_inset
+    # horizontal plan of the PMOS band; the input inverter's PMOS starts with its NMOS so that the
+    # two gate contacts share one branch
+    lv_pmos_x = max(t.device_inset, t.nmos_inset)
     lv_pmos_end = lv_pmos_x + _length(schematic, PMOS_LV, r("Act.b"), r)
     well_ring_right = snap(lv_pmos_end + max(r("Act.b"), r("pSD.c") + r("pSD.d1")) + column)
     well_edge = snap(well_ring_right + t.well_overhang)
