@@ -1,0 +1,40 @@
+PYTHON ?= .venv/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+DRAWN := wevolt_upshift_1 wevolt_tap wevolt_fill_1
+CELLS := wevolt_upshift_1 wevolt_upshift_2 wevolt_downshift_1 wevolt_clamp_1 \
+         wevolt_inv_1 wevolt_inv_2 wevolt_buf_1 wevolt_buf_2 wevolt_tiehi wevolt_tielo \
+         wevolt_tap wevolt_fill_1 wevolt_fill_2 wevolt_fill_4
+
+RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
+
+.PHONY: all gds lef verilog views test pytest signoff clean
+
+all: gds lef verilog
+
+gds:
+	$(RUN) -m wevolt.build --out build/gds $(DRAWN)
+
+lef: gds
+	$(RUN) -m wevolt.lef --gds build/gds --out build/lef $(DRAWN)
+
+verilog:
+	$(RUN) -m wevolt.verilog --out build/verilog $(CELLS)
+
+# renew the committed views from build/
+views: lef verilog
+	mkdir -p lef verilog
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+
+test: pytest signoff
+
+pytest:
+	$(RUN) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/wevolt.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,55 @@
+import argparse
+import sys
+from pathlib import Path
+
+import gdstk
+
+from .cells import support, upshift
+from .cells.frame import CellError
+from .devices import DeviceError
+from .router import RouteError
+from .schematic import SchematicError
+
+GENERATORS = {
+    "wevolt_upshift_1": lambda path: upshift.build(path),
+    "wevolt_tap": lambda path: support.tap(path),
+    "wevolt_fill_1": lambda path: support.fill(path, 1),
+}
+
+
+def draw(name, cells="cells"):
+    if name not in GENERATORS:
+        raise CellError(f"{name}: no generator for this cell")
+    return GENERATORS[name](Path(cells) / f"{name}.cdl")
+
+
+def write(canvas, path):
+    library = gdstk.Library("wevolt", unit=1e-6, precision=5e-9)
+    library.add(canvas.cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wevolt.build", description="Draw cells into GDS files.")
+    parser.add_argument("--cells", default="cells", help="folder of the CDL schematics")
+    parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
+    parser.add_argument("names", nargs="*", help="cells to draw (default: every drawn cell)")
+    options = parser.parse_args(argv)
+
+    # draw every cell before writing any, so that a refused cell leaves no output
+    drawn = []
+    for name in options.names or list(GENERATORS):
+        try:
+            drawn.append((name, draw(name, options.cells)))
+        except (CellError, DeviceError, RouteError, SchematicError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+    for name, canvas in drawn:
+        write(canvas, Path(options.out) / f"{name}.gds")
+        print(f"wrote {Path(options.out) / name}.gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

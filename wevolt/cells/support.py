@@ -1,0 +1,61 @@
+from ..schematic import read
+from ..template import TEMPLATE
+from .frame import CellError, open_cell, site_contacts
+
+
+def _blocks(canvas, contacted, template=TEMPLATE):
+    """Solid ptap1 and ntap1 blocks from side edge to side edge, so that both neighbours' edges merge."""
+    t = template
+    r = canvas.rules
+    width = canvas.width
+    ptap_top = t.inner_ptap[1]
+    ntap_low, ntap_high = t.inner_ntap[0], t.top_ntap[1]
+
+    # ptap1 block on the lower ring
+    canvas.rect("Activ.drawing", 0, -t.lower_ring_half, width, ptap_top)
+    canvas.rect("pSD.drawing", -t.psd_overhang, -t.lower_psd_half, width + t.psd_overhang, ptap_top + t.psd_overhang)
+
+    # ntap1 block in the VDD well
+    canvas.rect("NWell.drawing", -t.well_overhang, t.nwell[0], width + t.well_overhang, t.nwell[1])
+    canvas.rect("Activ.drawing", 0, ntap_low, width, ntap_high)
+
+    # contacts on site centres with narrow straps, which keep M1.b to a neighbour's wide Metal1
+    half = r("Cnt.a") / 2
+    strap = half + r("M1.c1")
+    top_row = (t.top_ntap[0] + t.top_ntap[1]) / 2
+    if site_contacts(canvas, 0, width, top_row, t) == 0:
+        raise CellError(f"{canvas.cell.name}: the ntap1 block holds no contact")
+    index = 0
+    while t.m2_track_x(index) + strap <= width - r("M1.b") / 2 + 1e-9:
+        x = t.m2_track_x(index)
+        index += 1
+        if contacted:
+            canvas.contact_column(x, t.lower_ring_half + r("Cnt.b"), ptap_top - r("Cnt.c"))
+            canvas.contact_column(x, ntap_low + r("Cnt.c"), top_row - half - r("Cnt.b"))
+            canvas.rect("Metal1.drawing", x - strap, 0, x + strap, ptap_top - r("Cnt.c") + r("M1.c1"))
+            canvas.rect("Metal1.drawing", x - strap, ntap_low + r("Cnt.c") - r("M1.c1"), x + strap, t.row_height)
+        else:
+            canvas.rect("Metal1.drawing", x - strap, top_row - half - r("M1.c1"), x + strap, t.row_height)
+    return canvas
+
+
+def _check_ports(schematic, kind):
+    if schematic.devices:
+        raise CellError(f"{schematic.name}: a {kind} cell holds no devices, but the schematic has "
+                        f"{[device.name for device in schematic.devices]}")
+    if set(schematic.ports) != {"VDD", "VSS"}:
+        raise CellError(f"{schematic.name}: a {kind} cell has the ports VDD and VSS, not {schematic.ports}")
+
+
+def tap(schematic_path, sites=2, rules=None):
+    schematic = read(schematic_path)
+    _check_ports(schematic, "tap")
+    canvas = open_cell(schematic.name, sites * TEMPLATE.site_width, rules)
+    return _blocks(canvas, contacted=True)
+
+
+def fill(schematic_path, sites, rules=None):
+    schematic = read(schematic_path)
+    _check_ports(schematic, "fill")
+    canvas = open_cell(schematic.name, sites * TEMPLATE.site_width, rules)
+    return _blocks(canvas, contacted=False)
