@@ -9,9 +9,9 @@ CELLS := wevolt_upshift_1 wevolt_upshift_2 wevolt_downshift_1 wevolt_clamp_1 \
 
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 
-.PHONY: all gds lef verilog views test pytest signoff clean
+.PHONY: all gds lef liberty verilog views test pytest signoff clean
 
-all: gds lef verilog
+all: gds lef liberty verilog
 
 gds:
 	$(RUN) -m wevolt.build --out build/gds $(DRAWN)
@@ -19,12 +19,16 @@ gds:
 lef: gds
 	$(RUN) -m wevolt.lef --gds build/gds --out build/lef $(DRAWN)
 
+liberty: gds
+	$(RUN) -m wevolt.liberty --gds build/gds --out build/lib $(DRAWN)
+
 verilog:
 	$(RUN) -m wevolt.verilog --out build/verilog $(CELLS)
 
 # renew the committed views from build/
-views: lef verilog
-	mkdir -p lef verilog
+views: lef liberty verilog
+	mkdir -p lef lib verilog
+	cp build/lib/*.lib lib/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 

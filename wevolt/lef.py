@@ -19,6 +19,9 @@ class LefError(Exception):
     pass
 
 
+MACRO_CLASS = {"fill": "CORE SPACER", "tap": "CORE WELLTAP"}
+
+
 def number(nanometres):
     text = f"{nanometres / DATABASE_UNITS:.3f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
@@ -197,7 +200,7 @@ def cell_lef(gds_path, cell_spec, template):
 
     lines = [
         f"MACRO {cell_spec.name}",
-        "  CLASS CORE ;",
+        f"  CLASS {MACRO_CLASS.get(cell_spec.family, 'CORE')} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell_spec.name} 0 0 ;",
         f"  SIZE {number(width)} BY {number(height)} ;",

@@ -10,6 +10,7 @@ from ..devices import ring
 from ..rules import kit_rules
 
 SUPPLIES = ("VDD", "VDDH", "VSS")
+STORAGE = ("X", "XB")
 
 
 @dataclass(frozen=True)
@@ -224,6 +225,9 @@ def _draw(schematic, r, pmos_shift, nmos_shift):
             port_trunk(canvas, trunk)
 
     canvas.placed = {"nmos": lv_nmos + hv_nmos, "pmos": lv_pmos + hv_pmos}
+    canvas.storage = {net: [(x, snap((item.y0 + item.y1) / 2)) for item in lv_nmos + hv_nmos + lv_pmos + hv_pmos
+                            for x, column_net in item.columns if column_net == net]
+                      for net in STORAGE}
     canvas.pins = pins
     canvas.channel = channel
     canvas.routing = routing

@@ -1,0 +1,86 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from wevolt.rules import KIT, LAYER_TABLE, RULE_TABLE, RuleError, kit_rules, load
+
+
+@pytest.fixture
+def kit_copy(tmp_path):
+    source = Path(os.environ["PDK_ROOT"]) / KIT
+    for relative in (RULE_TABLE, LAYER_TABLE):
+        target = tmp_path / KIT / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source / relative, target)
+    return tmp_path
+
+
+def test_real_values():
+    rules = kit_rules()
+    assert rules("Cnt.a") == 0.16
+    assert rules("Gat.a3") == 0.45
+    assert rules.grid == 0.005
+    assert rules.layer("Metal1.drawing") == (8, 0)
+    assert rules.layer("Activ.drawing") == (1, 0)
+
+
+def test_latch_up_alias():
+    rules = kit_rules()
+    assert rules("LU.d1") == rules("LU.d") == 6.0
+
+
+def test_unknown_rule():
+    with pytest.raises(RuleError, match="Cnt.zz"):
+        kit_rules()("Cnt.zz")
+
+
+def test_unknown_layer():
+    with pytest.raises(RuleError, match="Metal9.drawing"):
+        kit_rules().layer("Metal9.drawing")
+
+
+def test_wrong_kit():
+    with pytest.raises(RuleError, match="nokit"):
+        load("nokit")
+
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuleError, match="PDK_ROOT"):
+        load()
+
+
+def test_pdk_root_empty(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RuleError, match=KIT):
+        load()
+
+
+def test_copied_kit_loads(kit_copy):
+    assert load(pdk_root=str(kit_copy))("Cnt.a") == 0.16
+
+
+def test_missing_rule_table(kit_copy):
+    (kit_copy / KIT / RULE_TABLE).unlink()
+    with pytest.raises(RuleError, match=Path(RULE_TABLE).name):
+        load(pdk_root=str(kit_copy))
+
+
+@pytest.mark.parametrize("garble", ["not a table", "half"])
+def test_garbled_rule_table(kit_copy, garble):
+    path = kit_copy / KIT / RULE_TABLE
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2] if garble == "half" else garble)
+    with pytest.raises(RuleError, match=path.name):
+        load(pdk_root=str(kit_copy))
+
+
+@pytest.mark.parametrize("garble", ["not a layer file", "half"])
+def test_garbled_layer_table(kit_copy, garble):
+    path = kit_copy / KIT / LAYER_TABLE
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2] if garble == "half" else garble)
+    with pytest.raises(RuleError, match=path.name):
+        load(pdk_root=str(kit_copy))
