@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -32,12 +33,12 @@ def test_latch_up_alias():
 
 
 def test_unknown_rule():
-    with pytest.raises(RuleError, match="Cnt.zz"):
+    with pytest.raises(RuleError, match=r"Cnt\.zz"):
         kit_rules()("Cnt.zz")
 
 
 def test_unknown_layer():
-    with pytest.raises(RuleError, match="Metal9.drawing"):
+    with pytest.raises(RuleError, match=r"Metal9\.drawing"):
         kit_rules().layer("Metal9.drawing")
 
 
@@ -64,7 +65,7 @@ def test_copied_kit_loads(kit_copy):
 
 def test_missing_rule_table(kit_copy):
     (kit_copy / KIT / RULE_TABLE).unlink()
-    with pytest.raises(RuleError, match=Path(RULE_TABLE).name):
+    with pytest.raises(RuleError, match=re.escape(Path(RULE_TABLE).name)):
         load(pdk_root=str(kit_copy))
 
 
@@ -73,7 +74,7 @@ def test_garbled_rule_table(kit_copy, garble):
     path = kit_copy / KIT / RULE_TABLE
     text = path.read_text()
     path.write_text(text[: len(text) // 2] if garble == "half" else garble)
-    with pytest.raises(RuleError, match=path.name):
+    with pytest.raises(RuleError, match=re.escape(path.name)):
         load(pdk_root=str(kit_copy))
 
 
@@ -82,5 +83,5 @@ def test_garbled_layer_table(kit_copy, garble):
     path = kit_copy / KIT / LAYER_TABLE
     text = path.read_text()
     path.write_text(text[: len(text) // 2] if garble == "half" else garble)
-    with pytest.raises(RuleError, match=path.name):
+    with pytest.raises(RuleError, match=re.escape(path.name)):
         load(pdk_root=str(kit_copy))

@@ -260,6 +260,14 @@ def ring(canvas, x0, y0, x1, y1, kind, band):
         raise DeviceError(f"{kind} ring of {band} um cannot hold a contact")
     if x1 - x0 < 2 * band + r("Act.b") or y1 - y0 < 2 * band + r("Act.b"):
         raise DeviceError(f"{kind} ring at ({x0}, {y0}) to ({x1}, {y1}) cannot close around anything")
+    inset = r("Cnt.c")
+    end = inset + r("M1.c1")
+    pitch = r("Cnt.a") + r("Cnt.b")
+
+    # a ring that closes may still have no room for the side contacts; refuse it before drawing
+    spread(x0 + end, x1 - end, r("Cnt.a"), pitch)
+    spread(y0 + band + r("Cnt.b"), y1 - band - r("Cnt.b"), r("Cnt.a"), pitch)
+
     pieces = [(x0, y0, x1, y0 + band), (x0, y1 - band, x1, y1),
               (x0, y0 + band, x0 + band, y1 - band), (x1 - band, y0 + band, x1, y1 - band)]
     for piece in pieces:
@@ -270,11 +278,8 @@ def ring(canvas, x0, y0, x1, y1, kind, band):
         canvas.rect("pSD.drawing", x0 - margin, y1 - band - margin, x1 + margin, y1 + margin)
         canvas.rect("pSD.drawing", x0 - margin, y0 - margin, x0 + band + margin, y1 + margin)
         canvas.rect("pSD.drawing", x1 - band - margin, y0 - margin, x1 + margin, y1 + margin)
-    inset = r("Cnt.c")
-    end = inset + r("M1.c1")
     canvas.contact_row(x0 + end, x1 - end, y0 + band / 2)
     canvas.contact_row(x0 + end, x1 - end, y1 - band / 2)
-    pitch = r("Cnt.a") + r("Cnt.b")
     canvas.contact_column(x0 + band / 2, y0 + band + r("Cnt.b"), y1 - band - r("Cnt.b"), pitch)
     canvas.contact_column(x1 - band / 2, y0 + band + r("Cnt.b"), y1 - band - r("Cnt.b"), pitch)
     metal = band / 2 - r("Cnt.a") / 2

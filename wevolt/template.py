@@ -90,6 +90,7 @@ TEMPLATE = Template(
 
 # rule names behind each value, for doc/template.rst and the tests
 SOURCES = {
+    "site_name": "the library's own SITE name in the LEF",
     "site_width": "Metal2 pitch of the kit's technology LEF",
     "row_height": "22 Metal1 tracks; both rings, the well band and the channel",
     "track_pitch": "Metal1 pitch of the kit's technology LEF",

@@ -1,0 +1,123 @@
+Design review findings
+======================
+
+This table holds the findings of the plan's design review and of the cases that came in after it, with the
+fix taken for each and the test or run that covers it. A finding whose part is not drawn yet names the part
+that will cover it. The sign-off run is ``signoff run signoff/wevolt.toml``, and its open items are in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 1
+     - An ``ntap1`` segment or pSD drawn flush at a side edge fails NW.e and pSD.c1 beside a cell with PWell
+       at the edge, a fill well of one site fails NW.a, and a VDDH ring at the edge shorts VDDH to a VDD
+       neighbour.
+     - serious
+     - NWell 0.24 um and pSD 0.03 um past both side edges, VDDH islands 2.04 um inside each side edge with
+       their ring closed inside, and a fill with a contacted VDD well segment.
+     - Sign-off drc (each cell between taps) and abutment. ``tests/test_template.py`` on well_overhang,
+       psd_overhang and island_inset. ``tests/test_structure.py`` on the edge profiles of the up-shifter,
+       tap and fill in every pair. The VDD cells beside a VDDH cell come with the inverter and buffer cells.
+   * - 2
+     - Two HV cells mirrored about a shared VSS rail put their ThickGateOx under TGO.e apart.
+     - serious
+     - ThickGateOx at least 0.43 um from every cell edge, HV NMOS Activ from 0.70.
+     - Sign-off abutment. ``tests/test_template.py`` on tgo_inset and hv_nmos.
+       ``tests/test_structure.py`` on two up-shifters in rows sharing the VSS rail and the VDD rail.
+   * - 3
+     - LV NMOS Activ from 0.40 um is under pSD.j from the lower ring's pSD.
+     - moderate
+     - LV NMOS Activ from 0.48, PMOS by pSD.i and pSD.d1 from its ring.
+     - Sign-off drc on the up-shifter's input inverter. ``tests/test_template.py`` on lv_nmos and lv_pmos.
+       The LV cells come with the inverter, buffer and tie cells.
+   * - 4
+     - Ring Activ more than 6 um from a contact breaks LU.d and LU.d1 in cells wider than about 6 um.
+     - serious
+     - Ring contacts strapped to their supply at columns the router keeps free.
+     - ``tests/test_structure.py`` measures the largest walk inside tie Activ to a contact in every drawn
+       cell. The clamp and the second up-shifter are measured when they are drawn.
+   * - 5
+     - A channel of four trunk tracks cannot hold the up-shifter's five crossing nets.
+     - serious
+     - Row height 9.24 um with six trunk tracks free of ring contacts.
+     - ``tests/test_router.py`` routes the up-shifter's channel. Sign-off lvs on ``wevolt_upshift_1``.
+   * - 6
+     - The stock flow removes buffers and puts VDD buffers on the 3.3 V ports.
+     - serious
+     - Only Wevolt views, no port buffers, no timing-driven placement, dont-touch on every instance and net.
+     - Not built yet. The routed block and its two netlist checks cover it.
+   * - 7
+     - The critical-charge search never ends on XB, and current into a high node cannot upset it.
+     - serious
+     - Current out of a high node and into a low node, bisection between 1 fC and 1 pC.
+     - Not built yet. The qcrit bench and its tests cover it.
+   * - 8
+     - The up-shifter sized at ss is short of margin at sf.
+     - moderate
+     - An sf corner with its own Liberty, sizing at sf, margin rows at every corner.
+     - Sign-off logic at sf passes for ``wevolt_upshift_1``. The margin bench is not built yet.
+   * - 9
+     - A second up-shifter with only a wider output stage fails the toggle row at ss.
+     - moderate
+     - The latch is scaled with the output stage.
+     - Not built yet. The toggle and qcrit rows of ``wevolt_upshift_2`` cover it.
+   * - 10
+     - At the kit's sizing node X falls short of 50 fC, and the area row is out of reach.
+     - moderate
+     - Latch HV devices at 1.5 times the kit's widths with no added node capacitance, and the area row kept
+       as a stretch row.
+     - The qcrit and toggle benches are not built yet. The area stretch row is printed by sign-off.
+   * - 11
+     - The CI budget does not fit two cores.
+     - serious
+     - Budget kept in core-minutes, and ``.ci/run`` staged with its wall times and ``nproc`` printed.
+     - ``tests/test_ci.py`` on the stage timings and the stop at the first failing stage.
+   * - 12
+     - With the NWell band top at 8.34 the P+ guard strip above the VDDH island cannot keep NW.f to the
+       band and M1.e to the VDD rail at once.
+     - moderate
+     - The band top moves to 8.33, given in the template's changes.
+     - ``tests/test_template.py`` on guard_strip and nwell. Sign-off drc on ``wevolt_upshift_1``.
+   * - 13
+     - An NMOS 0.36 um from the side edge breaks pSD.d to the side column's pSD, which pSD.a makes 0.31 um
+       wide.
+     - moderate
+     - NMOS inset 0.46 um, given in the template's changes.
+     - ``tests/test_template.py`` on nmos_inset. Sign-off drc on ``wevolt_upshift_1``.
+   * - 14
+     - A PMOS pSD drawn past the side edges makes the side ``ntap1`` column P+ and opens the ring around
+       the PMOS, which no rule check sees.
+     - serious
+     - The PMOS pSD stops pSD.d1 short of the inner edge of its ``ntap1`` ring, and only ``ptap1`` pSD
+       reaches past the side edges.
+     - ``tests/test_structure.py`` checks that every PMOS lies inside a closed ``ntap1`` ring and every NMOS
+       inside a closed ``ptap1`` ring, in each cell and in abutted pairs and flips.
+   * - 15
+     - A VDDH island 1.80 um from a VDD well has only PWell under field oxide between them, which trapped
+       charge can invert.
+     - serious
+     - A closed ``ptap1`` guard tied to VSS surrounds each VDDH island, with a strip between the island and
+       the VDD rail, so that no VDD well lies inside the guard.
+     - ``tests/test_structure.py`` checks the guard in each cell and in rows sharing the VDD rail.
+   * - 16
+     - With VDD off after the input was high, node X of the up-shifter is held by nothing and drifts up
+       until the HV output stage conducts from VDDH. A sizing run on the schematic showed a current in the
+       microampere range, above the 100 nA row, and no sizing removed it.
+     - serious
+     - Still open. It needs a circuit change in the latch, which changes the plan and takes its own review.
+     - The sequence bench is not built yet, and the off-current rows stay in ``signoff/pending``.
+   * - 17
+     - At sf and 125 °C the extracted up-shifter takes about 2.2 ns to rise and 2.3 ns to fall, longer than
+       the 2 ns vector that sign-off's logic check takes by default.
+     - minor
+     - The cell's vector step is set to 6 ns in the sign-off configuration. The delay itself is bounded by
+       the margin row at 3.0 ns.
+     - Sign-off logic at sf. An ngspice run of the logic deck at sf, with the input held 18 ns, measured
+       the two delays to half of VDDH.

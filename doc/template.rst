@@ -1,0 +1,166 @@
+Row template
+============
+
+Every Wevolt cell is a row cell on the site ``wevolt_site``. The template fixes the rails, tracks, rings,
+wells, implants and device bands that all cells share, so that any two cells abut in every flip and rows
+share their rails. The values are held once in ``wevolt/template.py``. Each is derived from the named rules
+of the kit's rule table, and ``tests/test_template.py`` recomputes each bound from that table and refuses a
+template just past it. Heights are y coordinates in um from the cell's lower edge, and insets are taken from
+the side edges.
+
+Site, rails and tracks
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Item
+     - Value
+     - Derived from
+   * - site
+     - 0.48 by 9.24 um, CLASS CORE, SYMMETRY Y
+     - Metal2 pitch of the kit's technology LEF, 22 Metal1 tracks
+   * - horizontal tracks
+     - y = 0.42 k
+     - Metal1 pitch of the kit's technology LEF
+   * - vertical tracks
+     - x = 0.24 + 0.48 k
+     - site centres
+   * - VSS and VDD rails
+     - Metal1, 0.44 um wide, centred on y = 0 and y = 9.24
+     - M1.a, the kit's rail width
+   * - VDDH track
+     - Metal3, 0.40 um wide, track 11 (y = 4.62)
+     - Mn.a, Vn.a, Vn.c1; the track maps onto itself when a row is flipped
+   * - signal pin tracks
+     - Metal1 tracks 2 to 20
+     - M1.b to both rails
+   * - channel tracks
+     - Metal1 tracks 7 to 12 (y = 2.94 to 5.04)
+     - M1.b to the inner ring contacts, V1.a, V1.c
+
+Rings and wells
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Item
+     - Value
+     - Derived from
+   * - lower ``ptap1`` ring
+     - Activ 0.15 um each side of y = 0, pSD 0.18 um
+     - Cnt.a, Cnt.c, pSD.c1
+   * - side column
+     - Activ 0.15 um wide at a side edge
+     - Act.a
+   * - inner ``ptap1`` segment
+     - 2.425 to 2.725
+     - Cnt.a, Cnt.c, TGO.b, Gat.d
+   * - inner ``ntap1`` segment
+     - 5.30 to 5.60
+     - Cnt.a, Cnt.c, NW.e, TGO.b
+   * - top ``ntap1`` segment
+     - 7.79 to 8.09
+     - Cnt.a, Cnt.c, NW.e
+   * - NWell band
+     - 5.06 to 8.33, drawn 0.24 um past both side edges
+     - NW.e, NW.f, NW.b1 across the VDD rail
+   * - P+ guard strip
+     - 8.57 to 8.87
+     - NW.f to the band, M1.e between its Metal1 and the VDD rail
+   * - guard and ring columns
+     - 0.30 um wide
+     - Cnt.a, Cnt.c
+   * - VDDH island inset
+     - 2.04 um
+     - NW.b1 plus the neighbour's well overhang
+   * - P+ guard inset
+     - 0.48 um
+     - NW.f from the neighbour's well overhang
+   * - well overhang
+     - 0.24 um
+     - NW.e
+   * - pSD overhang
+     - 0.03 um
+     - pSD.c1
+   * - ring contact reach
+     - 6.0 um
+     - LU.d, LU.d1
+
+Device bands
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Item
+     - Value
+     - Derived from
+   * - LV NMOS Activ
+     - 0.48 to 1.915
+     - pSD.j, Act.b, Cnt.e, Cnt.d, Gat.d
+   * - HV NMOS Activ
+     - 0.70 to 1.815
+     - TGO.a, TGO.b, TGO.c, pSD.j1
+   * - LV PMOS Activ
+     - 6.11 to 7.46
+     - pSD.i, pSD.d1, Gat.d
+   * - HV PMOS Activ
+     - 6.21 to 7.18
+     - TGO.a, TGO.b, TGO.c, pSD.i1, NW.c1
+   * - gate contact gap
+     - 0.21 um from the Activ
+     - Cnt.e, M1.b, M1.c1
+   * - PMOS inset
+     - 0.36 um
+     - Act.b, pSD.c, pSD.d1
+   * - NMOS inset
+     - 0.46 um
+     - pSD.a of the side column's pSD, pSD.d
+   * - HV device inset
+     - 0.70 um
+     - TGO.a from the ThickGateOx inset
+   * - ThickGateOx inset
+     - 0.43 um from every cell edge
+     - TGO.e between neighbours and between mirrored rows
+   * - storage node spacing
+     - 2.00 um between the Activ of the two latch nodes
+     - the library's own hardening rule
+
+Tap policy
+----------
+
+Every cell ties its wells through its own rings. ``wevolt_tap`` ends each row and is the library's tap cell.
+No interior tap is needed, because LU.a and LU.b hold inside each cell and the ring contacts hold LU.d and
+LU.d1. ``wevolt_fill_1`` carries the rails, the lower ring, a ``ptap1`` block and a contacted VDD well
+segment, so that a fill between two VDDH cells leaves no untied or narrow well.
+
+Changes from the plan
+---------------------
+
+The first cells moved two numbers of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 45
+
+   * - Item
+     - Plan
+     - Template
+     - Reason
+   * - NWell band top
+     - 8.34
+     - 8.33
+     - The P+ guard strip above the VDDH island needs NW.f (0.24 um) to the band and its contact Metal1 needs
+       M1.e (0.22 um) to the 0.44 um VDD rail, which is wider than M1.e applies from. With the band top at
+       8.34 the two cannot both hold, so the band top moves down by one grid step of 0.01 um. Rows sharing
+       the VDD rail keep NW.b1 with wells 1.82 um apart.
+   * - NMOS inset
+     - 0.36
+     - 0.46
+     - The pSD of a 0.15 um side column must itself be pSD.a (0.31 um) wide, so it reaches 0.28 um into the
+       cell, and the NMOS Activ keeps pSD.d from it. PMOS devices keep the plan's 0.36 um.

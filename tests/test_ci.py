@@ -1,0 +1,38 @@
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_stages(script):
+    return subprocess.run(["bash", "-c", f"source {ROOT / '.ci/stage.sh'}; {script}"],
+                          capture_output=True, text=True)
+
+
+def test_each_stage_prints_its_wall_time():
+    result = run_stages("stage first true; stage second true")
+    assert result.returncode == 0
+    assert "== stage first: 0 s wall, exit 0" in result.stdout
+    assert "== stage second: 0 s wall, exit 0" in result.stdout
+
+
+def test_the_run_stops_at_the_first_failing_stage():
+    result = run_stages("stage first true; stage second false; stage third true")
+    assert result.returncode == 1
+    assert "== stage second: 0 s wall, exit 1" in result.stdout
+    assert "== stopped at stage second" in result.stdout
+    assert "third" not in result.stdout
+
+
+def test_a_failing_stage_keeps_its_exit_status():
+    result = run_stages("stage first bash -c 'exit 3'")
+    assert result.returncode == 3
+
+
+def test_ci_runs_the_stages_in_order_and_prints_the_pending_list():
+    text = (ROOT / ".ci/run").read_text()
+    stages = [line.split()[1] for line in text.splitlines() if line.startswith("stage ")]
+    assert stages == ["install", "build", "test"]
+    assert 'echo "nproc: $(nproc)"' in text
+    assert "cat signoff/pending" in text
+    assert "stage test make test" in text
