@@ -410,6 +410,11 @@ def _overlaps(first, second):
     return min(first[1], second[1]) - max(first[0], second[0]) > 0
 
 
+def _island_spans(shapes):
+    return tuple((shapes.um(polygon.bbox().bottom), shapes.um(polygon.bbox().top))
+                 for polygon in islands(shapes).each())
+
+
 def abutment_problems(left, right, rules=None):
     """Problems where the right edge of left meets the left edge of right, both as already oriented."""
     r = rules or kit_rules()
@@ -417,12 +422,18 @@ def abutment_problems(left, right, rules=None):
     facing = (edge_profile(left).right["NWell.drawing"], edge_profile(right).left["NWell.drawing"])
 
     # facing well spans
-    for own, other, name, side in ((facing[0], facing[1], left.name, "right"),
-                                   (facing[1], facing[0], right.name, "left")):
+    # A VDDH cell keeps no VDD well at the edge beside its island, which sits island_inset inside it, so a
+    # neighbour's overhang may face that bare edge. NW.b1 from the overhang to the island is checked below.
+    beside = (_island_spans(right), _island_spans(left))
+    for own, other, name, side, islands_there in ((facing[0], facing[1], left.name, "right", beside[0]),
+                                                  (facing[1], facing[0], right.name, "left", beside[1])):
         for span in own:
-            if not any(_overlaps(span, item) for item in other):
-                problems.append(f"{name}: NWell at y {span[0]} to {span[1]} on its {side} edge faces no NWell "
-                                f"of the neighbour")
+            if any(_overlaps(span, item) for item in other):
+                continue
+            if not other and any(_overlaps(span, item) for item in islands_there):
+                continue
+            problems.append(f"{name}: NWell at y {span[0]} to {span[1]} on its {side} edge faces no NWell "
+                            f"of the neighbour")
 
     # NW.b1 to the neighbour's VDDH islands
     width = left.um(left.box.width())
