@@ -456,6 +456,37 @@ def test_a_well_beside_an_island_at_another_height_is_reported(r):
     assert problems == ["neighbour: NWell at y 5.06 to 8.33 on its right edge faces no NWell of the neighbour"]
 
 
+def side_metal(shapes):
+    """Metal1 of the cell without its rails, so that straps and trunks show their own edges."""
+    box = shapes.box
+    half = round(TEMPLATE.rail_width / 2 / shapes.dbu)
+    rails = db.Region()
+    for y in (box.bottom, box.top):
+        rails.insert(db.Box(box.left - box.width(), y - half, box.right + box.width(), y + half))
+    return (shapes["Metal1.drawing"] - rails).merged()
+
+
+def edge_gaps(shapes, region):
+    box = shapes.box
+    gaps = []
+    for polygon in region.each():
+        piece = polygon.bbox()
+        gaps.append(shapes.um(min(piece.left - box.left, box.right - piece.right)))
+    return gaps
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_metal1_keeps_half_a_space_from_each_side_edge(cells, r, name):
+    # a neighbour's Metal1 keeps the same half space, so the two add up to the rule across the edge
+    shapes = cells[name]
+    metal = side_metal(shapes)
+    assert min(edge_gaps(shapes, metal)) >= r("M1.b") / 2 - EPS
+    opening = round(r("M1.e_w") / 2 / shapes.dbu)
+    wide = metal.sized(-opening).sized(opening)
+    if not wide.is_empty():
+        assert min(edge_gaps(shapes, wide)) >= r("M1.e") / 2 - EPS
+
+
 # ThickGateOx inset
 
 

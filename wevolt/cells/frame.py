@@ -119,7 +119,8 @@ def vdd_well(canvas, x0, x1, template=TEMPLATE):
     # top segment contacts and the VDD strap
     if site_contacts(canvas, x0, x1, (top_low + top_high) / 2, t) == 0:
         raise CellError(f"{canvas.cell.name}: the VDD well's top segment holds no contact")
-    edge_gap = r("M1.b") / 2
+    # the strap is wider than M1.e_w, so half of M1.e keeps the notch to any abutted strap at M1.e
+    edge_gap = r("M1.e") / 2
     metal_x0 = max(x0 + r("Cnt.c") - r("M1.c1"), edge_gap if at_left else x0)
     metal_x1 = min(x1 - r("Cnt.c") + r("M1.c1"), width - edge_gap if at_right else x1)
     contact_low = top_low + r("Cnt.c")
