@@ -6,6 +6,11 @@ fix taken for each and the test or run that covers it. A finding whose part is n
 that will cover it. The sign-off run is ``signoff run signoff/wevolt.toml``, and its open items are in
 ``signoff/pending``.
 
+The template's changes from the plan, in rows 12 to 15, and the tap and fill designs were read by a
+reviewer with no part in them. The reviewer ran the kit's DRC deck on 19 arrangements of the up-shifter,
+tap and fill, with rows sharing each rail, found them clean and accepted the changes. Rows 18 to 20 hold
+the reviewer's notes.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 9 30 27
@@ -20,11 +25,13 @@ that will cover it. The sign-off run is ``signoff run signoff/wevolt.toml``, and
        at the edge, a fill well of one site fails NW.a, and a VDDH ring at the edge shorts VDDH to a VDD
        neighbour.
      - serious
-     - NWell 0.24 um and pSD 0.03 um past both side edges, VDDH islands 2.04 um inside each side edge with
-       their ring closed inside, and a fill with a contacted VDD well segment.
+     - NWell 0.24 um past each side edge that carries the VDD well and pSD 0.03 um past both side edges,
+       VDDH islands 2.04 um inside each side edge with their ring closed inside, and a fill with a contacted
+       VDD well segment.
      - Sign-off drc (each cell between taps) and abutment. ``tests/test_template.py`` on well_overhang,
-       psd_overhang and island_inset. ``tests/test_structure.py`` on the edge profiles of the up-shifter,
-       tap and fill in every pair. The VDD cells beside a VDDH cell come with the inverter and buffer cells.
+       psd_overhang and island_inset. ``tests/test_structure.py`` on the facing NWell and NW.b1 of the
+       up-shifter, tap and fill in every pair and flip. pSD, Activ and Metal1 across an edge are judged by
+       sign-off abutment. The VDD cells beside a VDDH cell come with the inverter and buffer cells.
    * - 2
      - Two HV cells mirrored about a shared VSS rail put their ThickGateOx under TGO.e apart.
      - serious
@@ -98,7 +105,8 @@ that will cover it. The sign-off run is ``signoff run signoff/wevolt.toml``, and
      - The PMOS pSD stops pSD.d1 short of the inner edge of its ``ntap1`` ring, and only ``ptap1`` pSD
        reaches past the side edges.
      - ``tests/test_structure.py`` checks that every PMOS lies inside a closed ``ntap1`` ring and every NMOS
-       inside a closed ``ptap1`` ring, in each cell and in abutted pairs and flips.
+       inside a closed ``ptap1`` ring, in each cell and in abutted pairs and flips, and reports planted cuts
+       in each ring. The inverter beside the clamp is checked when both are drawn.
    * - 15
      - A VDDH island 1.80 um from a VDD well has only PWell under field oxide between them, which trapped
        charge can invert.
@@ -121,3 +129,24 @@ that will cover it. The sign-off run is ``signoff run signoff/wevolt.toml``, and
        the margin row at 3.0 ns.
      - Sign-off logic at sf. An ngspice run of the logic deck at sf, with the input held 18 ns, measured
        the two delays to half of VDDH.
+   * - 18
+     - Two abutted VDD straps 0.09 um from the side edges leave a notch of 0.18 um in the merged rail, under
+       M1.e, which the kit's deck does not check inside one polygon.
+     - minor
+     - Metal1 wider than M1.e_w keeps half of M1.e from each side edge, and other Metal1 half of M1.b.
+     - ``tests/test_structure.py`` on the Metal1 edge gap of each drawn cell. Sign-off drc and abutment.
+   * - 19
+     - The structure check asked for NWell past every side edge, which the plan's island rule does not give
+       at the edge beside a VDDH island, so it reported the up-shifter beside every neighbour.
+     - minor
+     - A neighbour's well may face a bare edge only where the cell beside it holds a VDDH island at that
+       height, and its distance to the island is checked against NW.b1.
+     - ``tests/test_structure.py`` on the up-shifter's bare edge in every pair and flip, with cases of a
+       bare edge without an island and beside an island at another height, both reported.
+   * - 20
+     - Track 20 lies on the VDD strap over a VDD well and within M1.b of the guard strip's Metal1 over a
+       VDDH island.
+     - minor
+     - Pins of such cells use tracks 2 to 19 there, as the template states. The up-shifter's pins lie on
+       the channel tracks.
+     - Sign-off lef and drc on ``wevolt_upshift_1``.

@@ -36,6 +36,9 @@ Site, rails and tracks
    * - signal pin tracks
      - Metal1 tracks 2 to 20
      - M1.b to both rails
+   * - Metal1 edge gap
+     - 0.11 um for Metal1 wider than 0.30 um, 0.09 um for other Metal1
+     - M1.e and M1.b, halved so that two abutted cells add up to the rule
    * - channel tracks
      - Metal1 tracks 7 to 12 (y = 2.94 to 5.04)
      - M1.b to the inner ring contacts, V1.a, V1.c
@@ -66,7 +69,7 @@ Rings and wells
      - 7.79 to 8.09
      - Cnt.a, Cnt.c, NW.e
    * - NWell band
-     - 5.06 to 8.33, drawn 0.24 um past both side edges
+     - 5.06 to 8.33, drawn 0.24 um past each side edge that carries the VDD well
      - NW.e, NW.f, NW.b1 across the VDD rail
    * - P+ guard strip
      - 8.57 to 8.87
@@ -131,18 +134,26 @@ Device bands
      - 2.00 um between the Activ of the two latch nodes
      - the library's own hardening rule
 
+A VDDH cell draws no VDD well at the side edge beside its island. The neighbour's well overhang then
+faces a bare edge, and the island inset keeps NW.b1 from it. Track 20 lies on the VDD strap over a VDD well
+and within M1.b of the guard strip's Metal1 over a VDDH island, so the pins of such cells use tracks 2 to
+19 there. The up-shifter's input inverter places its PMOS at the NMOS inset, so that both gates share one
+poly column.
+
 Tap policy
 ----------
 
 Every cell ties its wells through its own rings. ``wevolt_tap`` ends each row and is the library's tap cell.
 No interior tap is needed, because LU.a and LU.b hold inside each cell and the ring contacts hold LU.d and
 LU.d1. ``wevolt_fill_1`` carries the rails, the lower ring, a ``ptap1`` block and a contacted VDD well
-segment, so that a fill between two VDDH cells leaves no untied or narrow well.
+segment, so that a fill between two VDDH cells leaves no untied or narrow well. ``wevolt_tap`` is two sites
+wide and holds two contacted columns in each well. One site would also meet the rules, and the second
+column is a spare tie at the row end.
 
 Changes from the plan
 ---------------------
 
-The first cells moved two numbers of the plan.
+The first cells moved two numbers of the plan and added the edge and guard rules below.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +175,19 @@ The first cells moved two numbers of the plan.
      - 0.46
      - The pSD of a 0.15 um side column must itself be pSD.a (0.31 um) wide, so it reaches 0.28 um into the
        cell, and the NMOS Activ keeps pSD.d from it. PMOS devices keep the plan's 0.36 um.
+   * - pSD edges
+     - PMOS and ``ptap1`` pSD past both side edges
+     - ``ptap1`` pSD only
+     - A PMOS pSD drawn past the side edges makes the side ``ntap1`` column P+ and opens the ring around the
+       PMOS without breaking any rule. The PMOS pSD stops pSD.d1 short of the inner edge of its ring.
+   * - VDDH guard
+     - none
+     - closed ``ptap1`` ring
+     - Each VDDH island lies inside a closed ``ptap1`` ring tied to VSS, made of the inner segment, two
+       guard columns and the guard strip, and holding no VDD well. It cuts the field leakage path from the
+       island to every VDD well beside it and across the VDD rail.
+   * - Metal1 edge gap
+     - M1.b halved
+     - M1.e halved for wide Metal1
+     - Two abutted VDD straps, each 0.09 um from the edge, leave a 0.18 um notch in the merged rail. The kit's
+       deck does not check notches against M1.e, but the gap now meets it.
