@@ -8,8 +8,8 @@ that will cover it. The sign-off run is ``signoff run signoff/wevolt.toml``, and
 
 The template's changes from the plan, in rows 12 to 15, and the tap and fill designs were read by a
 reviewer with no part in them. The reviewer ran the kit's DRC deck on 19 arrangements of the up-shifter,
-tap and fill, with rows sharing each rail, found them clean and accepted the changes. Rows 18 to 20 hold
-the reviewer's notes.
+tap and fill, with rows sharing each rail, found them clean and accepted the changes. Rows 18 and 20 hold
+the reviewer's notes, and row 19 came from the structure tests.
 
 .. list-table::
    :header-rows: 1
