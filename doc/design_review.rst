@@ -133,16 +133,20 @@ the reviewer's notes, and row 19 came from the structure tests.
      - Two abutted VDD straps 0.09 um from the side edges leave a notch of 0.18 um in the merged rail, under
        M1.e, which the kit's deck does not check inside one polygon.
      - minor
-     - Metal1 wider than M1.e_w keeps half of M1.e from each side edge, and other Metal1 half of M1.b.
+     - Metal1 wider than M1.e_w or running more than M1.e_cr along a side edge keeps half of M1.e from it,
+       and other Metal1 half of M1.b.
      - ``tests/test_structure.py`` on the Metal1 edge gap of each drawn cell. Sign-off drc and abutment.
    * - 19
      - The structure check asked for NWell past every side edge, which the plan's island rule does not give
        at the edge beside a VDDH island, so it reported the up-shifter beside every neighbour.
      - minor
-     - A neighbour's well may face a bare edge only where the cell beside it holds a VDDH island at that
-       height, and its distance to the island is checked against NW.b1.
-     - ``tests/test_structure.py`` on the up-shifter's bare edge in every pair and flip, with cases of a
-       bare edge without an island and beside an island at another height, both reported.
+     - A neighbour's well may face a bare edge only where the cell beside it holds a VDDH island covering
+       the well's height. The check then holds the overhang to NW.b1 from the island, NW.b from other wells
+       and NW.f from ``ptap1``. A second reviewer read this change and asked for the last two spacings and
+       the covering island.
+     - ``tests/test_structure.py`` on the up-shifter's bare edge in every pair and flip, with a bare edge
+       without an island, an island at another height, and a well and a ``ptap1`` just inside a bare edge,
+       each in both orders.
    * - 20
      - Track 20 lies on the VDD strap over a VDD well and within M1.b of the guard strip's Metal1 over a
        VDDH island.

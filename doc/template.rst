@@ -37,7 +37,8 @@ Site, rails and tracks
      - Metal1 tracks 2 to 20
      - M1.b to both rails
    * - Metal1 edge gap
-     - 0.11 um for Metal1 wider than 0.30 um, 0.09 um for other Metal1
+     - 0.11 um for Metal1 wider than 0.30 um or running more than 1.0 um along the edge, 0.09 um for other
+       Metal1
      - M1.e and M1.b, halved so that two abutted cells add up to the rule
    * - channel tracks
      - Metal1 tracks 7 to 12 (y = 2.94 to 5.04)

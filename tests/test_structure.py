@@ -486,6 +486,55 @@ def test_metal1_keeps_half_a_space_from_each_side_edge(cells, r, name):
     if not wide.is_empty():
         assert min(edge_gaps(shapes, wide)) >= r("M1.e") / 2 - EPS
 
+    # closer Metal1 runs no longer than M1.e_cr along the edge, where M1.e does not apply
+    for polygon in metal.each():
+        gap = edge_gaps(shapes, db.Region(polygon))[0]
+        if gap < r("M1.e") / 2 - EPS:
+            assert shapes.um(polygon.bbox().height()) <= r("M1.e_cr") + EPS, (name, gap)
+
+
+def vddh_cell(name, extra=(), island=(5.06, 8.33)):
+    """A cell 10 um wide, bare at its left edge, with a VDDH island from x 5 to 8 at the given height."""
+    low, high = island
+    return synthetic(name, [
+        ("NWell.drawing", 5.0, low, 8.0, high),
+        ("Activ.drawing", 6.0, low + 0.5, 6.5, high - 0.5),
+        ("pSD.drawing", 5.9, low + 0.4, 6.6, high - 0.4),
+        ("GatPoly.drawing", 6.2, low + 0.4, 6.3, high - 0.4),
+        ("ThickGateOx.drawing", 5.5, low + 0.2, 7.5, high - 0.2),
+        *extra,
+    ], width=10)
+
+
+def edge_well_neighbour():
+    return well_cell("neighbour", 1.0, 5.0 + TEMPLATE.well_overhang)
+
+
+@pytest.mark.parametrize("short, reported", [(STEP, True), (0.0, False)])
+def test_a_well_just_inside_a_bare_edge_keeps_nw_b(r, short, reported):
+    start = round(TEMPLATE.well_overhang + r("NW.b") - short, 3)
+    cell = vddh_cell("vddh", [("NWell.drawing", start, 5.06, 3.0, 8.33)])
+    for first, second in ((edge_well_neighbour(), cell),
+                          (structure.place(cell, "MY"), structure.place(edge_well_neighbour(), "MY"))):
+        problems = structure.abutment_problems(first, second, r)
+        assert any("below NW.b (" in problem for problem in problems) == reported, problems
+
+
+@pytest.mark.parametrize("short, reported", [(STEP, True), (0.0, False)])
+def test_a_ptap1_inside_a_bare_edge_keeps_nw_f(r, short, reported):
+    start = round(TEMPLATE.well_overhang + r("NW.f") - short, 3)
+    cell = vddh_cell("vddh", [*ptap_bar(start, 5.0, start + 0.3, 8.5)])
+    for first, second in ((edge_well_neighbour(), cell),
+                          (structure.place(cell, "MY"), structure.place(edge_well_neighbour(), "MY"))):
+        problems = structure.abutment_problems(first, second, r)
+        assert any("below NW.f (" in problem for problem in problems) == reported, problems
+
+
+def test_a_bare_edge_beside_a_shorter_island_is_reported(r):
+    cell = vddh_cell("vddh", island=(1.0, 5.065))
+    problems = structure.abutment_problems(edge_well_neighbour(), cell, r)
+    assert "neighbour: NWell at y 5.06 to 8.33 on its right edge faces no NWell of the neighbour" in problems
+
 
 # ThickGateOx inset
 

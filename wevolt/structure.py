@@ -423,14 +423,15 @@ def abutment_problems(left, right, rules=None):
 
     # facing well spans
     # A VDDH cell keeps no VDD well at the edge beside its island, which sits island_inset inside it, so a
-    # neighbour's overhang may face that bare edge. NW.b1 from the overhang to the island is checked below.
+    # neighbour's overhang may face that bare edge beside an island as tall as the span. The spacings of the
+    # overhang to the island, to other wells and to ptap1 are checked below.
     beside = (_island_spans(right), _island_spans(left))
     for own, other, name, side, islands_there in ((facing[0], facing[1], left.name, "right", beside[0]),
                                                   (facing[1], facing[0], right.name, "left", beside[1])):
         for span in own:
             if any(_overlaps(span, item) for item in other):
                 continue
-            if not other and any(_overlaps(span, item) for item in islands_there):
+            if not other and any(low <= span[0] and high >= span[1] for low, high in islands_there):
                 continue
             problems.append(f"{name}: NWell at y {span[0]} to {span[1]} on its {side} edge faces no NWell "
                             f"of the neighbour")
@@ -447,4 +448,22 @@ def abutment_problems(left, right, rules=None):
         if gap < r("NW.b1") - 1e-9:
             problems.append(f"{own.name}: NWell comes {gap} um from the VDDH island of {other.name}, "
                             f"below NW.b1 ({r('NW.b1')} um)")
+
+    # NW.b between wells that do not merge, NW.f to the neighbour's ptap1
+    for own, other in (pair, pair[::-1]):
+        wells = own["NWell.drawing"]
+        if wells.is_empty():
+            continue
+        apart = other["NWell.drawing"].not_interacting(wells)
+        if not apart.is_empty():
+            gap = least_distance(wells, apart, own.dbu)
+            if gap < r("NW.b") - 1e-9:
+                problems.append(f"{own.name}: NWell comes {gap} um from NWell of {other.name}, "
+                                f"below NW.b ({r('NW.b')} um)")
+        ptap, _ = ties(other)
+        if not ptap.is_empty():
+            gap = least_distance(wells, ptap, own.dbu)
+            if gap < r("NW.f") - 1e-9:
+                problems.append(f"{own.name}: NWell comes {gap} um from the ptap1 of {other.name}, "
+                                f"below NW.f ({r('NW.f')} um)")
     return problems
