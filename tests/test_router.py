@@ -1,12 +1,19 @@
+import itertools
 import math
 import random
+from pathlib import Path
 
 import gdstk
 import pytest
 
-from wevolt.router import Channel, Pin, RouteError, route
+from wevolt import build
+from wevolt.router import Branch, Channel, Pin, RouteError, Routing, Trunk, dimensions, route
 from wevolt.rules import kit_rules
+from wevolt.schematic import read
+from wevolt.template import TEMPLATE
 
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+UP = "wevolt_upshift_1"
 TRACKS = (2.94, 3.36, 3.78, 4.20, 4.62, 5.04)
 BOTTOM = 2.2
 TOP = 5.9
@@ -234,3 +241,112 @@ def test_draw_puts_shapes_on_their_layers(rules):
         rules.layer("Via1.drawing"): len(routing.vias),
     }
     assert (len(routing.trunks), len(routing.branches), len(routing.vias)) == (2, 3, 7)
+
+
+# the up-shifter's own channel
+
+# every net of cells/wevolt_upshift_1.cdl but the supplies
+UPSHIFT_NETS = {"A", "A_N", "X", "XB", "Y"}
+UPSHIFT_SUPPLIES = {"VDD", "VDDH", "VSS"}
+
+
+@pytest.fixture(scope="module")
+def upshift():
+    return build.draw(UP, CELLS)
+
+
+def crowded_trunks(trunks, space):
+    """Pairs of trunks of different nets on one track that are closer than space in x."""
+    found = []
+    for first, second in itertools.combinations(trunks, 2):
+        if first.net != second.net and first.y == second.y:
+            if max(first.x0 - second.x1, second.x0 - first.x1) < space - 1e-9:
+                found.append((first.net, second.net))
+    return found
+
+
+def keepout_entries(routing, keepout, rules):
+    """Nets whose trunk overlaps a keep-out column or whose branch comes within Mn.b of one."""
+    half = dimensions(rules).branch_width / 2
+    found = []
+    for x0, x1 in keepout:
+        found += [trunk.net for trunk in routing.trunks if trunk.x0 < x1 and x0 < trunk.x1]
+        found += [branch.net for branch in routing.branches
+                  if max(x0 - (branch.x + half), (branch.x - half) - x1) < rules("Mn.b") - 1e-9]
+    return found
+
+
+def test_crowded_trunks_check_keeps_m1b(rules):
+    space = rules("M1.b")
+    clear = [Trunk("a", 2.94, 0.5, 1.0), Trunk("b", 2.94, round(1.0 + space, 3), 2.0)]
+    crowded = [Trunk("a", 2.94, 0.5, 1.0), Trunk("b", 2.94, round(1.0 + space - rules.grid, 3), 2.0)]
+    assert crowded_trunks(clear, space) == []
+    assert crowded_trunks(list(reversed(clear)), space) == []
+    assert crowded_trunks(crowded, space) == [("a", "b")]
+    assert crowded_trunks(list(reversed(crowded)), space) == [("b", "a")]
+    assert crowded_trunks([Trunk("a", 2.94, 0.5, 1.0), Trunk("b", 3.36, 0.5, 1.0)], space) == []
+
+
+def test_keepout_check_keeps_mnb(rules):
+    half = dimensions(rules).branch_width / 2
+    keepout = ((4.0, 4.2),)
+
+    def branches(*xs):
+        return Routing((), tuple(Branch("a", x, 1.0, 6.0) for x in xs), (), {})
+
+    left, right = round(4.0 - rules("Mn.b") - half, 3), round(4.2 + rules("Mn.b") + half, 3)
+    assert keepout_entries(branches(left, right), keepout, rules) == []
+    assert keepout_entries(branches(round(left + rules.grid, 3)), keepout, rules) == ["a"]
+    assert keepout_entries(branches(round(right - rules.grid, 3)), keepout, rules) == ["a"]
+    assert keepout_entries(Routing((Trunk("a", 2.94, 3.0, 4.0),), (), (), {}), keepout, rules) == []
+    assert keepout_entries(Routing((Trunk("a", 2.94, 3.0, 4.005),), (), (), {}), keepout, rules) == ["a"]
+
+
+def test_upshift_channel_routes_the_schematic_nets(upshift):
+    schematic = read(CELLS / f"{UP}.cdl")
+    assert schematic.nets - UPSHIFT_SUPPLIES == UPSHIFT_NETS
+    assert {pin.net for pin in upshift.pins} == UPSHIFT_NETS
+    assert set(upshift.routing.track_of) == UPSHIFT_NETS
+
+
+def test_upshift_channel_routes_without_overflow(upshift, rules):
+    assert route(upshift.pins, upshift.channel, rules, ports=("A", "Y")) == upshift.routing
+
+
+def test_upshift_nets_have_trunks_on_the_channel_tracks(upshift):
+    routing, channel = upshift.routing, upshift.channel
+    assert sorted(trunk.net for trunk in routing.trunks) == sorted(UPSHIFT_NETS)
+
+    # a pin on each side, or more than one pin
+    for net in UPSHIFT_NETS:
+        pins = [pin for pin in upshift.pins if pin.net == net]
+        assert len(pins) > 1, net
+        (trunk,) = [trunk for trunk in routing.trunks if trunk.net == net]
+        assert trunk.y in channel.tracks, net
+        assert trunk.y == channel.tracks[routing.track_of[net]], net
+        assert trunk.x0 < min(pin.x for pin in pins) and max(pin.x for pin in pins) < trunk.x1, net
+        assert channel.x_min <= trunk.x0 and trunk.x1 <= channel.x_max, net
+
+
+def test_upshift_pins_reach_their_trunks(upshift):
+    trunk_y = {trunk.net: trunk.y for trunk in upshift.routing.trunks}
+    for pin in upshift.pins:
+        assert any(branch.net == pin.net and branch.x == pin.x
+                   and branch.y0 < min(pin.y, trunk_y[pin.net]) and max(pin.y, trunk_y[pin.net]) < branch.y1
+                   for branch in upshift.routing.branches), pin
+
+
+def test_upshift_trunks_keep_m1b_on_each_track(upshift, rules):
+    assert crowded_trunks(upshift.routing.trunks, rules("M1.b")) == []
+
+
+def test_upshift_uses_at_most_the_channel_tracks(upshift):
+    assert len(upshift.channel.tracks) == len(TEMPLATE.channel_tracks) == 6
+    used = {trunk.y for trunk in upshift.routing.trunks}
+    assert len(used) <= len(upshift.channel.tracks)
+    assert set(upshift.routing.track_of.values()) <= set(range(len(upshift.channel.tracks)))
+
+
+def test_upshift_routing_clears_the_keepout(upshift, rules):
+    assert upshift.channel.keepout
+    assert keepout_entries(upshift.routing, upshift.channel.keepout, rules) == []

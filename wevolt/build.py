@@ -21,7 +21,11 @@ GENERATORS = {
 def draw(name, cells="cells"):
     if name not in GENERATORS:
         raise CellError(f"{name}: no generator for this cell")
-    return GENERATORS[name](Path(cells) / f"{name}.cdl")
+    path = Path(cells) / f"{name}.cdl"
+    canvas = GENERATORS[name](path)
+    if canvas.cell.name != name:
+        raise CellError(f"{name}: the schematic {path} describes the cell {canvas.cell.name}")
+    return canvas
 
 
 def write(canvas, path):

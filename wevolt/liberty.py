@@ -27,6 +27,8 @@ def corners(limits_path=LIMITS):
     found = {}
     for corner in table.get("corner", []):
         try:
+            if corner["name"] in found:
+                raise LibertyError(f"{limits_path} names the corner {corner['name']} twice")
             found[corner["name"]] = {"process": corner["process"], "vdd": float(corner["vdd"]),
                                      "temp": float(corner["temp"]), "vddh": float(corner["params"]["vddh"])}
         except (KeyError, TypeError, ValueError):
@@ -93,12 +95,13 @@ def library_liberty(corner_name, corner, areas):
         "  input_threshold_pct_fall : 50 ;",
         "  output_threshold_pct_rise : 50 ;",
         "  output_threshold_pct_fall : 50 ;",
-        f"  nom_process : 1 ;",
+        "  nom_process : 1 ;",
         f"  nom_voltage : {_number(corner['vdd'])} ;",
         f"  nom_temperature : {_number(corner['temp'])} ;",
         f"  voltage_map (VDD, {_number(corner['vdd'])}) ;",
         f"  voltage_map (VDDH, {_number(corner['vddh'])}) ;",
         "  voltage_map (VSS, 0) ;",
+        f"  /* models of the kit's {corner['process']} process */",
         f"  operating_conditions ({corner_name}) {{",
         "    process : 1 ;",
         f"    voltage : {_number(corner['vdd'])} ;",

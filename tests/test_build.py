@@ -1,0 +1,201 @@
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from wevolt import build
+from wevolt.rules import kit_rules
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+UP, TAP, FILL = "wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"
+PORTS = {UP: {"A", "Y", "VDD", "VDDH", "VSS"}, TAP: {"VDD", "VSS"}, FILL: {"VDD", "VSS"}}
+METALS = ("Metal1", "Metal2", "Metal3")
+LOAD = "MP1 X XB VDDH VDDH sg13_hv_pmos w=0.45u l=0.40u ng=1"
+
+
+@pytest.fixture(scope="module")
+def r():
+    return kit_rules()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    assert build.main(["--cells", str(CELLS), "--out", str(out), UP, TAP, FILL]) == 0
+    return out
+
+
+@pytest.fixture
+def schematics(tmp_path):
+    folder = tmp_path / "cells"
+    shutil.copytree(CELLS, folder)
+    return folder
+
+
+def replace_line(folder, old, new):
+    path = folder / f"{UP}.cdl"
+    text = path.read_text()
+    assert text.count(old + "\n") == 1
+    path.write_text(text.replace(old + "\n", new + "\n" if new else ""))
+
+
+def run(capsys, folder, out, *names):
+    code = build.main(["--cells", str(folder), "--out", str(out), *names])
+    return code, capsys.readouterr().err
+
+
+def top_cell(path):
+    cells = gdstk.read_gds(str(path)).top_level()
+    assert len(cells) == 1
+    return cells[0]
+
+
+def polygons(cell, r, name):
+    layer, datatype = r.layer(name)
+    return cell.get_polygons(layer=layer, datatype=datatype)
+
+
+# refused builds
+
+
+@pytest.mark.parametrize("names", [(TAP, "wevolt_inv_1"), ("wevolt_inv_1", TAP), (UP, "wevolt_nosuch_1")],
+                         ids=["good first", "good last", "made-up name"])
+def test_cell_without_generator_leaves_no_output(capsys, tmp_path, names):
+    out = tmp_path / "gds"
+    out.mkdir()
+    code, err = run(capsys, CELLS, out, *names)
+    assert code != 0
+    assert "no generator for this cell" in err
+    assert list(out.iterdir()) == []
+
+
+def test_command_line_exit_status(tmp_path):
+    out = tmp_path / "gds"
+    result = subprocess.run([sys.executable, "-m", "wevolt.build", "--cells", str(CELLS), "--out", str(out),
+                             TAP, "wevolt_inv_1"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "wevolt_inv_1: no generator for this cell" in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("MN2 X A VSS VSS sg13_hv_nmos w=2.85u l=0.45u ng=3", "MN2 X A VSS VSS", "a MOS needs drain, gate"),
+    ("MN2 X A VSS VSS sg13_hv_nmos w=2.85u l=0.45u ng=3", "MN2 X A VSS VSS sg13_hv_nmos w=2.85q l=0.45u ng=3",
+     "cannot read the size"),
+    ("MN2 X A VSS VSS sg13_hv_nmos w=2.85u l=0.45u ng=3", "MN2 X A VSS VSS sg13_hv_nmos w=2.85u l=0.45u ng=three",
+     "ng must be"),
+    (".ENDS", "", "has no .ENDS"),
+], ids=["truncated device", "size suffix", "finger count", "no ends"])
+def test_garbled_schematic_refused(capsys, tmp_path, schematics, old, new, message):
+    replace_line(schematics, old, new)
+    out = tmp_path / "gds"
+    out.mkdir()
+    code, err = run(capsys, schematics, out, TAP, UP)
+    assert code != 0
+    assert message in err
+    assert list(out.iterdir()) == []
+
+
+def test_schematic_of_another_cell_refused(capsys, tmp_path, schematics):
+    (schematics / f"{TAP}.cdl").write_text((CELLS / f"{FILL}.cdl").read_text())
+    out = tmp_path / "gds"
+    out.mkdir()
+    code, err = run(capsys, schematics, out, TAP)
+    assert code != 0
+    assert FILL in err
+    assert list(out.iterdir()) == []
+
+
+def test_missing_schematic_refused(capsys, tmp_path, schematics):
+    (schematics / f"{UP}.cdl").unlink()
+    out = tmp_path / "gds"
+    code, err = run(capsys, schematics, out, TAP, UP)
+    assert code != 0
+    assert "cannot read the schematic" in err
+    assert not out.exists()
+
+
+def test_unknown_device_model_refused(capsys, tmp_path, schematics):
+    replace_line(schematics, "MN3 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1",
+                 "MN3 Y X VSS VSS sg13_hv_nmos_x w=1.0u l=0.45u ng=1")
+    out = tmp_path / "gds"
+    out.mkdir()
+    code, err = run(capsys, schematics, out, TAP, UP)
+    assert code != 0
+    assert "unknown device sg13_hv_nmos_x" in err
+    assert list(out.iterdir()) == []
+
+
+def test_hv_pmos_gate_at_gat_a4_builds(capsys, tmp_path, schematics, r):
+    replace_line(schematics, LOAD, LOAD.replace("l=0.40u", f"l={r('Gat.a4')}u"))
+    code, _ = run(capsys, schematics, tmp_path / "gds", TAP, UP)
+    assert code == 0
+    assert (tmp_path / "gds" / f"{UP}.gds").exists()
+
+
+@pytest.mark.parametrize("steps", [1, 20], ids=["one grid step short", "l=0.3u"])
+def test_hv_pmos_gate_below_gat_a4_refused(capsys, tmp_path, schematics, r, steps):
+    length = round(r("Gat.a4") - steps * r.grid, 3)
+    replace_line(schematics, LOAD, LOAD.replace("l=0.40u", f"l={length}u"))
+    out = tmp_path / "gds"
+    out.mkdir()
+    code, err = run(capsys, schematics, out, TAP, UP)
+    assert code != 0
+    assert f"MP1: l = {length} um is below Gat.a4 ({r('Gat.a4')} um)" in err
+    assert list(out.iterdir()) == []
+
+
+# good build
+
+
+def test_good_build_writes_each_cell(built):
+    assert sorted(path.name for path in built.iterdir()) == sorted(
+        [f"{UP}.gds", f"{TAP}.gds", f"{FILL}.gds", f"{UP}.nodes.json"])
+    for name in PORTS:
+        assert top_cell(built / f"{name}.gds").name == name
+
+
+@pytest.mark.parametrize("name", [UP, TAP, FILL])
+def test_port_labels_on_metal_in_the_top_cell(built, r, name):
+    cell = top_cell(built / f"{name}.gds")
+    found = set()
+    for metal in METALS:
+        drawn = polygons(cell, r, f"{metal}.drawing")
+        pins = polygons(cell, r, f"{metal}.pin")
+        layer, texttype = r.layer(f"{metal}.text")
+        for label in cell.get_labels(depth=0, layer=layer, texttype=texttype):
+            assert gdstk.inside([label.origin], drawn)[0], (label.text, metal)
+            assert gdstk.inside([label.origin], pins)[0], (label.text, metal)
+            found.add(label.text)
+    assert found == PORTS[name]
+
+
+def test_up_shifter_port_metals(built, r):
+    cell = top_cell(built / f"{UP}.gds")
+    by_text = {}
+    for metal in METALS:
+        layer, texttype = r.layer(f"{metal}.text")
+        for label in cell.get_labels(depth=0, layer=layer, texttype=texttype):
+            by_text[label.text] = metal
+    assert by_text == {"A": "Metal1", "Y": "Metal1", "VDD": "Metal1", "VSS": "Metal1", "VDDH": "Metal3"}
+
+
+def test_storage_node_probes(built, r):
+    probes = json.loads((built / f"{UP}.nodes.json").read_text())
+    assert set(probes) == {"X", "XB"}
+    activ = polygons(top_cell(built / f"{UP}.gds"), r, "Activ.drawing")
+    for net, points in probes.items():
+        assert points, net
+        for point in points:
+            assert len(point) == 2
+            assert gdstk.inside([tuple(point)], activ)[0], (net, point)
+
+
+def test_support_cells_write_no_probes(built):
+    assert not (built / f"{TAP}.nodes.json").exists()
+    assert not (built / f"{FILL}.nodes.json").exists()
