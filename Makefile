@@ -1,5 +1,7 @@
 PYTHON ?= .venv/bin/python
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
+endif
 export PDK_ROOT
 
 DRAWN := wevolt_upshift_1 wevolt_tap wevolt_fill_1

@@ -1,15 +1,16 @@
 Design review findings
 ======================
 
-This table holds the findings of the plan's design review and of the cases that came in after it, with the
-fix taken for each and the test or run that covers it. A finding whose part is not drawn yet names the part
-that will cover it. The sign-off run is ``signoff run signoff/wevolt.toml``, and its open items are in
-``signoff/pending``.
+This table holds the findings of the *Design review of the plan*, which read *Wevolt cross-supply cell library
+for SG13G2*, and of the cases that came in after it, with the fix taken for each and the test or run that
+covers it. A finding whose part is not drawn yet names the part that will cover it. The sign-off run is
+``signoff run signoff/wevolt.toml``, and its open items are in ``signoff/pending``.
 
-The template's changes from the plan, in rows 12 to 15, and the tap and fill designs were read by a
-reviewer with no part in them. The reviewer ran the kit's DRC deck on 19 arrangements of the up-shifter,
-tap and fill, with rows sharing each rail, found them clean and accepted the changes. Rows 18 and 20 hold
-the reviewer's notes, and row 19 came from the structure tests.
+The template's changes from *Wevolt cross-supply cell library for SG13G2*, section Row template, in rows 12 to
+15, and the tap and fill designs were read by a reviewer with no part in them. The reviewer ran the kit's DRC
+deck through its ``run_drc.py``, with main and extra rules, on 19 arrangements of the up-shifter, tap and
+fill, with rows sharing each rail, found them clean and accepted the changes. Rows 18 and 20 hold the
+reviewer's notes, and row 19 came from the structure tests.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +120,7 @@ the reviewer's notes, and row 19 came from the structure tests.
        until the HV output stage conducts from VDDH. A sizing run on the schematic showed a current in the
        microampere range, above the 100 nA row, and no sizing removed it.
      - serious
-     - Still open. It needs a circuit change in the latch, which changes the plan and takes its own review.
+     - Still open. It needs a circuit change in the latch, which changes the design and takes its own review.
      - The sequence bench is not built yet, and the off-current rows stay in ``signoff/pending``.
    * - 17
      - At sf and 125 °C the extracted up-shifter takes about 2.2 ns to rise and 2.3 ns to fall, longer than
@@ -137,7 +138,7 @@ the reviewer's notes, and row 19 came from the structure tests.
        and other Metal1 half of M1.b.
      - ``tests/test_structure.py`` on the Metal1 edge gap of each drawn cell. Sign-off drc and abutment.
    * - 19
-     - The structure check asked for NWell past every side edge, which the plan's island rule does not give
+     - The structure check asked for NWell past every side edge, which the row template's island rule does not give
        at the edge beside a VDDH island, so it reported the up-shifter beside every neighbour.
      - minor
      - A neighbour's well may face a bare edge only where the cell beside it holds a VDDH island covering

@@ -151,17 +151,18 @@ segment, so that a fill between two VDDH cells leaves no untied or narrow well. 
 wide and holds two contacted columns in each well. One site would also meet the rules, and the second
 column is a spare tie at the row end.
 
-Changes from the plan
----------------------
+Changes from the design document
+--------------------------------
 
-The first cells moved two numbers of the plan and added the edge and guard rules below.
+The first cells moved two numbers of *Wevolt cross-supply cell library for SG13G2*, section Row template, and
+added the edge and guard rules below.
 
 .. list-table::
    :header-rows: 1
    :widths: 25 15 15 45
 
    * - Item
-     - Plan
+     - Design document
      - Template
      - Reason
    * - NWell band top
@@ -175,7 +176,7 @@ The first cells moved two numbers of the plan and added the edge and guard rules
      - 0.36
      - 0.46
      - The pSD of a 0.15 um side column must itself be pSD.a (0.31 um) wide, so it reaches 0.28 um into the
-       cell, and the NMOS Activ keeps pSD.d from it. PMOS devices keep the plan's 0.36 um.
+       cell, and the NMOS Activ keeps pSD.d from it. PMOS devices keep 0.36 um.
    * - pSD edges
      - PMOS and ``ptap1`` pSD past both side edges
      - ``ptap1`` pSD only

@@ -69,18 +69,10 @@ def test_missing_rule_table(kit_copy):
         load(pdk_root=str(kit_copy))
 
 
-@pytest.mark.parametrize("garble", ["not a table", "half"])
-def test_garbled_rule_table(kit_copy, garble):
-    path = kit_copy / KIT / RULE_TABLE
-    text = path.read_text()
-    path.write_text(text[: len(text) // 2] if garble == "half" else garble)
-    with pytest.raises(RuleError, match=re.escape(path.name)):
-        load(pdk_root=str(kit_copy))
-
-
-@pytest.mark.parametrize("garble", ["not a layer file", "half"])
-def test_garbled_layer_table(kit_copy, garble):
-    path = kit_copy / KIT / LAYER_TABLE
+@pytest.mark.parametrize("table, garble", [(RULE_TABLE, "not a table"), (RULE_TABLE, "half"),
+                                           (LAYER_TABLE, "not a layer file"), (LAYER_TABLE, "half")])
+def test_garbled_kit_table(kit_copy, table, garble):
+    path = kit_copy / KIT / table
     text = path.read_text()
     path.write_text(text[: len(text) // 2] if garble == "half" else garble)
     with pytest.raises(RuleError, match=re.escape(path.name)):

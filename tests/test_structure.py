@@ -775,15 +775,6 @@ def guard_holes(shapes):
     return found
 
 
-def test_guard_of_the_up_shifter_island(up):
-    found = guard_holes(up)
-    assert len(found) == 1
-    for _, holes, others in found:
-        assert len(holes) == 1
-        assert all(other.is_empty() for other in others)
-    assert structure.ring_problems(up) == []
-
-
 def vdd_stack(up):
     """The up-shifter's row and a row mirrored above it, sharing its VDD rail."""
     base = structure.row([(up, "R0")], name="base")
@@ -792,14 +783,15 @@ def vdd_stack(up):
     return structure.combine("stack", [base, above])
 
 
-def test_guard_in_rows_sharing_the_vdd_rail(up):
-    stack = vdd_stack(up)
-    found = guard_holes(stack)
-    assert len(found) == 2
+@pytest.mark.parametrize("arrangement, count", [("cell", 1), ("rows sharing the VDD rail", 2)])
+def test_guard_of_each_up_shifter_island(up, arrangement, count):
+    shapes = up if count == 1 else vdd_stack(up)
+    found = guard_holes(shapes)
+    assert len(found) == count
     for _, holes, others in found:
         assert len(holes) == 1
         assert all(other.is_empty() for other in others)
-    assert structure.ring_problems(stack) == []
+    assert structure.ring_problems(shapes) == []
 
 
 def guard_cut(shapes, island_box):

@@ -436,34 +436,21 @@ def abutment_problems(left, right, rules=None):
             problems.append(f"{name}: NWell at y {span[0]} to {span[1]} on its {side} edge faces no NWell "
                             f"of the neighbour")
 
-    # NW.b1 to the neighbour's VDDH islands
+    # NW.b1 to the neighbour's VDDH islands, NW.b to wells that do not merge, NW.f to its ptap1
     width = left.um(left.box.width())
     pair = (place(left, "R0", 0, left.um(left.box.bottom)), place(right, "R0", width, right.um(right.box.bottom)))
-    for own, other in (pair, pair[::-1]):
-        island = islands(other)
-        wells = own["NWell.drawing"]
-        if island.is_empty() or wells.is_empty():
-            continue
-        gap = least_distance(wells, island, own.dbu)
-        if gap < r("NW.b1") - 1e-9:
-            problems.append(f"{own.name}: NWell comes {gap} um from the VDDH island of {other.name}, "
-                            f"below NW.b1 ({r('NW.b1')} um)")
-
-    # NW.b between wells that do not merge, NW.f to the neighbour's ptap1
     for own, other in (pair, pair[::-1]):
         wells = own["NWell.drawing"]
         if wells.is_empty():
             continue
         apart = other["NWell.drawing"].not_interacting(wells)
-        if not apart.is_empty():
-            gap = least_distance(wells, apart, own.dbu)
-            if gap < r("NW.b") - 1e-9:
-                problems.append(f"{own.name}: NWell comes {gap} um from NWell of {other.name}, "
-                                f"below NW.b ({r('NW.b')} um)")
         ptap, _ = ties(other)
-        if not ptap.is_empty():
-            gap = least_distance(wells, ptap, own.dbu)
-            if gap < r("NW.f") - 1e-9:
-                problems.append(f"{own.name}: NWell comes {gap} um from the ptap1 of {other.name}, "
-                                f"below NW.f ({r('NW.f')} um)")
+        for region, rule, what in ((islands(other), "NW.b1", "the VDDH island"), (apart, "NW.b", "NWell"),
+                                   (ptap, "NW.f", "the ptap1")):
+            if region.is_empty():
+                continue
+            gap = least_distance(wells, region, own.dbu)
+            if gap < r(rule) - 1e-9:
+                problems.append(f"{own.name}: NWell comes {gap} um from {what} of {other.name}, "
+                                f"below {rule} ({r(rule)} um)")
     return problems

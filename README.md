@@ -14,7 +14,7 @@ The other cells of the first release are listed in `signoff/wevolt.toml` and sta
 
 ## Install
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), GNU make, and the sign-off command `signoff` with the tools it runs (KLayout, Magic, Netgen, ngspice and OpenSTA). Install the package and its Python packages (gdstk, numpy, klayout, pytest) into a venv with
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and the sign-off command `signoff` with the tools it runs (KLayout, Magic, Netgen, ngspice and OpenSTA). Install the package and its Python packages (gdstk, numpy, klayout, pytest) into a venv with
 
     bash .ci/install
 
