@@ -1,16 +1,19 @@
 import dataclasses
 import re
 import sys
+from pathlib import Path
 from types import SimpleNamespace
 
 import gdstk
 import pytest
 
+from wevolt import build
 from wevolt.lef import LefError, cell_lef, library_lef, main, site_lef
 from wevolt.library import CellSpec, Port
 from wevolt.rules import kit_rules
 
 TEMPLATE = SimpleNamespace(site_name="wevolt_site", site_width=0.48, row_height=9.24)
+DRAWN = ("wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1")
 WIDTH = 1.44
 HEIGHT = 9.24
 
@@ -20,7 +23,6 @@ PROBE = CellSpec(
     {},
     ("VDD", "VSS"),
     "logic",
-    False,
 )
 UPSHIFT = CellSpec(
     "probe_upshift",
@@ -29,7 +31,6 @@ UPSHIFT = CellSpec(
     {"Y": "A"},
     ("VDD", "VDDH", "VSS"),
     "upshift",
-    False,
 )
 
 
@@ -52,6 +53,8 @@ def port(cell, metal, name, shapes, label_at):
 
 
 def write(cell, path):
+    # the netlist extraction behind the pins wants some Activ in every cell
+    cell.add(gdstk.rectangle((0.2, 0.5), (0.4, 0.8), **layer("Activ.drawing")))
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(path)
@@ -168,15 +171,15 @@ def test_supply_metal3_and_obstructions(tmp_path):
         "    USE SIGNAL ;\n"
         "    PORT\n"
         "      LAYER Metal1 ;\n"
-        "        RECT 0.9 1 1.1 3 ;\n"
+        "        RECT 0.9 1 1.1 2.8 ;\n"
         "        RECT 0.9 2.8 1.3 3 ;\n"
+        "        RECT 0.9 3 1.1 3.5 ;\n"
         "    END\n"
     )
     assert block(text, "  OBS", "  END") == (
-        "    LAYER Metal1 ;\n"
-        "      RECT 0.9 3 1.1 3.5 ;\n"
         "    LAYER Metal2 ;\n"
-        "      POLYGON 0.2 5 0.8 5 0.8 5.6 0.6 5.6 0.6 5.2 0.2 5.2 ;\n"
+        "      RECT 0.2 5 0.8 5.2 ;\n"
+        "      RECT 0.6 5.2 0.8 5.6 ;\n"
     )
 
 
@@ -296,3 +299,94 @@ def test_label_on_metal_without_pins(tmp_path):
     library.write_gds(path)
     with pytest.raises(LefError, match="not on a Metal2 pin shape"):
         cell_lef(path, PROBE, TEMPLATE)
+
+
+# pins hold their whole net
+
+
+def via_probe_gds(path, short=False):
+    """The probe with A's pin joined by Via1 to a Metal2 strap and on to a second Metal1 pad."""
+    cell = gdstk.Cell("probe")
+    cell.add(gdstk.rectangle((0, 0), (WIDTH, HEIGHT), **layer("prBoundary.boundary")))
+    port(cell, "Metal1", "VDD", [((0, HEIGHT - 0.22), (WIDTH, HEIGHT + 0.22))], (WIDTH / 2, HEIGHT))
+    port(cell, "Metal1", "VSS", [((0, -0.22), (WIDTH, 0.22))], (WIDTH / 2, 0))
+    port(cell, "Metal1", "A", [((0.3, 1.5), (0.6, 1.9))], (0.45, 1.7))
+    for y in (1.7, 4.0):
+        cell.add(gdstk.rectangle((0.355, y - 0.095), (0.545, y + 0.095), **layer("Via1.drawing")))
+    cell.add(gdstk.rectangle((0.35, 1.4), (0.55, 4.3), **layer("Metal2.drawing")))
+    cell.add(gdstk.rectangle((0.3, 3.8), (0.6, 4.2), **layer("Metal1.drawing")))
+    if short:
+        cell.add(gdstk.rectangle((0.3, 0.2), (0.6, 1.5), **layer("Metal1.drawing")))
+    cell.add(gdstk.rectangle((0.9, 6.0), (1.2, 6.5), **layer("Metal1.drawing")))
+    return write(cell, path / "probe.gds")
+
+
+def test_pin_holds_the_metal2_and_metal1_of_its_net(tmp_path):
+    text = cell_lef(via_probe_gds(tmp_path), PROBE, TEMPLATE)
+    assert block(text, "  PIN A", "  END A") == (
+        "    DIRECTION INPUT ;\n"
+        "    USE SIGNAL ;\n"
+        "    PORT\n"
+        "      LAYER Metal1 ;\n"
+        "        RECT 0.3 1.5 0.6 1.9 ;\n"
+        "        RECT 0.3 3.8 0.6 4.2 ;\n"
+        "      LAYER Metal2 ;\n"
+        "        RECT 0.35 1.4 0.55 4.3 ;\n"
+        "    END\n"
+    )
+    assert block(text, "  OBS", "  END") == (
+        "    LAYER Metal1 ;\n"
+        "      RECT 0.9 6 1.2 6.5 ;\n"
+    )
+
+
+def test_ports_joined_in_metal_refused(tmp_path):
+    with pytest.raises(LefError, match="ports A and VSS of probe are one net"):
+        cell_lef(via_probe_gds(tmp_path, short=True), PROBE, TEMPLATE)
+
+
+def rects(text, layer_name):
+    """The rectangles of each PIN and of OBS on one layer, from the text of one macro."""
+    found = {}
+    owner = None
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            owner = words[1]
+        elif words[:1] == ["OBS"]:
+            owner = "OBS"
+        elif words[:1] == ["LAYER"]:
+            current = words[1]
+        elif words[:1] == ["RECT"] and current == layer_name:
+            found.setdefault(owner, []).append(tuple(float(value) for value in words[1:5]))
+    return found
+
+
+@pytest.fixture(scope="module")
+def drawn_lef(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drawn")
+    root = Path(__file__).resolve().parents[1]
+    assert build.main(["--cells", str(root / "cells"), "--out", str(folder), *DRAWN]) == 0
+    return library_lef({name: folder / f"{name}.gds" for name in DRAWN}, TEMPLATE)
+
+
+@pytest.mark.parametrize("name", ["wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"])
+@pytest.mark.parametrize("layer_name", ["Metal1", "Metal2", "Metal3"])
+def test_no_obstruction_covers_a_pin_of_a_drawn_cell(drawn_lef, name, layer_name):
+    macro = block(drawn_lef, f"MACRO {name}", f"END {name}")
+    found = rects(macro, layer_name)
+    for pin, boxes in found.items():
+        if pin == "OBS":
+            continue
+        for first in boxes:
+            for second in found.get("OBS", []):
+                overlap = min(first[2], second[2]) - max(first[0], second[0]), \
+                    min(first[3], second[3]) - max(first[1], second[1])
+                assert not (overlap[0] > 0 and overlap[1] > 0), (pin, first, second)
+
+
+def test_up_shifter_pins_hold_their_metal2_branches(drawn_lef):
+    macro = block(drawn_lef, "MACRO wevolt_upshift_1", "END wevolt_upshift_1")
+    found = rects(macro, "Metal2")
+    assert len(found["A"]) == 2 and len(found["Y"]) == 2

@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-import gdstk
+import klayout.db as db
 
+from wevolt.extract import ExtractError, extract_layout
 from wevolt.library import CELLS
 from wevolt.rules import RuleError, kit_rules
 
@@ -22,8 +23,8 @@ class LefError(Exception):
 MACRO_CLASS = {"fill": "CORE SPACER", "tap": "CORE WELLTAP"}
 
 
-def number(nanometres):
-    text = f"{nanometres / DATABASE_UNITS:.3f}".rstrip("0").rstrip(".")
+def number(value):
+    text = f"{value / DATABASE_UNITS:.3f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
 
 
@@ -31,38 +32,23 @@ def microns(value):
     return number(round(value * DATABASE_UNITS))
 
 
-def where(point):
-    return f"({microns(point[0])}, {microns(point[1])})"
+def nanometres(value, dbu):
+    return round(value * dbu * DATABASE_UNITS)
 
 
-def grid_points(polygon):
-    return tuple((round(x * DATABASE_UNITS), round(y * DATABASE_UNITS)) for x, y in polygon.points)
-
-
-def rectangle(points):
-    xs = sorted({x for x, _ in points})
-    ys = sorted({y for _, y in points})
-    if len(points) != 4 or len(xs) != 2 or len(ys) != 2:
-        return None
-    if set(points) != {(x, y) for x in xs for y in ys}:
-        return None
-    return (xs[0], ys[0], xs[1], ys[1])
-
-
-def counterclockwise(points):
-    doubled_area = sum(x0 * y1 - x1 * y0 for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]))
-    if doubled_area < 0:
-        points = points[::-1]
+def shape(polygon, dbu):
+    points = [(nanometres(point.x, dbu), nanometres(point.y, dbu)) for point in polygon.each_point_hull()]
+    if polygon.is_box():
+        xs, ys = sorted({x for x, _ in points}), sorted({y for _, y in points})
+        return ("RECT", (xs[0], ys[0], xs[-1], ys[-1]))
     start = points.index(min(points))
-    return points[start:] + points[:start]
+    return ("POLYGON", sum(points[start:] + points[:start], ()))
 
 
-def shape(polygon):
-    points = grid_points(polygon)
-    box = rectangle(points)
-    if box:
-        return ("RECT", box)
-    return ("POLYGON", sum(counterclockwise(points), ()))
+def region_shapes(region, dbu):
+    """LEF shapes of a region, each polygon cut into horizontal slabs as the kit's own LEF gives them."""
+    return [shape(db.Polygon(piece), dbu) for polygon in region.merged().each()
+            for piece in polygon.decompose_trapezoids()]
 
 
 def shape_lines(shapes, indent):
@@ -70,36 +56,53 @@ def shape_lines(shapes, indent):
 
 
 def read_cell(gds_path, name):
+    layout = db.Layout()
     try:
-        library = gdstk.read_gds(str(gds_path), unit=1e-6)
-    except OSError as error:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
         raise LefError(f"cannot read the GDS file {gds_path}: {error}") from None
-    for cell in library.cells:
-        if cell.name == name:
-            return cell
-    raise LefError(f"the GDS file {gds_path} has no cell {name}")
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(f"the GDS file {gds_path} has no cell {name}")
+    return layout, cell
 
 
-def polygons(cell, rules, name):
-    layer, datatype = rules.layer(name)
-    return cell.get_polygons(layer=layer, datatype=datatype)
+def region(cell, rules, name):
+    layout = cell.layout()
+    index = layout.find_layer(*rules.layer(name))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
 
 
 def labels(cell, rules, name):
-    layer, texttype = rules.layer(name)
-    return cell.get_labels(layer=layer, texttype=texttype)
+    layout = cell.layout()
+    index = layout.find_layer(*rules.layer(name))
+    if index is None:
+        return []
+    found = []
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        if shapes.shape().is_text():
+            text = shapes.shape().text.transformed(shapes.trans())
+            found.append((text.string, db.Point(text.x, text.y)))
+        shapes.next()
+    return found
 
 
 def cell_size(cell, rules, template, gds_path):
-    outlines = polygons(cell, rules, "prBoundary.boundary")
+    dbu = cell.layout().dbu
+    outlines = list(region(cell, rules, "prBoundary.boundary").each())
     if len(outlines) != 1:
         raise LefError(f"{cell.name} in {gds_path} has {len(outlines)} outlines on prBoundary.boundary, not one")
-    box = rectangle(grid_points(outlines[0]))
-    if not box:
+    outline = outlines[0]
+    if not outline.is_box():
         raise LefError(f"the outline of {cell.name} in {gds_path} is not a rectangle")
-    left, bottom, right, top = box
+    box = outline.bbox()
+    left, bottom, right, top = (nanometres(value, dbu) for value in (box.left, box.bottom, box.right, box.top))
     if (left, bottom) != (0, 0):
-        raise LefError(f"the outline of {cell.name} in {gds_path} starts at {where(outlines[0].bounding_box()[0])}, not at the origin")
+        raise LefError(f"the outline of {cell.name} in {gds_path} starts at ({number(left)}, {number(bottom)}), "
+                       f"not at the origin")
 
     site_width = round(template.site_width * DATABASE_UNITS)
     if top != round(template.row_height * DATABASE_UNITS):
@@ -109,62 +112,81 @@ def cell_size(cell, rules, template, gds_path):
     return right, top
 
 
-def port_shapes(cell, spec, rules, gds_path):
-    ports = {name: {} for name in spec.port_order}
+def _where(point, dbu):
+    return f"({number(nanometres(point.x, dbu))}, {number(nanometres(point.y, dbu))})"
+
+
+def check_labels(cell, spec, rules, gds_path):
+    """Each port labelled once or more on its own pin shapes, and every pin shape labelled."""
+    dbu = cell.layout().dbu
+    labelled = set()
     unlabelled = []
     for metal in METALS:
-        pins = polygons(cell, rules, f"{metal}.pin")
+        pins = region(cell, rules, f"{metal}.pin").merged()
 
         # pin without metal
-        uncovered = gdstk.boolean(pins, polygons(cell, rules, f"{metal}.drawing"), "not")
-        if uncovered:
-            corner = uncovered[0].bounding_box()[0]
-            raise LefError(f"the {metal} pin shape of {cell.name} at {where(corner)} in {gds_path} is not on drawn {metal}")
+        uncovered = pins - region(cell, rules, f"{metal}.drawing")
+        if not uncovered.is_empty():
+            corner = uncovered.bbox().p1
+            raise LefError(f"the {metal} pin shape of {cell.name} at {_where(corner, dbu)} in {gds_path} is not on drawn {metal}")
 
-        # group touching pin shapes
-        groups = gdstk.boolean(pins, [], "or")
-        group_of = [next(index for index, group in enumerate(groups) if gdstk.boolean(pin, group, "and")) for pin in pins]
-
-        # name each group by its label
+        # name each pin shape by its labels
+        groups = list(pins.each())
         owners = [None] * len(groups)
-        for label in labels(cell, rules, f"{metal}.text"):
-            if label.text not in ports:
-                raise LefError(f"the label {label.text} on {metal} in {gds_path} is not a port of {cell.name}")
-            found = {group_of[index] for index, pin in enumerate(pins) if pin.contain(label.origin)}
+        for text, point in labels(cell, rules, f"{metal}.text"):
+            if text not in spec.port_order:
+                raise LefError(f"the label {text} on {metal} in {gds_path} is not a port of {cell.name}")
+            found = [index for index, group in enumerate(groups) if group.inside(point)]
             if not found:
-                raise LefError(f"the label {label.text} of {cell.name} at {where(label.origin)} in {gds_path} is not on a {metal} pin shape")
+                raise LefError(f"the label {text} of {cell.name} at {_where(point, dbu)} in {gds_path} is not on a {metal} pin shape")
             for index in found:
-                if owners[index] not in (None, label.text):
-                    raise LefError(f"the {metal} pin shapes of {owners[index]} and {label.text} in {cell.name} touch in {gds_path}")
-                owners[index] = label.text
+                if owners[index] not in (None, text):
+                    raise LefError(f"the {metal} pin shapes of {owners[index]} and {text} in {cell.name} touch in {gds_path}")
+                owners[index] = text
+            labelled.add(text)
+        unlabelled += [(metal, group) for group, owner in zip(groups, owners) if owner is None]
 
-        for pin, index in zip(pins, group_of):
-            if owners[index] is None:
-                unlabelled.append((metal, pin))
-            else:
-                ports[owners[index]].setdefault(metal, []).append(shape(pin))
-
-    for name, shapes in ports.items():
-        if not shapes:
+    for name in spec.port_order:
+        if name not in labelled:
             raise LefError(f"the port {name} of {cell.name} has no label on a pin shape in {gds_path}")
     if unlabelled:
-        metal, pin = unlabelled[0]
-        corner = pin.bounding_box()[0]
-        raise LefError(f"the {metal} pin shape of {cell.name} at {where(corner)} in {gds_path} has no label")
+        metal, group = unlabelled[0]
+        raise LefError(f"the {metal} pin shape of {cell.name} at {_where(group.bbox().p1, dbu)} in {gds_path} has no label")
+
+
+def port_shapes(cell, spec, rules, gds_path):
+    """Every shape on Metal1 to Metal3 of each port's net, as the kit's layer connections join them."""
+    check_labels(cell, spec, rules, gds_path)
+    try:
+        extraction = extract_layout(cell.layout(), cell.name, rules)
+    except ExtractError as error:
+        raise LefError(f"{gds_path}: {error}") from None
+    for name in extraction.labelled():
+        joined = [port for port in name.split(",") if port in spec.port_order]
+        if len(joined) > 1:
+            raise LefError(f"the ports {' and '.join(joined)} of {cell.name} are one net in {gds_path}")
+
+    ports = {}
+    for name in spec.port_order:
+        net = extraction.net(name)
+        ports[name] = {metal: extraction.shapes(net, metal.lower()) for metal in METALS}
     return ports
 
 
-def obstruction_shapes(cell, rules):
+def obstruction_shapes(cell, rules, ports):
+    dbu = cell.layout().dbu
     obstructions = {}
     for metal in METALS:
-        drawn = polygons(cell, rules, f"{metal}.drawing")
-        rest = gdstk.boolean(drawn, polygons(cell, rules, f"{metal}.pin"), "not")
-        if rest:
-            obstructions[metal] = [shape(polygon) for polygon in rest]
+        pinned = db.Region()
+        for shapes in ports.values():
+            pinned += shapes[metal]
+        rest = (region(cell, rules, f"{metal}.drawing") - pinned).merged()
+        if not rest.is_empty():
+            obstructions[metal] = region_shapes(rest, dbu)
     return obstructions
 
 
-def pin_lef(port, shapes):
+def pin_lef(port, shapes, dbu):
     lines = [
         f"  PIN {port.name}",
         f"    DIRECTION {DIRECTIONS[port.direction]} ;",
@@ -174,9 +196,9 @@ def pin_lef(port, shapes):
         lines.append("    SHAPE ABUTMENT ;")
     lines.append("    PORT")
     for metal in METALS:
-        if metal in shapes:
+        if not shapes[metal].is_empty():
             lines.append(f"      LAYER {metal} ;")
-            lines += shape_lines(shapes[metal], "        ")
+            lines += shape_lines(region_shapes(shapes[metal], dbu), "        ")
     lines += ["    END", f"  END {port.name}"]
     return lines
 
@@ -193,10 +215,10 @@ def site_lef(template):
 
 def cell_lef(gds_path, cell_spec, template):
     rules = kit_rules()
-    cell = read_cell(gds_path, cell_spec.name)
+    layout, cell = read_cell(gds_path, cell_spec.name)
     width, height = cell_size(cell, rules, template, gds_path)
     ports = port_shapes(cell, cell_spec, rules, gds_path)
-    obstructions = obstruction_shapes(cell, rules)
+    obstructions = obstruction_shapes(cell, rules, ports)
 
     lines = [
         f"MACRO {cell_spec.name}",
@@ -208,7 +230,7 @@ def cell_lef(gds_path, cell_spec, template):
         f"  SITE {template.site_name} ;",
     ]
     for port in cell_spec.ports:
-        lines += pin_lef(port, ports[port.name])
+        lines += pin_lef(port, ports[port.name], cell.layout().dbu)
     if obstructions:
         lines.append("  OBS")
         for metal in METALS:

@@ -122,7 +122,8 @@ def cell_areas(gds_folder, names):
         if name not in CELLS:
             raise LibertyError(f"{name} is not a wevolt cell")
         path = Path(gds_folder) / f"{name}.gds"
-        width, height = cell_size(read_cell(path, name), rules, TEMPLATE, path)
+        layout, cell = read_cell(path, name)
+        width, height = cell_size(cell, rules, TEMPLATE, path)
         areas[name] = round(width * height / DATABASE_UNITS ** 2, 4)
     return areas
 
