@@ -7,7 +7,7 @@ import gdstk
 import pytest
 
 from wevolt import build
-from wevolt.router import Branch, Channel, Pin, RouteError, Routing, Trunk, dimensions, route
+from wevolt.router import Branch, Channel, Pin, RouteError, Routing, Trunk, dimensions, port_extent, read_channel, route
 from wevolt.rules import kit_rules
 from wevolt.schematic import read
 from wevolt.template import TEMPLATE
@@ -155,7 +155,7 @@ def test_port_net_with_one_pin_covers_two_routing_tracks(rules):
     (trunk,) = routing.trunks
     landing = rules("V1.a") / 2 + rules("V1.c1")
     crossings = [
-        x for x in (0.24 + 0.48 * k for k in range(30))
+        x for x in (TEMPLATE.m2_track_x(k) for k in range(30))
         if trunk.x0 <= x - landing + 1e-9 and x + landing <= trunk.x1 + 1e-9
     ]
     assert len(crossings) >= 2
@@ -164,10 +164,36 @@ def test_port_net_with_one_pin_covers_two_routing_tracks(rules):
 
 def test_port_landing_limit(rules):
     landing = rules("V1.a") / 2 + rules("V1.c1")
-    x_max = 0.72 + landing
+    x_max = TEMPLATE.m2_track_x(2) + landing
     assert route([bottom("Y", 0.3)], channel(x_max=x_max), rules, ports=("Y",)).trunks[0].x1 == x_max
     with pytest.raises(RouteError, match="cannot cover two Metal2 routing tracks"):
         route([bottom("Y", 0.3)], channel(x_max=x_max - rules.grid), rules, ports=("Y",))
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_port_trunk_widens_toward_the_nearer_landing(rules, side):
+    size = dimensions(rules)
+    pitch = TEMPLATE.site_width
+    centre = TEMPLATE.m2_track_x(10)
+
+    # a trunk over one landing, reaching a third of a pitch further on one side
+    x0, x1 = round(centre - size.trunk_end, 3), round(centre + size.trunk_end, 3)
+    if side > 0:
+        x1 = round(x1 + pitch / 3, 3)
+    else:
+        x0 = round(x0 - pitch / 3, 3)
+    extent = port_extent("Y", x0, x1, read_channel(channel(), size), size, TEMPLATE.m2_offset, pitch)
+    neighbour = TEMPLATE.m2_track_x(10 + side)
+    expected = (x0, round(neighbour + size.trunk_end, 3)) if side > 0 else (round(neighbour - size.trunk_end, 3), x1)
+    assert extent == expected
+
+
+def test_port_trunk_over_two_landings_is_kept(rules):
+    size = dimensions(rules)
+    x0 = round(TEMPLATE.m2_track_x(3) - size.trunk_end, 3)
+    x1 = round(TEMPLATE.m2_track_x(4) + size.trunk_end, 3)
+    extent = port_extent("Y", x0, x1, read_channel(channel(), size), size, TEMPLATE.m2_offset, TEMPLATE.site_width)
+    assert extent == (x0, x1)
 
 
 def test_same_side_pins_too_close(rules):

@@ -5,13 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from wevolt.rules import KIT, LAYER_TABLE, RULE_TABLE, RuleError, kit_rules, load
+from wevolt.rules import KIT, LAYER_TABLE, RULE_TABLE, TECHNOLOGY_LEF, RuleError, kit_rules, load
 
 
 @pytest.fixture
 def kit_copy(tmp_path):
     source = Path(os.environ["PDK_ROOT"]) / KIT
-    for relative in (RULE_TABLE, LAYER_TABLE):
+    for relative in (RULE_TABLE, LAYER_TABLE, TECHNOLOGY_LEF):
         target = tmp_path / KIT / relative
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(source / relative, target)
@@ -70,10 +70,39 @@ def test_missing_rule_table(kit_copy):
 
 
 @pytest.mark.parametrize("table, garble", [(RULE_TABLE, "not a table"), (RULE_TABLE, "half"),
-                                           (LAYER_TABLE, "not a layer file"), (LAYER_TABLE, "half")])
+                                           (LAYER_TABLE, "not a layer file"), (LAYER_TABLE, "half"),
+                                           (TECHNOLOGY_LEF, "not a LEF"), (TECHNOLOGY_LEF, "half")])
 def test_garbled_kit_table(kit_copy, table, garble):
     path = kit_copy / KIT / table
     text = path.read_text()
     path.write_text(text[: len(text) // 2] if garble == "half" else garble)
     with pytest.raises(RuleError, match=re.escape(path.name)):
+        load(pdk_root=str(kit_copy))
+
+
+def test_routing_tracks_of_the_technology_lef():
+    rules = kit_rules()
+    assert (rules.track("Metal1").direction, rules.track("Metal1").pitch, rules.track("Metal1").offset) == \
+        ("HORIZONTAL", 0.42, 0.0)
+    assert (rules.track("Metal2").direction, rules.track("Metal2").pitch, rules.track("Metal2").offset) == \
+        ("VERTICAL", 0.48, 0.0)
+    with pytest.raises(RuleError, match="routing layer Via1 is not in the kit's technology LEF"):
+        rules.track("Via1")
+
+
+def test_missing_technology_lef(kit_copy):
+    (kit_copy / KIT / TECHNOLOGY_LEF).unlink()
+    with pytest.raises(RuleError, match=re.escape(Path(TECHNOLOGY_LEF).name)):
+        load(pdk_root=str(kit_copy))
+
+
+@pytest.mark.parametrize("field", ["PITCH", "OFFSET", "DIRECTION"])
+def test_routing_layer_without_a_track_field_refused(kit_copy, field):
+    path = kit_copy / KIT / TECHNOLOGY_LEF
+    text = path.read_text()
+    block = text[text.index("LAYER Metal2\n"):text.index("END Metal2")]
+    garbled = re.sub(rf"^\s*{field}\s+\S+\s*;\n", "", block, count=1, flags=re.M)
+    assert garbled != block
+    path.write_text(text.replace(block, garbled))
+    with pytest.raises(RuleError, match="gives Metal2 no readable DIRECTION, PITCH and OFFSET"):
         load(pdk_root=str(kit_copy))

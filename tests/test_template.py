@@ -3,9 +3,9 @@ from dataclasses import fields
 import pytest
 
 from wevolt.rules import kit_rules
-from wevolt.template import SOURCES, TEMPLATE, Template, check, moved, violations
+from wevolt.template import CENTRED, CONTACTED, SOURCES, TEMPLATE, Template, check, from_kit, moved, violations
 
-STEP = 0.005
+STEP = kit_rules().grid
 base = TEMPLATE
 
 
@@ -39,10 +39,7 @@ def tgo_reach(r):
 # Each case gives the changes that put the template at the limit of one check when past is 0, and one
 # grid step beyond it when past is STEP. Checks on a whole track index have their own list below.
 LIMITS = {
-    "site_width: must equal": lambda r, past: {"site_width": 0.48 + past},
-    "track_pitch: must equal": lambda r, past: {"track_pitch": 0.42 + past},
     "row_height: is not a whole number": lambda r, past: {"row_height": 22 * base.track_pitch + past},
-    "m2_offset: Metal2 tracks": lambda r, past: {"m2_offset": base.site_width / 2 + past},
     "rail_width: below M1.a": lambda r, past: {"rail_width": r("M1.a") - past},
     "vddh_width: below Mn.a": lambda r, past: {"vddh_width": max(r("Mn.a"), r("Vn.a") + 2 * r("Vn.c1")) - past},
     "pin_tracks: the lowest pin track": lambda r, past: {
@@ -117,10 +114,6 @@ LIMITS = {
     "side_column: PMOS pSD": lambda r, past: {"side_column": r("pSD.b") / 2 - r("pSD.d1") - past},
     "tgo_inset: TGO.e": lambda r, past: {"tgo_inset": r("TGO.e") / 2 - past},
     "tgo_inset: TGO.b": lambda r, past: {"tgo_inset": base.side_column + r("TGO.b") - past},
-    "hv_inset: TGO.a": lambda r, past: {"hv_inset": base.tgo_inset + r("TGO.a") - past},
-    "ring_contact_reach: longer than LU.d": lambda r, past: {
-        "ring_contact_reach": min(r("LU.d"), r("LU.d1")) + past},
-    "storage_spacing: below": lambda r, past: {"storage_spacing": 2.0 - past},
 }
 
 STEPS = {
@@ -152,7 +145,9 @@ def test_just_past_the_limit(expected):
 def test_at_the_limit(expected):
     found = found_with(LIMITS[expected](kit_rules(), 0.0))
     assert not any(line.startswith(expected) for line in found)
-    assert not any("grid" in line for line in found)
+
+    # a limit may leave a contacted span with its middle between grid points, which is refused on its own
+    assert not any("grid" in line and ": the middle of " not in line for line in found)
 
 
 @pytest.mark.parametrize("expected", STEPS)
@@ -161,20 +156,50 @@ def test_one_track_off(expected):
 
 
 @pytest.mark.parametrize("field, value, shown", [
-    ("storage_spacing", 2.002, 2.002),
+    ("guard_column", 0.302, 0.302),
     ("lv_nmos", (0.481, 1.915), 0.481),
     ("row_height", 9.2401, 9.2401),
 ])
 def test_off_grid_refused(field, value, shown):
     found = violations(moved(TEMPLATE, **{field: value}), kit_rules())
-    assert f"{field}: {shown} is off the 0.005 um grid" in found
+    assert f"{field}: {shown} is off the {STEP} um grid" in found
+
+
+@pytest.mark.parametrize("field", CENTRED)
+@pytest.mark.parametrize("steps, refused", [(1, True), (2, False)])
+def test_centred_width_whose_half_is_off_grid_refused(field, steps, refused):
+    value = round(getattr(base, field) + steps * STEP, 3)
+    found = violations(moved(TEMPLATE, **{field: value}), kit_rules())
+    assert any(line.startswith(f"{field}: half of {value} um is off the") for line in found) == refused
+
+
+def test_rail_of_0_435_um_refused():
+    found = violations(moved(TEMPLATE, rail_width=0.435), kit_rules())
+    assert "rail_width: half of 0.435 um is off the 0.005 um grid, so it cannot be drawn about its centre line" \
+        in found
+
+
+@pytest.mark.parametrize("field", CONTACTED)
+@pytest.mark.parametrize("steps, refused", [(1, True), (2, False)])
+def test_contacted_span_whose_middle_is_off_grid_refused(field, steps, refused):
+    low, high = getattr(base, field)
+    span = (low, round(high + steps * STEP, 3))
+    found = violations(moved(TEMPLATE, **{field: span}), kit_rules())
+    assert any(line.startswith(f"{field}: the middle of") for line in found) == refused
+
+
+def test_pitches_and_offset_come_from_the_technology_lef():
+    r = kit_rules()
+    assert (base.site_width, base.track_pitch, base.m2_offset) == (
+        r.track("Metal2").pitch, r.track("Metal1").pitch, r.track("Metal2").offset)
+    assert from_kit(r) == TEMPLATE
 
 
 def test_check_lists_the_fields():
-    template = moved(TEMPLATE, storage_spacing=1.995, side_column=0.145)
+    template = moved(TEMPLATE, guard_column=0.25, side_column=0.145)
     with pytest.raises(ValueError) as error:
         check(template, kit_rules())
-    assert "storage_spacing" in str(error.value) and "side_column" in str(error.value)
+    assert "guard_column" in str(error.value) and "side_column" in str(error.value)
 
 
 def test_moved_leaves_the_shipped_template():

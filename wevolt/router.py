@@ -4,14 +4,11 @@ from numbers import Real
 
 import gdstk
 
+from .template import TEMPLATE
+
 DECIMALS = 3
 TOLERANCE = 1e-6
 SIDES = ("bottom", "top")
-
-# The block router's vertical Metal2 tracks, in cell coordinates; a port trunk
-# must offer it a Via1 landing on two of them.
-ROUTING_OFFSET = 0.24
-ROUTING_PITCH = 0.48
 
 
 class RouteError(Exception):
@@ -324,7 +321,7 @@ def check_pin_spacing(nets, size):
                 )
 
 
-def trunk_extent(net, net_pins, port, channel, size):
+def trunk_extent(net, net_pins, port, channel, size, template=TEMPLATE):
     xs = [pin.x for pin in net_pins]
     x0 = fixed(min(xs) - size.trunk_end)
     x1 = fixed(max(xs) + size.trunk_end)
@@ -347,17 +344,18 @@ def trunk_extent(net, net_pins, port, channel, size):
             raise RouteError(f"the channel is too narrow for the minimum-area trunk of net {net}")
 
     if port:
-        x0, x1 = port_extent(net, x0, x1, channel, size)
+        x0, x1 = port_extent(net, x0, x1, channel, size, template.m2_offset, template.site_width)
     return x0, x1
 
 
-def port_extent(net, x0, x1, channel, size):
+def port_extent(net, x0, x1, channel, size, offset, pitch):
+    """The trunk of a port widened, as little as it can be, to offer Via1 landings on two Metal2 tracks."""
     def landing(k):
-        centre = ROUTING_OFFSET + k * ROUTING_PITCH
+        centre = offset + k * pitch
         return fixed(centre - size.trunk_end), fixed(centre + size.trunk_end)
 
-    first = math.ceil((channel.x_min + size.trunk_end - ROUTING_OFFSET) / ROUTING_PITCH - TOLERANCE)
-    last = math.floor((channel.x_max - size.trunk_end - ROUTING_OFFSET) / ROUTING_PITCH + TOLERANCE)
+    first = math.ceil((channel.x_min + size.trunk_end - offset) / pitch - TOLERANCE)
+    last = math.floor((channel.x_max - size.trunk_end - offset) / pitch + TOLERANCE)
     covered = [
         k for k in range(first, last + 1)
         if landing(k)[0] >= x0 - TOLERANCE and landing(k)[1] <= x1 + TOLERANCE
@@ -373,7 +371,7 @@ def port_extent(net, x0, x1, channel, size):
     if not choices:
         raise RouteError(
             f"the trunk of port net {net} cannot cover two Metal2 routing tracks "
-            f"(x = {ROUTING_OFFSET} + {ROUTING_PITCH}k) within the channel {channel.x_min:.3f}..{channel.x_max:.3f}"
+            f"(x = {offset} + {pitch}k) within the channel {channel.x_min:.3f}..{channel.x_max:.3f}"
         )
     return min(choices)[2]
 

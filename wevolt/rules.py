@@ -8,6 +8,7 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 LAYER_TABLE = "libs.tech/klayout/tech/sg13g2.lyp"
+TECHNOLOGY_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 # The kit's table keeps one latch-up extension value for the NWell tie and
 # the substrate tie; its extra deck states the same 6.00 um for LU.d1.
@@ -19,10 +20,18 @@ class RuleError(Exception):
 
 
 @dataclass(frozen=True)
+class Track:
+    direction: str
+    pitch: float
+    offset: float
+
+
+@dataclass(frozen=True)
 class Rules:
     kit_root: Path
     values: dict
     layers: dict
+    tracks: dict
 
     def __call__(self, name):
         key = ALIASES.get(name, name).replace(".", "_")
@@ -37,6 +46,11 @@ class Rules:
         if name not in self.layers:
             raise RuleError(f"layer {name} is not in the kit's layer table {self.kit_root / LAYER_TABLE}")
         return self.layers[name]
+
+    def track(self, name):
+        if name not in self.tracks:
+            raise RuleError(f"routing layer {name} is not in the kit's technology LEF {self.kit_root / TECHNOLOGY_LEF}")
+        return self.tracks[name]
 
     @property
     def grid(self):
@@ -94,9 +108,34 @@ def read_layer_table(path):
     return layers
 
 
+def read_tracks(path):
+    """Direction, pitch and offset of each routing layer of a technology LEF."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RuleError(f"cannot read the technology LEF {path}: {error}") from None
+    if not re.search(r"^END LIBRARY\s*$", text, re.M):
+        raise RuleError(f"the technology LEF {path} has no END LIBRARY, so it is cut short")
+    tracks = {}
+    for match in re.finditer(r"^LAYER\s+(\S+)\s*\n(.*?)^END\s+\1\s*$", text, re.M | re.S):
+        name, body = match.groups()
+        fields = dict(re.findall(r"^\s*(TYPE|DIRECTION|PITCH|OFFSET)\s+(\S+)\s*;", body, re.M))
+        if fields.get("TYPE") != "ROUTING":
+            continue
+        try:
+            tracks[name] = Track(fields["DIRECTION"], float(fields["PITCH"]), float(fields["OFFSET"]))
+        except (KeyError, ValueError):
+            raise RuleError(f"the technology LEF {path} gives {name} no readable DIRECTION, PITCH and "
+                            f"OFFSET") from None
+    if "Metal1" not in tracks:
+        raise RuleError(f"the technology LEF {path} has no routing layer Metal1")
+    return tracks
+
+
 def load(kit=KIT, pdk_root=None):
     root = kit_root(kit, pdk_root)
-    return Rules(root, read_rule_table(root / RULE_TABLE), read_layer_table(root / LAYER_TABLE))
+    return Rules(root, read_rule_table(root / RULE_TABLE), read_layer_table(root / LAYER_TABLE),
+                 read_tracks(root / TECHNOLOGY_LEF))
 
 
 _cache = {}

@@ -30,15 +30,12 @@ class Template:
     gate_contact_gap: float
     device_inset: float
     nmos_inset: float
-    hv_inset: float
     well_overhang: float
     psd_overhang: float
     tgo_inset: float
     island_inset: float
     guard_inset: float
     guard_column: float
-    ring_contact_reach: float
-    storage_spacing: float
 
     def track_y(self, index):
         return round(index * self.track_pitch, 3)
@@ -50,13 +47,14 @@ class Template:
     def m2_track_x(self, index):
         return round(self.m2_offset + index * self.site_width, 3)
 
+    def site_centre_x(self, index):
+        return round((index + 0.5) * self.site_width, 3)
 
-TEMPLATE = Template(
+
+# drawn values; the pitches and the offset come from the technology LEF
+DRAWN = dict(
     site_name="wevolt_site",
-    site_width=0.48,
     row_height=9.24,
-    track_pitch=0.42,
-    m2_offset=0.24,
     rail_width=0.44,
     vddh_track=11,
     vddh_width=0.40,
@@ -77,16 +75,25 @@ TEMPLATE = Template(
     gate_contact_gap=0.21,
     device_inset=0.36,
     nmos_inset=0.46,
-    hv_inset=0.70,
     well_overhang=0.24,
     psd_overhang=0.03,
     tgo_inset=0.43,
     island_inset=2.04,
     guard_inset=0.48,
     guard_column=0.30,
-    ring_contact_reach=6.0,
-    storage_spacing=2.00,
 )
+
+# widths drawn about a centre line, and spans contacted along their middle
+CENTRED = ("rail_width", "vddh_width", "guard_column")
+CONTACTED = ("inner_ptap", "inner_ntap", "top_ntap", "guard_strip")
+
+
+def from_kit(rules):
+    metal1, metal2 = rules.track("Metal1"), rules.track("Metal2")
+    return Template(site_width=metal2.pitch, track_pitch=metal1.pitch, m2_offset=metal2.offset, **DRAWN)
+
+
+TEMPLATE = from_kit(kit_rules())
 
 # rule names behind each value, for doc/template.rst and the tests
 SOURCES = {
@@ -94,7 +101,7 @@ SOURCES = {
     "site_width": "Metal2 pitch of the kit's technology LEF",
     "row_height": "22 Metal1 tracks; both rings, the well band and the channel",
     "track_pitch": "Metal1 pitch of the kit's technology LEF",
-    "m2_offset": "site centres",
+    "m2_offset": "Metal2 offset of the kit's technology LEF",
     "rail_width": "M1.a; the kit's rail width",
     "vddh_track": "track that maps onto itself when a row is flipped",
     "vddh_width": "Mn.a, Vn.a, Vn.c1",
@@ -115,15 +122,12 @@ SOURCES = {
     "gate_contact_gap": "Cnt.e, M1.b, M1.c1",
     "device_inset": "Act.b, pSD.c, pSD.d1",
     "nmos_inset": "pSD.a of the side column's pSD, pSD.d",
-    "hv_inset": "TGO.a from the ThickGateOx inset",
     "well_overhang": "NW.e",
     "psd_overhang": "pSD.c1",
     "tgo_inset": "TGO.e between neighbours and mirrored rows",
     "island_inset": "NW.b1 plus the neighbour's well overhang",
     "guard_inset": "NW.f from the neighbour's well overhang",
     "guard_column": "Cnt.a, Cnt.c",
-    "ring_contact_reach": "LU.d, LU.d1",
-    "storage_spacing": "the library's own hardening rule",
 }
 
 
@@ -142,20 +146,28 @@ def violations(template=TEMPLATE, rules=None):
             found.append(f"{field}: {text}")
 
     # grid
+    def on_grid(number):
+        steps = number / r.grid
+        return abs(steps - round(steps)) < 1e-6
+
     for item in fields(t):
         value = getattr(t, item.name)
         values = value if isinstance(value, tuple) else (value,)
         for number in values:
             if isinstance(number, float):
-                steps = number / r.grid
-                need(abs(steps - round(steps)) < 1e-6, item.name, f"{number} is off the {r.grid} um grid")
+                need(on_grid(number), item.name, f"{number} is off the {r.grid} um grid")
+    for name in CENTRED:
+        value = getattr(t, name)
+        need(on_grid(value / 2), name, f"half of {value} um is off the {r.grid} um grid, so it cannot be drawn "
+                                       f"about its centre line")
+    for name in CONTACTED:
+        low, high = getattr(t, name)
+        need(on_grid((low + high) / 2), name, f"the middle of {low} to {high} is off the {r.grid} um grid, so "
+                                              f"its contacts cannot be centred")
 
     # rows and tracks
-    need(abs(t.site_width - 0.48) < eps, "site_width", "must equal the kit's Metal2 pitch of 0.48 um")
-    need(abs(t.track_pitch - 0.42) < eps, "track_pitch", "must equal the kit's Metal1 pitch of 0.42 um")
     tracks = t.row_height / t.track_pitch
     need(abs(tracks - round(tracks)) < eps, "row_height", "is not a whole number of Metal1 tracks")
-    need(abs(t.m2_offset - t.site_width / 2) < eps, "m2_offset", "Metal2 tracks must sit on site centres")
     need(t.rail_width >= r("M1.a") - eps, "rail_width", "below M1.a")
     need(abs(2 * t.track_y(t.vddh_track) - t.row_height) < eps, "vddh_track",
          "does not map onto itself when the row is flipped")
@@ -256,10 +268,6 @@ def violations(template=TEMPLATE, rules=None):
          "PMOS pSD of neighbours closer than pSD.b")
     need(2 * t.tgo_inset >= r("TGO.e") - eps, "tgo_inset", "TGO.e between neighbours")
     need(t.tgo_inset - t.side_column >= r("TGO.b") - eps, "tgo_inset", "TGO.b to the side column")
-    need(t.hv_inset - t.tgo_inset >= r("TGO.a") - eps, "hv_inset", "TGO.a")
-    need(t.ring_contact_reach <= r("LU.d") + eps and t.ring_contact_reach <= r("LU.d1") + eps,
-         "ring_contact_reach", "longer than LU.d or LU.d1")
-    need(t.storage_spacing >= 2.0 - eps, "storage_spacing", "below the hardening rule of 2.00 um")
     return found
 
 

@@ -1,6 +1,6 @@
 import math
 
-from ..devices import Canvas, DeviceError, snap, spread
+from ..devices import Canvas, snap
 from ..template import TEMPLATE
 
 
@@ -19,7 +19,7 @@ def site_contacts(canvas, x0, x1, y, template=TEMPLATE):
     count = 0
     index = 0
     while True:
-        x = template.m2_track_x(index)
+        x = template.site_centre_x(index)
         index += 1
         if x + half > x1 - r("Cnt.c") + 1e-9:
             break
@@ -161,15 +161,12 @@ def thick_oxide(canvas, placed, low, high, template=TEMPLATE):
     return snap(x0), snap(y0), snap(x1), snap(y1)
 
 
-def port_trunk(canvas, trunk, rules=None):
+def port_trunk(canvas, trunk, template=TEMPLATE):
     r = canvas.rules
+    low, high = (template.track_y(index) for index in template.pin_tracks)
+    if not low - 1e-9 <= trunk.y <= high + 1e-9:
+        raise CellError(f"{canvas.cell.name}: the pin {trunk.net} lies at y = {trunk.y}, off the pin tracks "
+                        f"{template.pin_tracks[0]} to {template.pin_tracks[1]}")
     half = (r("V1.a") + 2 * r("V1.c")) / 2
     canvas.rect("Metal1.pin", trunk.x0, trunk.y - half, trunk.x1, trunk.y + half)
     canvas.label("Metal1.text", trunk.net, (trunk.x0 + trunk.x1) / 2, trunk.y)
-
-
-def spread_or_fail(low, high, size, pitch):
-    try:
-        return spread(low, high, size, pitch)
-    except DeviceError as error:
-        raise CellError(str(error)) from None

@@ -26,8 +26,8 @@ def _blocks(canvas, contacted, template=TEMPLATE):
     if site_contacts(canvas, 0, width, top_row, t) == 0:
         raise CellError(f"{canvas.cell.name}: the ntap1 block holds no contact")
     index = 0
-    while t.m2_track_x(index) + strap <= width - r("M1.b") / 2 + 1e-9:
-        x = t.m2_track_x(index)
+    while t.site_centre_x(index) + strap <= width - r("M1.b") / 2 + 1e-9:
+        x = t.site_centre_x(index)
         index += 1
         if contacted:
             canvas.contact_column(x, t.lower_ring_half + r("Cnt.b"), ptap_top - r("Cnt.c"))
