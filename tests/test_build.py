@@ -1,4 +1,3 @@
-import json
 import shutil
 import subprocess
 import sys
@@ -154,8 +153,7 @@ def test_hv_pmos_gate_below_gat_a4_refused(capsys, tmp_path, schematics, r, step
 
 
 def test_good_build_writes_each_cell(built):
-    assert sorted(path.name for path in built.iterdir()) == sorted(
-        [f"{UP}.gds", f"{TAP}.gds", f"{FILL}.gds", f"{UP}.nodes.json"])
+    assert sorted(path.name for path in built.iterdir()) == sorted([f"{UP}.gds", f"{TAP}.gds", f"{FILL}.gds"])
     for name in PORTS:
         assert top_cell(built / f"{name}.gds").name == name
 
@@ -183,19 +181,3 @@ def test_up_shifter_port_metals(built, r):
         for label in cell.get_labels(depth=0, layer=layer, texttype=texttype):
             by_text[label.text] = metal
     assert by_text == {"A": "Metal1", "Y": "Metal1", "VDD": "Metal1", "VSS": "Metal1", "VDDH": "Metal3"}
-
-
-def test_storage_node_probes(built, r):
-    probes = json.loads((built / f"{UP}.nodes.json").read_text())
-    assert set(probes) == {"X", "XB"}
-    activ = polygons(top_cell(built / f"{UP}.gds"), r, "Activ.drawing")
-    for net, points in probes.items():
-        assert points, net
-        for point in points:
-            assert len(point) == 2
-            assert gdstk.inside([tuple(point)], activ)[0], (net, point)
-
-
-def test_support_cells_write_no_probes(built):
-    assert not (built / f"{TAP}.nodes.json").exists()
-    assert not (built / f"{FILL}.nodes.json").exists()

@@ -1,22 +1,38 @@
 import importlib.util
-import json
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-import gdstk
+import klayout.db as db
 import pytest
 
 from wevolt import build
+from wevolt.extract import identify, read_layout
+from wevolt.measure import spacing
 from wevolt.rules import kit_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "spacing.py"
+CELLS = ROOT / "cells"
 CELL = "wevolt_upshift_1"
 CASE = "wevolt_case"
 LIMIT = 2.0
 STEP = 0.005
+GATE = 0.13
+
+# the form that Magic writes for the sign-off, cut down to the latch
+MAGIC = f"""* {CELL}, extracted by Magic
+.subckt {CELL} A Y VDD VDDH VSS
+X2 VSS a_n xb VSS sg13_hv_nmos ad=0.1805p pd=1.33u as=0.323p ps=2.58u w=0.95u l=0.45u pre_layout=0
+X3 VSS A x VSS sg13_hv_nmos ad=0.1805p pd=1.33u as=0.1805p ps=1.33u w=0.95u l=0.45u pre_layout=0
+X9 xb x VDDH VDDH sg13_hv_pmos ad=0.153p pd=1.58u as=0.153p ps=1.58u w=0.45u l=0.4u pre_layout=0
+X12 x xb VDDH VDDH sg13_hv_pmos ad=0.153p pd=1.58u as=0.153p ps=1.58u w=0.45u l=0.4u pre_layout=0
+X5 Y x VSS VSS sg13_hv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.45u pre_layout=0
+Cw26 x xb 1.30327e-15
+.ends {CELL}
+"""
 
 
 def load_bench():
@@ -26,66 +42,96 @@ def load_bench():
     return module
 
 
-spacing = load_bench()
+bench = load_bench()
 
 
-def write_netlist(path, cells, nets=("x", "xb")):
-    lines = []
-    for cell in cells:
-        lines.append(f".subckt {cell} A Y VDD VDDH VSS")
-        for index, net in enumerate(nets):
-            lines.append(f"X{index} {net} A VSS VSS sg13_hv_nmos w=0.95u l=0.45u")
-        lines.append(".ends")
-    path.write_text("\n".join(lines) + "\n")
+def write_netlist(path, text=MAGIC):
+    path.write_text(text)
     return path
 
 
-def run_bench(folder, *cells, netlist=None):
-    if netlist is None:
-        netlist = write_netlist(Path(folder) / "extracted.spice", cells)
-    return subprocess.run([sys.executable, str(BENCH), "--netlist", str(netlist), str(folder), *cells], cwd=ROOT,
-                          capture_output=True, text=True)
+def run_bench(capsys, gds_dir, *cells, netlist, schematics=CELLS):
+    code = bench.main(["--netlist", str(netlist), "--cells", str(schematics), str(gds_dir), *cells])
+    output = capsys.readouterr()
+    return code, output.out, output.err
 
 
-def figure(result, cell):
-    assert result.returncode == 0, result.stderr
-    name = spacing.figure_name(cell)
-    values = [line.split("=", 1)[1].strip() for line in result.stdout.splitlines() if line.startswith(f"{name} =")]
-    assert len(values) == 1, result.stdout
+def figure(outcome, cell):
+    code, out, err = outcome
+    assert code == 0, err
+    name = bench.figure_name(cell)
+    values = [line.split("=", 1)[1].strip() for line in out.splitlines() if line.startswith(f"{name} =")]
+    assert len(values) == 1, out
     return values[0]
 
 
-def centre(box):
-    return [round((box[0] + box[2]) / 2, 3), round((box[1] + box[3]) / 2, 3)]
+def assert_fails(outcome, words):
+    code, out, err = outcome
+    assert code == 1
+    assert words in err, err
+    assert err.startswith("error: ")
+    assert "_nodes_um" not in out
 
 
-def write_case(folder, activ, probes, gates=(), cell=CASE, name=None):
+def case_netlist(folder, cell=CASE):
+    return write_netlist(folder / "extracted.spice", f".subckt {cell} X XB\nM0 x G x B sg13_lv_nmos\n"
+                                                     f"M1 xb G xb B sg13_lv_nmos\n.ends\n")
+
+
+def write_case(folder, devices, cell=CASE, name=None):
+    """A cell of single-gate NMOS, each given as (Activ box in um, net left of the gate, net right of it).
+
+    X joins on a Metal1 rail above the devices and XB on a Metal2 rail below them, each labelled, and the
+    matching schematic goes beside the GDS.
+    """
     r = kit_rules()
-    library = gdstk.Library("case", unit=1e-6, precision=5e-9)
-    top = library.new_cell(cell)
+    layout = db.Layout()
+    layout.dbu = 0.005
+    top = layout.create_cell(cell)
 
     def add(layer, box):
-        number, datatype = r.layer(layer)
-        top.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=datatype))
+        top.shapes(layout.layer(*r.layer(layer))).insert(db.DBox(*box))
 
-    for box in activ:
-        add("Activ.drawing", box)
-    for box in gates:
-        add("GatPoly.drawing", box)
-    boxes = list(activ) + list(gates)
-    add("prBoundary.boundary", (min(box[0] for box in boxes) - 1, min(box[1] for box in boxes) - 1,
-                                max(box[2] for box in boxes) + 1, max(box[3] for box in boxes) + 1))
+    boxes = [box for box, _, _ in devices]
+    left, right = min(box[0] for box in boxes), max(box[2] for box in boxes)
+    rail_x, rail_xb = max(box[3] for box in boxes) + 1, min(box[1] for box in boxes) - 1
+    add("Metal1.drawing", (left, rail_x, right, rail_x + 0.2))
+    add("Metal2.drawing", (left, rail_xb - 0.2, right, rail_xb))
+    top.shapes(layout.layer(*r.layer("Metal1.text"))).insert(db.DText("X", left + 0.1, rail_x + 0.1))
+    top.shapes(layout.layer(*r.layer("Metal2.text"))).insert(db.DText("XB", left + 0.1, rail_xb - 0.1))
 
-    name = name or cell
-    library.write_gds(str(folder / f"{name}.gds"))
-    text = probes if isinstance(probes, str) else json.dumps(probes)
-    (folder / f"{name}.nodes.json").write_text(text)
+    lines = [f".SUBCKT {cell} X XB"]
+    for index, ((x0, y0, x1, y1), first, second) in enumerate(devices):
+        middle, height = round((x0 + x1) / 2, 3), round((y1 + y0) / 2, 3)
+        gate = (round(middle - GATE / 2, 3), round(middle + GATE / 2, 3))
+        add("Activ.drawing", (x0, y0, x1, y1))
+        add("GatPoly.drawing", (gate[0], y0 - 0.2, gate[1], y1 + 0.2))
+
+        # contacts, pads and rail spurs
+        for net, (low, high) in ((first, (x0, gate[0])), (second, (gate[1], x1))):
+            centre = round((low + high) / 2, 3)
+            add("Cont.drawing", (centre - 0.04, height - 0.04, centre + 0.04, height + 0.04))
+            add("Metal1.drawing", (low, y0, high, y1))
+            if net == "X":
+                add("Metal1.drawing", (centre - 0.05, y1, centre + 0.05, rail_x))
+            else:
+                add("Via1.drawing", (centre - 0.04, y0 + 0.06, centre + 0.04, y0 + 0.14))
+                add("Metal2.drawing", (centre - 0.05, rail_xb, centre + 0.05, y0 + 0.2))
+        lines.append(f"M{index} {second} G{index} {first} B sg13_lv_nmos w={y1 - y0:g}u l={GATE}u ng=1")
+    lines.append(".ENDS")
+
+    layout.write(str(folder / f"{name or cell}.gds"))
+    (folder / "cells").mkdir(exist_ok=True)
+    (folder / "cells" / f"{cell}.cdl").write_text("\n".join(lines) + "\n")
     return folder
 
 
 def write_pieces(folder, x_boxes, xb_boxes):
-    probes = {"X": [centre(box) for box in x_boxes], "XB": [centre(box) for box in xb_boxes]}
-    return write_case(folder, list(x_boxes) + list(xb_boxes), probes)
+    return write_case(folder, [(box, "X", "X") for box in x_boxes] + [(box, "XB", "XB") for box in xb_boxes])
+
+
+def run_case(capsys, folder, cell=CASE):
+    return run_bench(capsys, folder, cell, netlist=case_netlist(folder, cell), schematics=folder / "cells")
 
 
 def box_distance(first, second):
@@ -97,15 +143,30 @@ def box_distance(first, second):
 @pytest.fixture(scope="module")
 def real_gds(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    assert build.main(["--cells", str(ROOT / "cells"), "--out", str(folder), CELL]) == 0
+    assert build.main(["--cells", str(CELLS), "--out", str(folder), CELL]) == 0
     return folder
 
 
-def test_real_cell_meets_the_limit(real_gds):
-    assert float(figure(run_bench(real_gds, CELL), CELL)) >= LIMIT
+@pytest.fixture(scope="module")
+def real_netlist(tmp_path_factory):
+    return write_netlist(tmp_path_factory.mktemp("netlist") / "extracted.spice")
 
 
-def test_real_cell_matches_the_hand_calculation(real_gds):
+@pytest.fixture(scope="module")
+def real_figure(real_gds, real_netlist):
+    result = subprocess.run([sys.executable, str(BENCH), "--netlist", str(real_netlist), str(real_gds), CELL],
+                            cwd=ROOT, capture_output=True, text=True)
+    return figure((result.returncode, result.stdout, result.stderr), CELL)
+
+
+# the real cell
+
+
+def test_real_cell_meets_the_limit(real_figure):
+    assert float(real_figure) >= LIMIT
+
+
+def test_real_cell_matches_the_hand_calculation(real_figure):
     r = kit_rules()
     end = r("Cnt.c") + r("Cnt.a") + r("Cnt.f")
     inner = r("Cnt.a") + 2 * r("Cnt.f")
@@ -125,73 +186,106 @@ def test_real_cell_matches_the_hand_calculation(real_gds):
     nmos_pair = nmos_length + end + gap + mn3 + gap + end + nmos_length
     by_hand = min(pmos_pair, nmos_pair)
     assert by_hand == pytest.approx(3.02, abs=1e-6)
-
-    # the same from the generator's placement, each drain column spreading Cnt.a / 2 + Cnt.f to the gate
-    # on either side or to the Activ end, over every pair across the two bands as well
-    canvas = build.draw(CELL, ROOT / "cells")
-    reach = r("Cnt.a") / 2 + r("Cnt.f")
-    drains = {"X": [], "XB": []}
-    for item in canvas.placed["nmos"] + canvas.placed["pmos"]:
-        for x, net in item.columns:
-            if net in drains:
-                drains[net].append((max(item.x0, x - reach), item.y0, min(item.x1, x + reach), item.y1))
-    placed = min(box_distance(first, second) for first in drains["X"] for second in drains["XB"])
-    assert placed == pytest.approx(by_hand, abs=1e-6)
-
-    measured = float(figure(run_bench(real_gds, CELL), CELL))
-    assert measured == pytest.approx(by_hand, abs=0.01)
+    assert float(real_figure) == pytest.approx(by_hand, abs=0.01)
 
 
-def test_measure_reads_the_real_cell(real_gds):
-    assert spacing.measure(real_gds, CELL, ROOT / "cells" / f"{CELL}.cdl") >= LIMIT
+def test_real_cell_in_the_module(real_gds):
+    value = spacing.node_spacing(real_gds / f"{CELL}.gds", CELL, CELLS / f"{CELL}.cdl")
+    assert value == pytest.approx(3.02, abs=1e-6)
 
 
-def test_storage_terminals_of_the_schematic():
-    assert spacing.storage_terminals(ROOT / "cells" / f"{CELL}.cdl", CELL) == {"X": 2, "XB": 2}
+def test_real_cell_prints_one_figure(real_gds, real_netlist, capsys):
+    code, out, err = run_bench(capsys, real_gds, CELL, netlist=real_netlist)
+    assert code == 0, err
+    assert out.splitlines() == ["upshift_1_nodes_um = 3.02"]
+    assert err == ""
 
 
-def test_storage_terminals_read_continuation_lines(tmp_path):
-    path = tmp_path / "extracted.spice"
-    path.write_text(".subckt cell A Y\nX0 x A VSS VSS\n+ sg13_hv_nmos w=1u l=0.45u\nX1 VSS A xb VSS sg13_hv_nmos\n.ends\n")
-    assert spacing.storage_terminals(path, "cell") == {"X": 1, "XB": 1}
+def test_bridge_from_x_to_xb_fails(real_gds, real_netlist, capsys, tmp_path):
+    # a Metal1 bridge across the gap between the facing X and XB wires joins the two storage nodes
+    extraction = read_layout(real_gds / f"{CELL}.gds", CELL)
+    nets = identify(extraction, CELLS / f"{CELL}.cdl")
+    x_metal, xb_metal = (extraction.shapes(nets[name], "metal1") for name in ("X", "XB"))
+    width = round(0.2 / extraction.dbu)
+    pairs = [(first.bbox(), second.bbox()) for first in x_metal.each() for second in xb_metal.each()]
+    facing = [(first, second) for first, second in pairs
+              if min(first.right, second.right) - max(first.left, second.left) >= width]
+    first, second = min(facing, key=lambda pair: max(pair[0].bottom - pair[1].top, pair[1].bottom - pair[0].top))
+    left = max(first.left, second.left)
+    gap = db.Box(left, min(first.top, second.top), left + width, max(first.bottom, second.bottom))
+
+    layout = db.Layout()
+    layout.read(str(real_gds / f"{CELL}.gds"))
+    metal1 = layout.layer(*kit_rules().layer("Metal1.drawing"))
+    assert (db.Region(layout.cell(CELL).begin_shapes_rec(metal1)) & db.Region(gap)).is_empty()
+    layout.cell(CELL).shapes(metal1).insert(gap.enlarged(0, width))
+    layout.write(str(tmp_path / f"{CELL}.gds"))
+    assert_fails(run_bench(capsys, tmp_path, CELL, netlist=real_netlist), "does not join the devices")
 
 
-def test_merged_storage_nodes_fail(tmp_path):
-    # a layout that joins X and XB extracts to one net, so the spacing means nothing
-    path = write_netlist(tmp_path / "extracted.spice", [CELL], nets=("x", "x"))
-    with pytest.raises(spacing.SpacingError, match="net XB"):
-        spacing.storage_terminals(path, CELL)
+def test_missing_gds_fails(tmp_path, real_netlist, capsys):
+    assert_fails(run_bench(capsys, tmp_path, CELL, netlist=real_netlist), "no such layout file")
 
 
-def test_a_netlist_without_the_cell_fails(tmp_path):
-    path = write_netlist(tmp_path / "extracted.spice", ["other"])
-    with pytest.raises(spacing.SpacingError, match=f"no subcircuit {CELL}"):
-        spacing.storage_terminals(path, CELL)
+def test_garbled_gds_fails(tmp_path, real_gds, real_netlist, capsys):
+    data = (real_gds / f"{CELL}.gds").read_bytes()
+    (tmp_path / f"{CELL}.gds").write_bytes(data[:len(data) // 2])
+    assert_fails(run_bench(capsys, tmp_path, CELL, netlist=real_netlist), "cannot read the layout")
 
 
-def test_a_missing_netlist_fails(tmp_path, real_gds):
-    result = run_bench(real_gds, CELL, netlist=tmp_path / "none.spice")
-    assert result.returncode != 0
-    assert "no such netlist" in result.stderr
-    assert "_nodes_um" not in result.stdout
+def test_missing_schematic_fails(tmp_path, real_gds, real_netlist, capsys):
+    outcome = run_bench(capsys, real_gds, CELL, netlist=real_netlist, schematics=tmp_path)
+    assert_fails(outcome, "cannot read the schematic")
 
 
-def test_the_netlist_option_is_required(real_gds):
-    result = subprocess.run([sys.executable, str(BENCH), str(real_gds), CELL], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "--netlist" in result.stderr
+def test_schematic_of_another_cell_fails(tmp_path, real_gds, real_netlist, capsys):
+    shutil.copy(CELLS / "wevolt_tap.cdl", tmp_path / f"{CELL}.cdl")
+    outcome = run_bench(capsys, real_gds, CELL, netlist=real_netlist, schematics=tmp_path)
+    assert_fails(outcome, f"describes wevolt_tap, not the layout's cell {CELL}")
 
 
-def test_pieces_at_the_limit_pass(tmp_path):
+def test_schematic_without_the_storage_nodes_fails(tmp_path, real_gds, real_netlist, capsys):
+    text = (CELLS / f"{CELL}.cdl").read_text()
+    (tmp_path / f"{CELL}.cdl").write_text(text.replace(" XB ", " XN ").replace(" XB\n", " XN\n"))
+    outcome = run_bench(capsys, real_gds, CELL, netlist=real_netlist, schematics=tmp_path)
+    assert_fails(outcome, f"{CELL} has no net XB")
+
+
+def test_cell_not_in_gds_fails(tmp_path, real_gds, real_netlist, capsys):
+    shutil.copy(real_gds / f"{CELL}.gds", tmp_path / f"{CASE}.gds")
+    netlist = write_netlist(tmp_path / "extracted.spice", MAGIC.replace(CELL, CASE))
+    assert_fails(run_bench(capsys, tmp_path, CASE, netlist=netlist), f"the layout holds no cell {CASE}")
+
+
+def test_layout_without_activ_fails(tmp_path, capsys):
     write_pieces(tmp_path, [(0, 0, 1, 1)], [(3, 0, 4, 1)])
-    value = figure(run_bench(tmp_path, CASE), CASE)
+    layout = db.Layout()
+    layout.read(str(tmp_path / f"{CASE}.gds"))
+    layout.delete_layer(layout.find_layer(*kit_rules().layer("Activ.drawing")))
+    layout.write(str(tmp_path / f"{CASE}.gds"))
+    assert_fails(run_case(capsys, tmp_path), "no Activ.drawing shapes")
+
+
+def test_one_failing_cell_fails_the_run(real_gds, real_netlist, capsys):
+    code, out, err = run_bench(capsys, real_gds, CELL, "wevolt_absent", netlist=real_netlist)
+    assert code == 1
+    assert err == f"error: {real_netlist}: no subcircuit wevolt_absent\n"
+    assert out.splitlines() == ["upshift_1_nodes_um = 3.02"]
+
+
+# synthetic layouts
+
+
+def test_pieces_at_the_limit_pass(tmp_path, capsys):
+    write_pieces(tmp_path, [(0, 0, 1, 1)], [(3, 0, 4, 1)])
+    value = figure(run_case(capsys, tmp_path), CASE)
     assert value == "2.0"
     assert float(value) >= LIMIT
 
 
-def test_pieces_one_step_closer_fall_short(tmp_path):
+def test_pieces_one_step_closer_fall_short(tmp_path, capsys):
     write_pieces(tmp_path, [(0, 0, 1, 1)], [(3 - STEP, 0, 4 - STEP, 1)])
-    value = figure(run_bench(tmp_path, CASE), CASE)
+    value = figure(run_case(capsys, tmp_path), CASE)
     assert value == "1.995"
     assert float(value) < LIMIT
 
@@ -202,7 +296,7 @@ XB_PIECES = [(3.5, 0, 4.5, 1), (12, 3, 13, 4)]
 
 @pytest.mark.parametrize("reverse", [False, True])
 @pytest.mark.parametrize("swap", [False, True])
-def test_least_of_unequal_pairs_in_either_order(tmp_path, reverse, swap):
+def test_least_of_unequal_pairs_in_either_order(tmp_path, capsys, reverse, swap):
     # X to XB pairs at 1.5, 2.5 and sqrt(5) um among others, and two X pieces 0.5 um apart that must not count
     first, second = list(X_PIECES), list(XB_PIECES)
     if reverse:
@@ -212,100 +306,119 @@ def test_least_of_unequal_pairs_in_either_order(tmp_path, reverse, swap):
     write_pieces(tmp_path, first, second)
     expected = min(box_distance(a, b) for a in X_PIECES for b in XB_PIECES)
     assert expected == pytest.approx(1.5)
-    assert float(figure(run_bench(tmp_path, CASE), CASE)) == pytest.approx(expected, abs=1e-6)
+    assert float(figure(run_case(capsys, tmp_path), CASE)) == pytest.approx(expected, abs=1e-6)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_diagonal_pair_is_the_least(tmp_path, reverse):
+def test_diagonal_pair_is_the_least(tmp_path, capsys, reverse):
     x_pieces, xb_pieces = [(0, 0, 1, 1), (10, 0, 11, 1)], [(3.5, 0, 4.5, 1), (12, 3, 13, 4)]
     if reverse:
         x_pieces, xb_pieces = xb_pieces[::-1], x_pieces[::-1]
     write_pieces(tmp_path, x_pieces, xb_pieces)
-    assert float(figure(run_bench(tmp_path, CASE), CASE)) == pytest.approx(math.sqrt(5), abs=1e-6)
+    assert float(figure(run_case(capsys, tmp_path), CASE)) == pytest.approx(math.sqrt(5), abs=1e-6)
 
 
-def test_gate_splits_one_activ(tmp_path):
-    probes = {"X": [[0.4, 0.5]], "XB": [[1.6, 0.5]]}
-    write_case(tmp_path, [(0, 0, 2, 1)], probes, gates=[(0.8, -0.2, 1.25, 1.2)])
-    assert float(figure(run_bench(tmp_path, CASE), CASE)) == pytest.approx(0.45, abs=1e-6)
+@pytest.mark.parametrize("order", [("X", "XB"), ("XB", "X")])
+def test_gate_between_the_nodes(tmp_path, capsys, order):
+    write_case(tmp_path, [((0, 0, 1, 1), *order)])
+    assert float(figure(run_case(capsys, tmp_path), CASE)) == pytest.approx(GATE, abs=1e-6)
 
 
-@pytest.mark.parametrize("xb_piece", [(1, 0, 2, 1), (0.5, 0.5, 1.5, 1.5), (1, 1, 2, 2)],
-                         ids=["abutting", "overlapping", "corner"])
-def test_touching_pieces_measure_zero(tmp_path, xb_piece):
-    write_pieces(tmp_path, [(0, 0, 1, 1)], [xb_piece])
-    assert float(figure(run_bench(tmp_path, CASE), CASE)) == 0.0
+def test_abutting_diffusion_joins_the_nodes(tmp_path, capsys):
+    write_pieces(tmp_path, [(0, 0, 1, 1)], [(1, 0, 2, 1)])
+    assert_fails(run_case(capsys, tmp_path), "the labels X, XB sit on one net")
 
 
-def test_several_cells_in_one_run(tmp_path):
-    write_pieces(tmp_path, [(0, 0, 1, 1)], [(3, 0, 4, 1)])
-    result = run_bench(tmp_path, CASE, CASE)
-    assert result.returncode == 0
-    assert result.stdout.splitlines() == ["case_nodes_um = 2.0", "case_nodes_um = 2.0"]
+# the extracted netlist
 
 
-def assert_fails(result, words):
-    assert result.returncode != 0
-    assert words in result.stderr
-    assert "_nodes_um =" not in result.stdout
+def test_netlist_of_magic(real_netlist):
+    assert spacing.storage_terminals(real_netlist, CELL) == {"X": 2, "XB": 2}
 
 
-def test_missing_gds_fails(tmp_path):
-    write_pieces(tmp_path, [(0, 0, 1, 1)], [(3, 0, 4, 1)])
-    (tmp_path / f"{CASE}.gds").unlink()
-    assert_fails(run_bench(tmp_path, CASE), "no such layout file")
+def test_netlist_continuation_and_case(tmp_path):
+    path = write_netlist(tmp_path / "extracted.spice", ".SUBCKT cell A Y\n* note\nX0 x A VSS VSS\n"
+                                                        "* between\n+ sg13_hv_nmos w=1u l=0.45u\n"
+                                                        "M1 VSS A XB VSS SG13_HV_NMOS\n.ENDS\n.end\n")
+    assert spacing.storage_terminals(path, "cell") == {"X": 1, "XB": 1}
 
 
-def test_missing_nodes_file_fails(tmp_path):
-    write_pieces(tmp_path, [(0, 0, 1, 1)], [(3, 0, 4, 1)])
-    (tmp_path / f"{CASE}.nodes.json").unlink()
-    assert_fails(run_bench(tmp_path, CASE), "no such nodes file")
+def test_netlist_cut_before_ends_fails(tmp_path, real_gds, capsys):
+    netlist = write_netlist(tmp_path / "extracted.spice", MAGIC.replace(f".ends {CELL}\n", ""))
+    assert_fails(run_bench(capsys, real_gds, CELL, netlist=netlist), f"{CELL} has no .ends; the netlist is cut short")
 
 
-@pytest.mark.parametrize("text", ['{"X": [[0.5, 0.5]], "XB": [[3.5, 0.5]]', "", "[]"],
-                         ids=["unclosed", "empty", "list"])
-def test_garbled_nodes_file_fails(tmp_path, text):
-    write_case(tmp_path, [(0, 0, 1, 1), (3, 0, 4, 1)], text)
-    assert_fails(run_bench(tmp_path, CASE), "nodes file")
+def test_binary_netlist_fails_without_a_traceback(tmp_path, real_gds):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_bytes(MAGIC.encode()[:200] + bytes(range(128, 256)))
+    result = subprocess.run([sys.executable, str(BENCH), "--netlist", str(netlist), str(real_gds), CELL],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.startswith("error: ")
+    assert "the netlist is not text (byte 200 is not UTF-8)" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert result.stdout == ""
+
+
+def test_netlist_with_control_characters_fails(tmp_path):
+    path = write_netlist(tmp_path / "extracted.spice", MAGIC.replace("Cw26", "Cw\x0026"))
+    with pytest.raises(spacing.SpacingError, match="control characters"):
+        spacing.storage_terminals(path, CELL)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Cw26 x xb 1.30327e-15", "V1 x xb 1.2", "cannot read 'V1'"),
+    ("Cw26 x xb 1.30327e-15", "Cw26 x xb", "not a resistor or capacitor"),
+    ("Cw26 x xb 1.30327e-15", "Cw26 x xb 1.3q", "not a resistor or capacitor"),
+    ("pre_layout=0\nX12", "pre_layout=zero\nX12", "cannot read the parameter 'pre_layout=zero'"),
+    ("X9 xb x VDDH VDDH sg13_hv_pmos", "X9 xb x VDDH sg13_hv_pmos", "X9 is not a four-terminal MOS"),
+    ("X9 xb x VDDH VDDH sg13_hv_pmos", "X9 xb x VDDH VDDH sg13_hv_pmos_x", "X9 is not a four-terminal MOS"),
+    (f".ends {CELL}", ".ends wevolt_other", f"does not close .subckt {CELL}"),
+    (f"* {CELL}, extracted by Magic", ".include models.lib", "cannot read '.include' outside a subcircuit"),
+    (f"* {CELL}, extracted by Magic", "+ A Y", "continuation with nothing before it"),
+    (f".ends {CELL}\n", f".ends {CELL}\n.subckt {CELL} A\n.ends\n", f"a second .subckt {CELL}"),
+], ids=["source", "no value", "value suffix", "parameter", "three nets", "model", "ends name", "include",
+        "continuation", "twice"])
+def test_unreadable_netlist_line_fails(tmp_path, old, new, message):
+    assert MAGIC.count(old) == 1
+    path = write_netlist(tmp_path / "extracted.spice", MAGIC.replace(old, new))
+    with pytest.raises(spacing.SpacingError, match=message):
+        spacing.storage_terminals(path, CELL)
 
 
 @pytest.mark.parametrize("net", ["X", "XB"])
-def test_missing_net_fails(tmp_path, net):
-    probes = {"X": [[0.5, 0.5]], "XB": [[3.5, 0.5]]}
-    del probes[net]
-    write_case(tmp_path, [(0, 0, 1, 1), (3, 0, 4, 1)], probes)
-    assert_fails(run_bench(tmp_path, CASE), f"no probe points for net {net}")
+def test_merged_storage_nodes_fail(tmp_path, net):
+    # a layout that joins X and XB extracts to one net under either name, so the spacing means nothing
+    other = {"X": "xb", "XB": "x"}[net]
+    text = MAGIC.replace(f" {net.lower()} ", f" {other} ")
+    path = write_netlist(tmp_path / "extracted.spice", text)
+    with pytest.raises(spacing.SpacingError, match=f"no transistor source or drain on net {net}$"):
+        spacing.storage_terminals(path, CELL)
 
 
-def test_empty_net_fails(tmp_path):
-    write_case(tmp_path, [(0, 0, 1, 1), (3, 0, 4, 1)], {"X": [], "XB": [[3.5, 0.5]]})
-    assert_fails(run_bench(tmp_path, CASE), "no probe points for net X")
+def test_storage_node_on_gates_only_fails(tmp_path):
+    text = "\n".join(line for line in MAGIC.splitlines() if not line.startswith(("X3 ", "X12 ")))
+    path = write_netlist(tmp_path / "extracted.spice", text + "\n")
+    with pytest.raises(spacing.SpacingError, match="no transistor source or drain on net X$"):
+        spacing.storage_terminals(path, CELL)
 
 
-@pytest.mark.parametrize("point", ["[0.5]", "[0.5, 0.5, 0.0]", '["0.5", 0.5]', "[true, 0.5]", "[null, 0.5]",
-                                   "[NaN, 0.5]", "0.5", '{"x": 0.5, "y": 0.5}'])
-def test_point_not_two_numbers_fails(tmp_path, point):
-    text = f'{{"X": [{point}], "XB": [[3.5, 0.5]]}}'
-    write_case(tmp_path, [(0, 0, 1, 1), (3, 0, 4, 1)], text)
-    assert_fails(run_bench(tmp_path, CASE), "is not two numbers")
+def test_netlist_without_the_cell_fails(tmp_path, real_gds, capsys):
+    netlist = write_netlist(tmp_path / "extracted.spice", MAGIC.replace(CELL, "wevolt_other"))
+    assert_fails(run_bench(capsys, real_gds, CELL, netlist=netlist), f"no subcircuit {CELL}")
 
 
-@pytest.mark.parametrize("point", [[2.0, 0.5], [1.0, 0.5]], ids=["between", "on_gate"])
-def test_probe_off_diffusion_fails(tmp_path, point):
-    probes = {"X": [[0.4, 0.5]], "XB": [[3.5, 0.5], point]}
-    write_case(tmp_path, [(0, 0, 1.5, 1), (3, 0, 4, 1)], probes, gates=[(0.8, -0.2, 1.25, 1.2)])
-    assert_fails(run_bench(tmp_path, CASE), "lies on no diffusion piece")
+def test_missing_netlist_fails(tmp_path, real_gds, capsys):
+    assert_fails(run_bench(capsys, real_gds, CELL, netlist=tmp_path / "none.spice"), "no such netlist")
 
 
-def test_cell_not_in_gds_fails(tmp_path):
-    write_case(tmp_path, [(0, 0, 1, 1), (3, 0, 4, 1)], {"X": [[0.5, 0.5]], "XB": [[3.5, 0.5]]},
-               cell="wevolt_other", name=CASE)
-    assert_fails(run_bench(tmp_path, CASE), f"the layout holds no cell {CASE}")
+def test_empty_netlist_fails(tmp_path, real_gds, capsys):
+    netlist = write_netlist(tmp_path / "extracted.spice", "")
+    assert_fails(run_bench(capsys, real_gds, CELL, netlist=netlist), f"no subcircuit {CELL}")
 
 
-def test_one_failing_cell_fails_the_run(tmp_path):
-    write_pieces(tmp_path, [(0, 0, 1, 1)], [(3, 0, 4, 1)])
-    result = run_bench(tmp_path, CASE, "wevolt_absent")
+def test_the_netlist_option_is_required(real_gds):
+    result = subprocess.run([sys.executable, str(BENCH), str(real_gds), CELL], cwd=ROOT, capture_output=True,
+                            text=True)
     assert result.returncode != 0
-    assert "wevolt_absent.gds: no such layout file" in result.stderr
-    assert result.stdout.splitlines() == ["case_nodes_um = 2.0"]
+    assert "--netlist" in result.stderr

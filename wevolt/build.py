@@ -1,5 +1,4 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -53,12 +52,6 @@ def main(argv=None):
     for name, canvas in drawn:
         write(canvas, Path(options.out) / f"{name}.gds")
         print(f"wrote {Path(options.out) / name}.gds")
-
-        # probe points on the Activ of each storage node, for the spacing bench
-        storage = getattr(canvas, "storage", None)
-        if storage:
-            probes = {net: [list(point) for point in points] for net, points in storage.items()}
-            (Path(options.out) / f"{name}.nodes.json").write_text(json.dumps(probes, indent=1) + "\n")
     return 0
 
 
