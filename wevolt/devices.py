@@ -17,8 +17,19 @@ class DeviceError(Exception):
     pass
 
 
-def snap(value, grid=0.005):
+def snap(value, grid=None):
+    grid = grid or kit_rules().grid
     return round(round(value / grid) * grid, 3)
+
+
+def snap_up(value, grid=None):
+    grid = grid or kit_rules().grid
+    return round(math.ceil(value / grid - 1e-6) * grid, 3)
+
+
+def snap_down(value, grid=None):
+    grid = grid or kit_rules().grid
+    return round(math.floor(value / grid + 1e-6) * grid, 3)
 
 
 class Canvas:
@@ -68,7 +79,7 @@ def spread(low, high, size, pitch):
     used = size + (count - 1) * pitch
     start = snap(low + (room - used) / 2 + size / 2)
     if start - size / 2 < low - 1e-9:
-        start = snap(start + 0.005)
+        start = snap(start + kit_rules().grid)
     return [round(start + index * pitch, 3) for index in range(count)]
 
 
@@ -94,7 +105,7 @@ class Device:
 
     @property
     def finger_width(self):
-        return snap(self.w / self.fingers, 0.001)
+        return round(self.w / self.fingers, 6)
 
 
 def check_device(device, rules=None, finger_limit=None):
@@ -113,7 +124,8 @@ def check_device(device, rules=None, finger_limit=None):
     if device.finger_width < max(r("Act.a"), tie) - 1e-9:
         raise DeviceError(f"{device.name}: finger width {device.finger_width} um cannot hold a contact "
                           f"(Act.a, Cnt.a, Cnt.c)")
-    if abs(device.finger_width * device.fingers - device.w) > 1e-6:
+    steps = device.finger_width / r.grid
+    if abs(steps - round(steps)) > 1e-6:
         raise DeviceError(f"{device.name}: w = {device.w} um does not split into {device.fingers} fingers on the grid")
     if finger_limit is not None and device.finger_width > finger_limit + 1e-9:
         raise DeviceError(f"{device.name}: finger width {device.finger_width} um is taller than the band "
@@ -159,7 +171,20 @@ def mos_length(device, rules=None):
     return snap(2 * end_extension(r) + device.fingers * device.l + (device.fingers - 1) * inner)
 
 
-def draw_mos(canvas, device, x0, y0, gate_column=None, first="source", gate_gap=0.21):
+def gate_pad_half_width(rules=None):
+    """Half the width of the Metal1 pad over a gate contact, wide enough for Via1 and for M1.d."""
+    r = rules or kit_rules()
+    half_height = r("V1.a") / 2 + r("V1.c")
+    return snap_up(max(r("V1.a") / 2 + r("V1.c1"), r("M1.d") / (4 * half_height)), 2 * r.grid)
+
+
+def metal_reach(rules=None):
+    """How far a MOS's Metal1 may reach past the end of its Activ: a gate pad over an end column."""
+    r = rules or kit_rules()
+    return snap(max(0.0, gate_pad_half_width(r) - r("Cnt.c") - r("Cnt.a") / 2))
+
+
+def draw_mos(canvas, device, x0, y0, gate_column, first, gate_gap):
     """Draw a MOS with vertical gates and its Activ's lower left corner at (x0, y0).
 
     NMOS gates are contacted above the Activ and PMOS gates below it, toward the channel. The gate
@@ -200,8 +225,7 @@ def draw_mos(canvas, device, x0, y0, gate_column=None, first="source", gate_gap=
             canvas.rect("GatPoly.drawing", left, poly_low, right, y1 + r("Gat.c"))
     canvas.contact(gate_x, contact_y)
     pad_half_height = r("V1.a") / 2 + r("V1.c")
-    pad_half_width = max(r("V1.a") / 2 + r("V1.c1"), r("M1.d") / (4 * pad_half_height))
-    pad_half_width = snap(pad_half_width + 0.0049, 0.01)
+    pad_half_width = gate_pad_half_width(r)
     canvas.rect("Metal1.drawing", gate_x - pad_half_width, contact_y - pad_half_height,
                 gate_x + pad_half_width, contact_y + pad_half_height)
 
@@ -214,9 +238,9 @@ def draw_mos(canvas, device, x0, y0, gate_column=None, first="source", gate_gap=
     if shortfall > 0:
         # a short strip grows away from the gate pad, past the Activ if it must
         if up:
-            strip_low = snap(strip_low - shortfall - r.grid / 2 + 0.0049, r.grid)
+            strip_low = snap_down(strip_low - shortfall, r.grid)
         else:
-            strip_high = snap(strip_high + shortfall + r.grid / 2 - 0.0049 + r.grid, r.grid)
+            strip_high = snap_up(strip_high + shortfall, r.grid)
     for x, net in zip(columns, roles):
         canvas.contact_column(x, y0 + r("Cnt.c"), y1 - r("Cnt.c"))
         canvas.rect("Metal1.drawing", x - strip_half, strip_low, x + strip_half, strip_high)
@@ -225,31 +249,6 @@ def draw_mos(canvas, device, x0, y0, gate_column=None, first="source", gate_gap=
                   (snap(strap_x0), snap(poly_low), snap(strap_x1), snap(poly_high)),
                   (snap(gate_x - pad_half_width), snap(contact_y - pad_half_height),
                    snap(gate_x + pad_half_width), snap(contact_y + pad_half_height)))
-
-
-def strip_half_width(rules=None):
-    r = rules or kit_rules()
-    return snap(r("V1.a") / 2 + r("V1.c"))
-
-
-def tie(canvas, x0, y0, x1, y1, kind, contacts=True, implant_margin=None):
-    """A ptap1 or ntap1 piece: Activ, and pSD over a ptap1, with a row or column of contacts."""
-    r = canvas.rules
-    if kind not in ("ptap1", "ntap1"):
-        raise DeviceError(f"unknown tie {kind}")
-    if min(x1 - x0, y1 - y0) < r("Act.a") - 1e-9:
-        raise DeviceError(f"{kind} at ({x0}, {y0}) is narrower than Act.a")
-    canvas.rect("Activ.drawing", x0, y0, x1, y1)
-    if kind == "ptap1":
-        margin = r("pSD.c1") if implant_margin is None else implant_margin
-        canvas.rect("pSD.drawing", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
-    if not contacts:
-        return
-    inset = r("Cnt.c")
-    if x1 - x0 >= y1 - y0:
-        canvas.contact_row(x0 + inset, x1 - inset, (y0 + y1) / 2)
-    else:
-        canvas.contact_column((x0 + x1) / 2, y0 + inset, y1 - inset)
 
 
 def ring(canvas, x0, y0, x1, y1, kind, band):

@@ -15,7 +15,6 @@ class CellSpec:
     functions: dict
     supplies: tuple
     family: str
-    drawn: bool
 
     @property
     def signals(self):
@@ -34,38 +33,36 @@ class CellSpec:
         return tuple(port.name for port in self.ports)
 
 
-def _cell(name, family, signals, functions, supplies, drawn):
+def _cell(name, family, signals, functions, supplies):
     ports = tuple(Port(port, direction, supply) for port, direction, supply in signals)
     ports += tuple(Port(supply, "inout", supply) for supply in supplies)
-    return CellSpec(name, ports, functions, supplies, family, drawn)
+    return CellSpec(name, ports, functions, supplies, family)
 
 
 CELLS = {
     cell.name: cell
     for cell in (
         _cell("wevolt_upshift_1", "upshift", [("A", "input", "VDD"), ("Y", "output", "VDDH")],
-              {"Y": "A"}, ("VDD", "VDDH", "VSS"), True),
+              {"Y": "A"}, ("VDD", "VDDH", "VSS")),
         _cell("wevolt_upshift_2", "upshift", [("A", "input", "VDD"), ("Y", "output", "VDDH")],
-              {"Y": "A"}, ("VDD", "VDDH", "VSS"), False),
+              {"Y": "A"}, ("VDD", "VDDH", "VSS")),
         _cell("wevolt_downshift_1", "downshift", [("A", "input", "VDDH"), ("Y", "output", "VDD")],
-              {"Y": "A"}, ("VDD", "VSS"), False),
+              {"Y": "A"}, ("VDD", "VSS")),
         _cell("wevolt_clamp_1", "clamp", [("A", "input", "VDDH"), ("ISO", "input", "VDDH"), ("Y", "output", "VDDH")],
-              {"Y": "A & !ISO"}, ("VDD", "VDDH", "VSS"), False),
+              {"Y": "A & !ISO"}, ("VDD", "VDDH", "VSS")),
         _cell("wevolt_inv_1", "logic", [("A", "input", "VDD"), ("Y", "output", "VDD")],
-              {"Y": "!A"}, ("VDD", "VSS"), False),
+              {"Y": "!A"}, ("VDD", "VSS")),
         _cell("wevolt_inv_2", "logic", [("A", "input", "VDD"), ("Y", "output", "VDD")],
-              {"Y": "!A"}, ("VDD", "VSS"), False),
+              {"Y": "!A"}, ("VDD", "VSS")),
         _cell("wevolt_buf_1", "logic", [("A", "input", "VDD"), ("X", "output", "VDD")],
-              {"X": "A"}, ("VDD", "VSS"), False),
+              {"X": "A"}, ("VDD", "VSS")),
         _cell("wevolt_buf_2", "logic", [("A", "input", "VDD"), ("X", "output", "VDD")],
-              {"X": "A"}, ("VDD", "VSS"), False),
-        _cell("wevolt_tiehi", "tie", [("L_HI", "output", "VDD")], {"L_HI": "1"}, ("VDD", "VSS"), False),
-        _cell("wevolt_tielo", "tie", [("L_LO", "output", "VDD")], {"L_LO": "0"}, ("VDD", "VSS"), False),
-        _cell("wevolt_tap", "tap", [], {}, ("VDD", "VSS"), True),
-        _cell("wevolt_fill_1", "fill", [], {}, ("VDD", "VSS"), True),
-        _cell("wevolt_fill_2", "fill", [], {}, ("VDD", "VSS"), False),
-        _cell("wevolt_fill_4", "fill", [], {}, ("VDD", "VSS"), False),
+              {"X": "A"}, ("VDD", "VSS")),
+        _cell("wevolt_tiehi", "tie", [("L_HI", "output", "VDD")], {"L_HI": "1"}, ("VDD", "VSS")),
+        _cell("wevolt_tielo", "tie", [("L_LO", "output", "VDD")], {"L_LO": "0"}, ("VDD", "VSS")),
+        _cell("wevolt_tap", "tap", [], {}, ("VDD", "VSS")),
+        _cell("wevolt_fill_1", "fill", [], {}, ("VDD", "VSS")),
+        _cell("wevolt_fill_2", "fill", [], {}, ("VDD", "VSS")),
+        _cell("wevolt_fill_4", "fill", [], {}, ("VDD", "VSS")),
     )
 }
-
-DRAWN = tuple(name for name, cell in CELLS.items() if cell.drawn)

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .. import router
-from ..devices import check_device, draw_mos, mos_length, snap
+from ..devices import check_device, draw_mos, metal_reach, mos_length, snap
 from ..schematic import read
 from ..template import TEMPLATE
 from .frame import (CellError, inner_ptap, nmos_side_column, open_cell, pmos_implant, port_trunk, sites_for,
@@ -10,7 +10,6 @@ from ..devices import ring
 from ..rules import kit_rules
 
 SUPPLIES = ("VDD", "VDDH", "VSS")
-STORAGE = ("X", "XB")
 
 
 @dataclass(frozen=True)
@@ -102,7 +101,7 @@ def _draw(schematic, r, pmos_shift, nmos_shift):
     tgo_gap = snap(r("TGO.a") + r("TGO.b"))
     column = t.guard_column
     strap_half = snap(r("Cnt.a") / 2 + r("M1.c1"))
-    pad_reach = 0.07
+    pad_reach = metal_reach(r)
 
     # horizontal plan of the PMOS band; the input inverter's PMOS starts with its NMOS so that the
     # two gate contacts share one branch
@@ -222,12 +221,9 @@ def _draw(schematic, r, pmos_shift, nmos_shift):
     routing.draw(canvas.cell, r)
     for trunk in routing.trunks:
         if trunk.net in ("A", "Y"):
-            port_trunk(canvas, trunk)
+            port_trunk(canvas, trunk, t)
 
     canvas.placed = {"nmos": lv_nmos + hv_nmos, "pmos": lv_pmos + hv_pmos}
-    canvas.storage = {net: [(x, snap((item.y0 + item.y1) / 2)) for item in lv_nmos + hv_nmos + lv_pmos + hv_pmos
-                            for x, column_net in item.columns if column_net == net]
-                      for net in STORAGE}
     canvas.pins = pins
     canvas.channel = channel
     canvas.routing = routing
