@@ -1,6 +1,9 @@
 PYTHON ?= .venv/bin/python
+# every goal but clean reads the kit
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
+endif
 endif
 export PDK_ROOT
 

@@ -3,10 +3,12 @@ Row template
 
 Every Wevolt cell is a row cell on the site ``wevolt_site``. The template fixes the rails, tracks, rings,
 wells, implants and device bands that all cells share, so that any two cells abut in every flip and rows
-share their rails. The values are held once in ``wevolt/template.py``. Each is derived from the named rules
-of the kit's rule table, and ``tests/test_template.py`` recomputes each bound from that table and refuses a
-template just past it. Heights are y coordinates in um from the cell's lower edge, and insets are taken from
-the side edges.
+share their rails. The values are held once in ``wevolt/template.py``. The site width, the Metal1 pitch and
+the vertical track offset are read from the kit's technology LEF. Each other value is derived from the named
+rules of the kit's rule table, and ``tests/test_template.py`` recomputes each bound from that table and
+refuses a template just past it. A width drawn about a centre line whose half is off the 5 nm grid, and a
+contacted span whose middle is off it, are refused too. Heights are y coordinates in um from the cell's lower
+edge, and insets are taken from the side edges.
 
 Site, rails and tracks
 ----------------------
@@ -25,8 +27,8 @@ Site, rails and tracks
      - y = 0.42 k
      - Metal1 pitch of the kit's technology LEF
    * - vertical tracks
-     - x = 0.24 + 0.48 k
-     - site centres
+     - x = 0.48 k
+     - Metal2 pitch and OFFSET 0 of the kit's technology LEF
    * - VSS and VDD rails
      - Metal1, 0.44 um wide, centred on y = 0 and y = 9.24
      - M1.a, the kit's rail width
@@ -90,9 +92,6 @@ Rings and wells
    * - pSD overhang
      - 0.03 um
      - pSD.c1
-   * - ring contact reach
-     - 6.0 um
-     - LU.d, LU.d1
 
 Device bands
 ------------
@@ -125,15 +124,21 @@ Device bands
    * - NMOS inset
      - 0.46 um
      - pSD.a of the side column's pSD, pSD.d
-   * - HV device inset
-     - 0.70 um
-     - TGO.a from the ThickGateOx inset
    * - ThickGateOx inset
      - 0.43 um from every cell edge
      - TGO.e between neighbours and between mirrored rows
-   * - storage node spacing
-     - 2.00 um between the Activ of the two latch nodes
-     - the library's own hardening rule
+
+The vertical tracks lie on x = 0.48 k, not on the site centres that the design document first gave. The kit's
+technology LEF states Metal2 OFFSET 0 and the kit's own cells put their pins on these tracks, and OpenROAD
+makes its tracks from that LEF in the block. The template's contacts on ring segments that reach a side edge
+stay on the site centres, where they keep Cnt.b to a neighbour's contacts. A signal pin's LEF PIN holds every
+shape of its net on Metal1, Metal2 and Metal3, so that a router may land on its branches too, and OBS holds
+only the metal of the cell's inner nets. ``tests/test_pin_access.py`` runs OpenROAD's pin access on every
+drawn cell in all four orientations on these tracks and fails on any signal pin without an access point.
+
+The least spacing of the two storage nodes of a latch is the specification's row, and the spacing bench
+measures it from the layout's own connectivity. The ring contacts are placed so that LU.d and LU.d1 hold,
+which the sign-off's drc check judges with the kit's deck.
 
 A VDDH cell draws no VDD well at the side edge beside its island. The neighbour's well overhang then
 faces a bare edge, and the island inset keeps NW.b1 from it. Track 20 lies on the VDD strap over a VDD well

@@ -1,5 +1,8 @@
+import os
 import subprocess
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,3 +39,20 @@ def test_ci_runs_the_stages_in_order_and_prints_the_pending_list():
     assert 'echo "nproc: $(nproc)"' in text
     assert "cat signoff/pending" in text
     assert "stage test make test" in text
+
+
+def make_without_kit(goal):
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    return subprocess.run(["make", "-n", goal], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_make_clean_needs_no_kit():
+    assert make_without_kit("clean").returncode == 0
+
+
+@pytest.mark.parametrize("goal", ["all", "gds", "test"])
+def test_other_goals_refuse_a_missing_kit(goal):
+    result = make_without_kit(goal)
+    assert result.returncode != 0
+    assert "PDK_ROOT is not set" in result.stderr
+

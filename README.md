@@ -14,8 +14,9 @@ The other cells of the first release are listed in `signoff/wevolt.toml` and sta
 
 ## Install
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and the sign-off command `signoff` with the tools it runs (KLayout, Magic, Netgen, ngspice and OpenSTA). Install the package and its Python packages (gdstk, numpy, klayout, pytest) into a venv with
+The project needs the IHP SG13G2 kit, GNU make, OpenROAD, Icarus Verilog, and the sign-off command `signoff` with the tools it runs (KLayout, Magic, Netgen, ngspice and OpenSTA). Set `PDK_ROOT` to the folder that holds `ihp-sg13g2` before any `make` goal but `make clean`, since the package reads the kit's rule table, layer table and technology LEF from there. Install the package and its Python packages (gdstk, numpy, klayout, pytest) into a venv, and Icarus Verilog if it is missing, with
 
+    export PDK_ROOT=/path/to/pdks
     bash .ci/install
 
 ## Use
