@@ -22,12 +22,17 @@ HEIGHT = TEMPLATE.row_height
 
 
 def gates_of(*names):
-    """The gate count of each polarity that the schematics of the named cells give."""
-    total = {"p": 0, "n": 0}
+    """The gate count of each device kind that the schematics of the named cells give."""
+    total = {}
     for name in names:
-        for polarity, count in structure.fingers(read(CELLS / f"{name}.cdl")).items():
-            total[polarity] += count
+        for model, count in structure.fingers(read(CELLS / f"{name}.cdl")).items():
+            total[model] = total.get(model, 0) + count
     return total
+
+
+@pytest.fixture(scope="module")
+def r():
+    return kit_rules()
 
 
 @pytest.fixture(scope="module")
@@ -354,8 +359,9 @@ def test_guard_holding_other_nwell_reported(up):
     planted = db.Region(dbox(up, x, 5.5, x + 0.3, 6.0))
     shapes = with_layer(up, "NWell.drawing", up["NWell.drawing"] + planted)
     problems = structure.ring_problems(shapes, gates_of(UP))
-    assert len(problems) == 1
-    assert "also holds NWell at" in problems[0] and up.where(planted.bbox()) in problems[0]
+    held = [problem for problem in problems if "also holds NWell at" in problem]
+    assert len(held) == 1 and up.where(planted.bbox()) in held[0]
+    assert all("also holds" in problem or "below NW.b1" in problem for problem in problems)
 
 
 # refused input
@@ -370,16 +376,23 @@ def test_devices_without_their_classifying_layer_refused(up, layer):
 
 def test_devices_without_gate_poly_refused(up):
     stripped = with_layer(up, "GatPoly.drawing", db.Region())
-    with pytest.raises(StructureError, match=r"has 0 PMOS and 0 NMOS gates, but 6 and 8 were expected"):
+    with pytest.raises(StructureError, match=r"has gates of 0 sg13_lv_nmos, 0 sg13_lv_pmos, 0 sg13_hv_nmos, "
+                                             r"0 sg13_hv_pmos, but the schematics give 1, 2, 7, 4"):
         structure.ring_problems(stripped, gates_of(UP))
 
 
-@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_devices_without_thick_oxide_refused(up):
+    stripped = with_layer(up, "ThickGateOx.drawing", db.Region())
+    with pytest.raises(StructureError, match=r"has gates of 8 sg13_lv_nmos, 6 sg13_lv_pmos, 0 sg13_hv_nmos"):
+        structure.ring_problems(stripped, gates_of(UP))
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"])
 @pytest.mark.parametrize("change", [-1, 1])
-def test_gate_count_one_off_refused(up, polarity, change):
+def test_gate_count_one_off_refused(up, model, change):
     expected = gates_of(UP)
-    expected[polarity] += change
-    with pytest.raises(StructureError, match="were expected"):
+    expected[model] += change
+    with pytest.raises(StructureError, match="but the schematics give"):
         structure.ring_problems(up, expected)
 
 
@@ -391,5 +404,72 @@ def test_cell_without_activ_refused(cells, name):
 
 
 def test_fingers_of_the_up_shifter():
-    assert gates_of(UP) == {"p": 6, "n": 8}
-    assert gates_of(TAP) == gates_of(FILL) == {"p": 0, "n": 0}
+    assert gates_of(UP) == {"sg13_lv_nmos": 1, "sg13_lv_pmos": 2, "sg13_hv_nmos": 7, "sg13_hv_pmos": 4}
+    assert set(gates_of(TAP).values()) == set(gates_of(FILL).values()) == {0}
+
+
+# VDDH island to other NWell
+
+
+def stacked(cells, lower, upper, offset, rail):
+    """Two cells in rows sharing a rail, the upper one mirrored about it and moved offset um to the right."""
+    (a, oa), (b, ob) = lower, upper
+    base = structure.place(cells[a], oa, 0.0, 0.0)
+    if rail == "VDD":
+        other = structure.place(cells[b], structure.ROW_FLIP[ob], offset, HEIGHT)
+    else:
+        other = structure.place(cells[b], structure.ROW_FLIP[ob], offset, -HEIGHT)
+    return structure.combine(f"{a}-{oa}|{b}-{ob}|{rail}|{offset}", [base, other])
+
+
+@pytest.mark.parametrize("rail", ["VDD", "VSS"])
+@pytest.mark.parametrize("lower, upper", list(itertools.product(NAMES, repeat=2)))
+def test_islands_keep_nw_b1_in_rows_sharing_a_rail_at_every_offset(cells, rail, lower, upper):
+    site = TEMPLATE.site_width
+    found = {}
+    for oa, ob in itertools.product(("R0", "MY"), repeat=2):
+        first = round(-cells[upper].um(cells[upper].box.width()) / site) + 1
+        last = round(cells[lower].um(cells[lower].box.width()) / site) - 1
+        for step in range(first, last + 1):
+            shapes = stacked(cells, (lower, oa), (upper, ob), round(step * site, 3), rail)
+            problems = structure.ring_problems(shapes, gates_of(lower, upper))
+            if problems:
+                found[(oa, ob, step)] = problems
+    assert found == {}
+
+
+def with_well(up, x0, x1, y0=None, y1=None):
+    low, high = TEMPLATE.nwell
+    planted = db.Region(dbox(up, x0, low if y0 is None else y0, x1, high if y1 is None else y1))
+    return with_layer(up, "NWell.drawing", up["NWell.drawing"] + planted)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("closer, reported", [(0.0, False), (STEP, True)])
+def test_well_beside_an_island_at_nw_b1(up, r, side, closer, reported):
+    island = structure.islands(up).bbox()
+    left, right = up.um(island.left), up.um(island.right)
+    gap = r("NW.b1") - closer
+    x0, x1 = (left - gap - 0.5, left - gap) if side == "left" else (right + gap, right + gap + 0.5)
+    shapes = with_well(up, round(x0, 3), round(x1, 3), 5.5, 6.0)
+    found = [problem for problem in structure.ring_problems(shapes, gates_of(UP)) if "below NW.b1" in problem]
+    assert bool(found) == reported
+    if reported:
+        assert f"comes {round(gap, 3)} um from NWell" in found[0]
+
+
+@pytest.mark.parametrize("order", ["near first", "far first"])
+def test_island_spacing_names_each_well_too_close(up, r, order):
+    island = structure.islands(up).bbox()
+    right = up.um(island.right)
+    near, far = round(right + r("NW.b1") - 0.4, 3), round(right + r("NW.b1") - 0.1, 3)
+    wells = [(near, near + 0.3, 5.5, 6.0), (far, far + 0.3, 6.5, 7.0)]
+    if order == "far first":
+        wells.reverse()
+    shapes = up
+    for x0, x1, y0, y1 in wells:
+        shapes = with_well(shapes, x0, x1, y0, y1)
+    found = sorted(problem for problem in structure.ring_problems(shapes, gates_of(UP)) if "below NW.b1" in problem)
+    assert len(found) == 2
+    assert any(f"comes {round(r('NW.b1') - 0.4, 3)} um" in problem for problem in found)
+    assert any(f"comes {round(r('NW.b1') - 0.1, 3)} um" in problem for problem in found)

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .devices import MODELS
 from .rules import kit_rules
 
 LAYERS = ("Activ.drawing", "GatPoly.drawing", "pSD.drawing", "NWell.drawing", "ThickGateOx.drawing")
@@ -138,24 +139,28 @@ def gates(shapes):
 
 
 def fingers(schematic):
-    """Gates that a layout of the schematic draws, by polarity: one for each finger of each device."""
-    count = {"p": 0, "n": 0}
+    """Gates that a layout of the schematic draws, by device kind: one for each finger of each device."""
+    count = dict.fromkeys(MODELS, 0)
     for device in schematic.devices:
-        count[device.polarity] += device.fingers
+        count[device.model] += device.fingers
     return count
 
 
 def classified_gates(shapes, expected):
-    """The PMOS and NMOS gates, refused unless every gate is classified and the counts are those expected."""
+    """The PMOS and NMOS gates, refused unless every gate is classified and each kind counts as expected."""
     pmos, nmos = gates(shapes)
     stray = (shapes["GatPoly.drawing"] & shapes["Activ.drawing"]) - pmos - nmos
     if not stray.is_empty():
         raise StructureError(f"{shapes.name}: gates within {shapes.where(stray.bbox())} are neither PMOS (pSD in "
                              f"NWell) nor NMOS (neither pSD nor NWell)")
-    found = {"p": pmos.count(), "n": nmos.count()}
+    thick = shapes["ThickGateOx.drawing"]
+    found = {"sg13_lv_pmos": (pmos - thick).count(), "sg13_hv_pmos": (pmos & thick).count(),
+             "sg13_lv_nmos": (nmos - thick).count(), "sg13_hv_nmos": (nmos & thick).count()}
     if found != expected:
-        raise StructureError(f"{shapes.name}: the layout has {found['p']} PMOS and {found['n']} NMOS gates, but "
-                             f"{expected['p']} and {expected['n']} were expected")
+        counts = ", ".join(f"{found[model]} {model}" for model in MODELS)
+        wanted = ", ".join(f"{expected.get(model, 0)}" for model in MODELS)
+        raise StructureError(f"{shapes.name}: the layout has gates of {counts}, but the schematics give "
+                             f"{wanted}")
     return pmos, nmos
 
 
@@ -166,12 +171,14 @@ def islands(shapes):
     return shapes["NWell.drawing"].interacting(thick)
 
 
-def ring_problems(shapes, expected):
-    """Gates outside a closed ring of their own tie, and VDDH islands outside a ptap1 guard of their own.
+def ring_problems(shapes, expected, rules=None):
+    """Gates outside a closed ring of their own tie, and VDDH islands outside a ptap1 guard of their own or
+    closer than NW.b1 to other NWell.
 
-    expected gives the gate count of each polarity, from fingers(); a layout that draws other gates, or gates
-    of neither polarity, is refused rather than judged.
+    expected gives the gate count of each device kind, from fingers(); a layout that draws other gates, or
+    gates of neither polarity, is refused rather than judged.
     """
+    r = rules or kit_rules()
     if shapes["Activ.drawing"].is_empty():
         raise StructureError(f"{shapes.name}: no Activ.drawing shapes, so there are no rings to judge")
     problems = []
@@ -197,4 +204,16 @@ def ring_problems(shapes, expected):
         for other in nwell.not_interacting(single).interacting(holding).each():
             problems.append(f"{shapes.name}: the ptap1 guard ring around the VDDH island at "
                             f"{shapes.where(island.bbox())} also holds NWell at {shapes.where(other.bbox())}")
+
+    # The kit's deck joins VDD, VDDH and VSS through the channels of its Activ, so its NW.b1 takes every well
+    # for one net and never fires between an island and a VDD well. The spacing is judged here instead.
+    limit = r("NW.b1")
+    for island in islands(shapes).each():
+        single = db.Region(island)
+        others = nwell.not_interacting(single)
+        pairs = single.separation_check(others, round(limit / shapes.dbu), False, db.Metrics.Euclidian)
+        for pair in pairs.each():
+            problems.append(f"{shapes.name}: the VDDH island at {shapes.where(island.bbox())} comes "
+                            f"{shapes.um(pair.distance())} um from NWell at {shapes.where(pair.second.bbox())}, "
+                            f"below NW.b1 ({limit} um)")
     return problems
