@@ -29,28 +29,30 @@ reviewer's notes, and row 19 came from the structure tests.
      - NWell 0.24 um past each side edge that carries the VDD well and pSD 0.03 um past both side edges,
        VDDH islands 2.04 um inside each side edge with their ring closed inside, and a fill with a contacted
        VDD well segment.
-     - Sign-off drc (each cell between taps) and abutment. ``tests/test_template.py`` on well_overhang,
-       psd_overhang and island_inset. ``tests/test_structure.py`` on the facing NWell and NW.b1 of the
-       up-shifter, tap and fill in every pair and flip. pSD, Activ and Metal1 across an edge are judged by
-       sign-off abutment. The VDD cells beside a VDDH cell come with the inverter and buffer cells.
+     - The kit's deck holds NW.e, NW.a, NW.b1 and pSD.c1, so sign-off drc (each cell between taps) and
+       abutment (every pair and flip side by side) judge them. ``tests/test_template.py`` on well_overhang,
+       psd_overhang and island_inset. The VDD cells beside a VDDH cell come with the inverter and buffer
+       cells.
    * - 2
      - Two HV cells mirrored about a shared VSS rail put their ThickGateOx under TGO.e apart.
      - serious
      - ThickGateOx at least 0.43 um from every cell edge, HV NMOS Activ from 0.70.
-     - Sign-off abutment. ``tests/test_template.py`` on tgo_inset and hv_nmos.
-       ``tests/test_structure.py`` on two up-shifters in rows sharing the VSS rail and the VDD rail.
+     - The kit's deck holds TGO.e, so sign-off abutment judges it in rows sharing each rail.
+       ``tests/test_template.py`` on tgo_inset and hv_nmos.
    * - 3
      - LV NMOS Activ from 0.40 um is under pSD.j from the lower ring's pSD.
      - moderate
      - LV NMOS Activ from 0.48, PMOS by pSD.i and pSD.d1 from its ring.
-     - Sign-off drc on the up-shifter's input inverter. ``tests/test_template.py`` on lv_nmos and lv_pmos.
-       The LV cells come with the inverter, buffer and tie cells.
+     - The kit's deck holds pSD.j and pSD.i, so sign-off drc (each cell between taps) judges them on the
+       up-shifter's input inverter. ``tests/test_template.py`` on lv_nmos and lv_pmos. The LV cells come with
+       the inverter, buffer and tie cells.
    * - 4
      - Ring Activ more than 6 um from a contact breaks LU.d and LU.d1 in cells wider than about 6 um.
      - serious
      - Ring contacts strapped to their supply at columns the router keeps free.
-     - ``tests/test_structure.py`` measures the largest walk inside tie Activ to a contact in every drawn
-       cell. The clamp and the second up-shifter are measured when they are drawn.
+     - The kit's deck holds LU.d and LU.d1, so sign-off drc (each cell between taps) and abutment (every
+       pair and flip) judge them on every drawn cell. The clamp and the second up-shifter are judged when
+       they are drawn.
    * - 5
      - A channel of four trunk tracks cannot hold the up-shifter's five crossing nets.
      - serious
@@ -92,13 +94,15 @@ reviewer's notes, and row 19 came from the structure tests.
        band and M1.e to the VDD rail at once.
      - moderate
      - The band top moves to 8.33, given in the template's changes.
-     - ``tests/test_template.py`` on guard_strip and nwell. Sign-off drc on ``wevolt_upshift_1``.
+     - ``tests/test_template.py`` on guard_strip and nwell. Sign-off drc (each cell between taps) on
+       ``wevolt_upshift_1``.
    * - 13
      - An NMOS 0.36 um from the side edge breaks pSD.d to the side column's pSD, which pSD.a makes 0.31 um
        wide.
      - moderate
      - NMOS inset 0.46 um, given in the template's changes.
-     - ``tests/test_template.py`` on nmos_inset. Sign-off drc on ``wevolt_upshift_1``.
+     - ``tests/test_template.py`` on nmos_inset. Sign-off drc (each cell between taps) on
+       ``wevolt_upshift_1``.
    * - 14
      - A PMOS pSD drawn past the side edges makes the side ``ntap1`` column P+ and opens the ring around
        the PMOS, which no rule check sees.
@@ -107,7 +111,8 @@ reviewer's notes, and row 19 came from the structure tests.
        reaches past the side edges.
      - ``tests/test_structure.py`` checks that every PMOS lies inside a closed ``ntap1`` ring and every NMOS
        inside a closed ``ptap1`` ring, in each cell and in abutted pairs and flips, and reports planted cuts
-       in each ring. The inverter beside the clamp is checked when both are drawn.
+       in each ring. It refuses a layout whose gates lack the layers that classify them or differ in number
+       from the schematic's fingers. The inverter beside the clamp is checked when both are drawn.
    * - 15
      - A VDDH island 1.80 um from a VDD well has only PWell under field oxide between them, which trapped
        charge can invert.
@@ -136,7 +141,9 @@ reviewer's notes, and row 19 came from the structure tests.
      - minor
      - Metal1 wider than M1.e_w or running more than M1.e_cr along a side edge keeps half of M1.e from it,
        and other Metal1 half of M1.b.
-     - ``tests/test_structure.py`` on the Metal1 edge gap of each drawn cell. Sign-off drc and abutment.
+     - The generator keeps the gap from M1.e by construction. The kit's deck does not judge a notch inside
+       one merged polygon against M1.e, so no sign-off item covers it, and the own test of the edge gap was
+       removed with the other checks of kit rules (row 23).
    * - 19
      - The structure check asked for NWell past every side edge, which the row template's island rule does not give
        at the edge beside a VDDH island, so it reported the up-shifter beside every neighbour.
@@ -145,9 +152,10 @@ reviewer's notes, and row 19 came from the structure tests.
        the well's height. The check then holds the overhang to NW.b1 from the island, NW.b from other wells
        and NW.f from ``ptap1``. A second reviewer read this change and asked for the last two spacings and
        the covering island.
-     - ``tests/test_structure.py`` on the up-shifter's bare edge in every pair and flip, with a bare edge
-       without an island, an island at another height, and a well and a ``ptap1`` just inside a bare edge,
-       each in both orders.
+     - The kit's deck holds NW.b and NW.f, so sign-off abutment (every pair and flip side by side) judges
+       them at the up-shifter's bare edge beside each neighbour. Its NW.b1 cannot judge the island (row 24),
+       so ``tests/test_structure.py`` holds the island NW.b1 from the neighbour's well in every pair and
+       flip. The rest of the own check of this row was removed with the other checks of kit rules (row 23).
    * - 20
      - Track 20 lies on the VDD strap over a VDD well and within M1.b of the guard strip's Metal1 over a
        VDDH island.
@@ -155,3 +163,70 @@ reviewer's notes, and row 19 came from the structure tests.
      - Pins of such cells use tracks 2 to 19 there, as the template states. The up-shifter's pins lie on
        the channel tracks.
      - Sign-off lef and drc on ``wevolt_upshift_1``.
+   * - 21
+     - OpenROAD stops in pin access with DRT-0073 on Y of ``wevolt_upshift_1``, because the LEF writes Y's
+       Metal2 branches to OBS, which blocks every Via1 landing on its Metal1 trunk.
+     - serious
+     - Each LEF PIN holds every shape of its net on Metal1 to Metal3, found by a netlist extraction of the
+       GDS with the kit's layer derivations and connections, and OBS holds the metal of inner nets only.
+     - ``tests/test_pin_access.py`` runs OpenROAD's pin access on every drawn cell in all four orientations
+       and fails on the library LEF of ed2d37e, kept in ``tests/cases/lef/``. ``tests/test_lef.py``.
+       Sign-off lef.
+   * - 22
+     - The template put the vertical tracks on site centres, while the kit's technology LEF gives Metal2
+       OFFSET 0, so a port trunk widened to two of the template's tracks could miss the tracks that
+       OpenROAD makes in the block.
+     - moderate
+     - The site width, the Metal1 pitch and the vertical offset are read from the technology LEF, and port
+       trunks reach two tracks at x = 0.48 k. Contacts of ring segments at the side edges stay on the site
+       centres.
+     - ``tests/test_template.py``, ``tests/test_router.py`` on the nearer landing pair in both orders, and
+       ``tests/test_pin_access.py`` on the template's tracks.
+   * - 23
+     - Own code checked NW.b, NW.f, TGO.e, LU.d, LU.d1 and Metal1 gaps across cell edges again, which the
+       sign-off's drc and abutment checks run from the kit's deck.
+     - minor
+     - These checks and their tests were removed. ``wevolt/structure.py`` keeps the closed rings, the VDDH
+       guard and the island spacing of row 24, which the kit's deck does not judge.
+     - Sign-off drc (each cell between taps) and abutment (every pair and flip).
+   * - 24
+     - The kit's DRC deck joins VDD, VDDH and VSS through the channels of its Activ, so its NW.b1 (different
+       net) takes every well of a cell for one net and judges NW.b only. A layout with a VDDH island 1.70 um
+       from a VDD well across a shared rail drew no report from the kit's three decks.
+     - serious
+     - The structure check holds each VDDH island NW.b1 from every NWell that does not merge with it, in
+       each cell, in every pair and flip side by side, and in rows sharing either rail at every site offset.
+     - ``tests/test_structure.py``, with wells planted at NW.b1 and one grid step closer on either side of
+       the island.
+   * - 25
+     - The ring check found no PMOS gate in an up-shifter drawn without NWell or without pSD, and passed it.
+     - serious
+     - Gates of neither polarity are refused, the gate count of each device kind must equal the fingers of
+       the schematic, and a cell with no Activ is refused.
+     - ``tests/test_structure.py``.
+   * - 26
+     - The spacing bench took its probe points from a file that the generator wrote and read the netlist
+       only for the names X and XB, so a netlist cut before ``.ends`` still gave 3.02 um and a binary one
+       ended in a traceback.
+     - moderate
+     - The nodes are the layout's own nets, extracted with the kit's layer connections and paired with the
+       schematic's X and XB by KLayout's netlist comparer. The netlist is read strictly.
+     - ``tests/test_spacing.py`` and ``tests/test_extract.py``. Sign-off spec row upshift_1_spacing, which
+       equals the hand calculation of 3.02 um.
+   * - 27
+     - The floorplan's device check, the port and model checks of the up-shifter generator and the router's
+       pick of the nearer landing pair could each be broken with every test still passing, and the gate pad
+       reach, the grid and the pitches were typed into the package.
+     - minor
+     - A test for each guard. The values are read from the kit or derived from the device primitives.
+     - ``tests/test_upshift.py``, ``tests/test_router.py`` and ``tests/test_template.py``.
+   * - 28
+     - Above and below, the sign-off's abutment array sets each cell over itself and a sample of the others,
+       532 of the 1,416 junctions of the three drawn cells at site offsets.
+     - minor
+     - No change. A run of the kit's three decks with the sign-off's options on all 1,416 junctions (every
+       ordered pair, side orientation, shared rail and site offset) found no violation, so no kit rule
+       breaks at a junction that the array leaves out. TGO.e across the VSS rail holds with no margin at
+       0.86 um, which the sampled up-shifter pairs show.
+     - The run on the three drawn cells, made once outside the repository and not committed. It is to be
+       made again as cells are added.
