@@ -10,7 +10,9 @@ The template's changes from *Wevolt cross-supply cell library for SG13G2*, secti
 15, and the tap and fill designs were read by a reviewer with no part in them. The reviewer ran the kit's DRC
 deck through its ``run_drc.py``, with main and extra rules, on 19 arrangements of the up-shifter, tap and
 fill, with rows sharing each rail, found them clean and accepted the changes. Rows 18 and 20 hold the
-reviewer's notes, and row 19 came from the structure tests.
+reviewer's notes, and row 19 came from the structure tests. The repairs of rows 21 to 28 were read by another
+reviewer with no part in them, who ran the kit's DRC deck and OpenROAD on small cases of its own. Rows 24 and
+29 to 34 hold that reviewer's notes.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +54,7 @@ reviewer's notes, and row 19 came from the structure tests.
      - Ring contacts strapped to their supply at columns the router keeps free.
      - The kit's deck holds LU.d and LU.d1, so sign-off drc (each cell between taps) and abutment (every
        pair and flip) judge them on every drawn cell. The clamp and the second up-shifter are judged when
-       they are drawn.
+       they are drawn. The deck walks the tie in steps and lets a reach of up to about 6.09 um pass (row 32).
    * - 5
      - A channel of four trunk tracks cannot hold the up-shifter's five crossing nets.
      - serious
@@ -141,9 +143,10 @@ reviewer's notes, and row 19 came from the structure tests.
      - minor
      - Metal1 wider than M1.e_w or running more than M1.e_cr along a side edge keeps half of M1.e from it,
        and other Metal1 half of M1.b.
-     - The generator keeps the gap from M1.e by construction. The kit's deck does not judge a notch inside
-       one merged polygon against M1.e, so no sign-off item covers it, and the own test of the edge gap was
-       removed with the other checks of kit rules (row 23).
+     - The generator keeps the gap from M1.e by construction. The kit's M1.e measures Metal1 against its own
+       wide part with shielding, so it judges a narrow line beside a wide one but neither a notch inside one
+       merged polygon nor two wide lines facing each other (row 31). No sign-off item covers this case, and
+       the own test of the edge gap was removed with the other checks of kit rules (row 23).
    * - 19
      - The structure check asked for NWell past every side edge, which the row template's island rule does not give
        at the edge beside a VDDH island, so it reported the up-shifter beside every neighbour.
@@ -230,3 +233,46 @@ reviewer's notes, and row 19 came from the structure tests.
        0.86 um, which the sampled up-shifter pairs show.
      - The run on the three drawn cells, made once outside the repository and not committed. It is to be
        made again as cells are added.
+   * - 29
+     - A port labelled on two pieces of metal that the cell does not join went into the LEF as one PIN piece
+       and one OBS piece, and a piece joined to a port only through a well or a diffusion would have gone
+       into its PIN.
+     - moderate
+     - The LEF writer traces pins through metal and vias only, as a router sees them, and refuses a port
+       labelled on pieces that the cell does not join.
+     - ``tests/test_lef.py``.
+   * - 30
+     - The pin access test asked for one access point on cells set apart, and took its cells and its
+       horizontal offset from values of its own.
+     - minor
+     - It asks for two access points on each signal pin, the template's two track crossings, with the cells
+       abutted in rows sharing a rail, every cell that the build draws, and the template's offsets, which now
+       include the Metal1 offset of the technology LEF. The router's port trunk still counts Metal2 track
+       crossings without looking at other nets' Metal2, so on the up-shifter's Y trunk all four crossings it
+       counts lie under Metal2 of other nets, and OpenROAD lands on the trunk ends and on Y's branches.
+     - ``tests/test_pin_access.py``. The router's count is not mended here.
+   * - 31
+     - The kit's M1.e judges a narrow line beside a wide one only. Two separate lines 0.5 um wide, 0.18 um
+       apart over 1.6 um, drew no report.
+     - moderate
+     - No change in this repair. The cells meet M1.e by construction, the VDD strap at 0.11 um from the side
+       edge giving 0.22 um to a mirrored neighbour's. No check covers the case.
+     - None. It is listed as an open point.
+   * - 32
+     - The kit's LU.d and LU.d1 pass a substrate tie whose reach past its contact is 6.02 um and report one
+       of 6.12 um, since the deck walks in steps of 0.21 um.
+     - minor
+     - No change. The removed own walk held 6.00 um and measured 5.59 um on ``wevolt_upshift_1`` at ed2d37e.
+     - Sign-off drc, with the deck's step as stated.
+   * - 33
+     - KLayout's netlist comparer pairs two nets told apart only by device sizes at a guess, marks the pair
+       with a warning and still reports a match, so the spacing bench could measure a wrong pair of nodes.
+     - minor
+     - A pair of nets that is not a plain match is refused.
+     - ``tests/test_spacing.py`` on two like devices whose gates carry no label.
+   * - 34
+     - A contacted Activ pad under a storage node's trunk that is no transistor's source or drain lies on no
+       net in the kit's connections, so the spacing bench would leave such a junction out of the node.
+     - minor
+     - The bench refuses contacted Activ that is neither a source or drain nor a tap.
+     - ``tests/test_spacing.py`` with such a pad added to the up-shifter.

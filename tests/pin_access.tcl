@@ -35,7 +35,6 @@ proc access_point_counts {block} {
 
 set site_name wevolt_site
 set orientations {R0 MX MY R180}
-set gap_sites 4
 
 set technology_lef [input PDK_ROOT]/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set library_lef [input PIN_ACCESS_LEF]
@@ -111,9 +110,9 @@ foreach {supply kind} {VDD -power VDDH -power VSS -ground} {
 global_connect
 
 # two rows sharing the middle rail
-set width_sites $gap_sites
+set width_sites 0
 dict for {cell master} $masters {
-    incr width_sites [expr {2 * ([$master getWidth] / $site_width + $gap_sites)}]
+    incr width_sites [expr {2 * [$master getWidth] / $site_width}]
 }
 set units [[$db getTech] getDbUnitsPerMicron]
 set die [list 0 0 [expr {double($width_sites * $site_width) / $units}] [expr {2.0 * $row_height / $units}]]
@@ -128,8 +127,8 @@ if {[lsort [dict keys $row_y]] ne {MX R0}} {
     error "pin_access.tcl: expected one R0 row and one flipped MX row, got [dict keys $row_y]"
 }
 
-# each cell in four orientations
-set x [expr {$gap_sites * $site_width}]
+# each cell in four orientations, abutted in both rows
+set x 0
 dict for {cell master} $masters {
     foreach pair {{R0 MX} {MY R180}} {
         lassign $pair upright flipped
@@ -138,7 +137,7 @@ dict for {cell master} $masters {
                 -location [list [expr {double($x) / $units}] [expr {double([dict get $row_y $row]) / $units}]] \
                 -orientation $orientation -status FIRM
         }
-        set x [expr {$x + [$master getWidth] + $gap_sites * $site_width}]
+        set x [expr {$x + [$master getWidth]}]
     }
 }
 

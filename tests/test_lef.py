@@ -53,8 +53,6 @@ def port(cell, metal, name, shapes, label_at):
 
 
 def write(cell, path):
-    # the netlist extraction behind the pins wants some Activ in every cell
-    cell.add(gdstk.rectangle((0.2, 0.5), (0.4, 0.8), **layer("Activ.drawing")))
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(path)
@@ -338,6 +336,31 @@ def test_pin_holds_the_metal2_and_metal1_of_its_net(tmp_path):
         "    LAYER Metal1 ;\n"
         "      RECT 0.9 6 1.2 6.5 ;\n"
     )
+
+
+def test_port_labelled_on_two_pieces_refused(tmp_path):
+    path = via_probe_gds(tmp_path)
+    library = gdstk.read_gds(path)
+    for name in ("Metal1.drawing", "Metal1.pin"):
+        library.cells[0].add(gdstk.rectangle((0.9, 7.0), (1.2, 7.5), **layer(name)))
+    library.cells[0].add(gdstk.Label("VDD", (1.0, 7.2), **text_layer("Metal1.text")))
+    library.write_gds(path)
+    with pytest.raises(LefError, match="port VDD of probe is labelled on 2 pieces of metal that the cell does not join"):
+        cell_lef(path, PROBE, TEMPLATE)
+
+
+def test_metal_joined_only_below_metal1_stays_out_of_the_pin(tmp_path):
+    path = via_probe_gds(tmp_path)
+    library = gdstk.read_gds(path)
+    cell = library.cells[0]
+    cell.add(gdstk.rectangle((0.3, 2.2), (0.6, 2.6), **layer("Metal1.drawing")))
+    for y in (1.7, 2.4):
+        cell.add(gdstk.rectangle((0.37, y - 0.08), (0.53, y + 0.08), **layer("Cont.drawing")))
+    cell.add(gdstk.rectangle((0.25, 1.55), (0.65, 2.55), **layer("GatPoly.drawing")))
+    library.write_gds(path)
+    text = cell_lef(path, PROBE, TEMPLATE)
+    assert "RECT 0.3 2.2 0.6 2.6 ;" in block(text, "  OBS", "  END")
+    assert "RECT 0.3 2.2 0.6 2.6 ;" not in block(text, "  PIN A", "  END A")
 
 
 def test_ports_joined_in_metal_refused(tmp_path):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from wevolt import build
 from wevolt.rules import RuleError, kit_root
 from wevolt.template import TEMPLATE
 
@@ -14,11 +15,15 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = Path(__file__).with_name("pin_access.tcl")
 CASES = ROOT / "tests" / "cases" / "lef"
 UP, TAP, FILL = "wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"
-DRAWN = (UP, TAP, FILL)
+DRAWN = tuple(build.GENERATORS)
+CASE_CELLS = (UP, TAP, FILL)
+
+# the template gives each signal pin two crossings of Metal2 and Metal1 tracks at least
+LEAST_ACCESS = 2
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
 
 # the row template's routing tracks, which the block makes too
-TRACKS = {"HORIZONTAL_PITCH": TEMPLATE.track_pitch, "HORIZONTAL_OFFSET": TEMPLATE.track_y(0),
+TRACKS = {"HORIZONTAL_PITCH": TEMPLATE.track_pitch, "HORIZONTAL_OFFSET": TEMPLATE.m1_offset,
           "VERTICAL_PITCH": TEMPLATE.site_width, "VERTICAL_OFFSET": TEMPLATE.m2_offset}
 
 NO_ACCESS = re.compile(r"\[ERROR DRT-0073\] No access point for (\S+)/(\S+) ")
@@ -164,8 +169,9 @@ def test_every_signal_pin_of_the_built_library_has_access(tmp_path):
 
     assert {(cell, pin) for cell, _, pin in counts} == {(UP, "A"), (UP, "Y")}
     assert {orientation for cell, orientation, _ in counts if cell == UP} == set(ORIENTATIONS)
-    blocked = [f"u_{cell}_{orientation} {pin}" for (cell, orientation, pin), count in counts.items() if count < 1]
-    assert not blocked, f"no access point on {', '.join(blocked)}"
+    blocked = [f"u_{cell}_{orientation} {pin}" for (cell, orientation, pin), count in counts.items()
+               if count < LEAST_ACCESS]
+    assert not blocked, f"fewer than {LEAST_ACCESS} access points on {', '.join(blocked)}"
 
 
 # committed cases
@@ -173,7 +179,7 @@ def test_every_signal_pin_of_the_built_library_has_access(tmp_path):
 
 def test_library_of_ed2d37e_has_no_access_to_y(tmp_path):
     with pytest.raises(PinAccessError, match="no access point on Y of wevolt_upshift_1") as failure:
-        run_pin_access(CASES / "wevolt_ed2d37e.lef", DRAWN, tmp_path)
+        run_pin_access(CASES / "wevolt_ed2d37e.lef", CASE_CELLS, tmp_path)
     assert {(cell, pin) for cell, _, pin in failure.value.pins} == {(UP, "Y")}
     assert sorted(orientation for _, orientation, _ in failure.value.pins) == sorted(ORIENTATIONS)
 
@@ -184,7 +190,7 @@ def test_library_of_ed2d37e_has_no_access_to_y(tmp_path):
 def test_missing_openroad_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(PinAccessError, match="openroad is not on PATH"):
-        run_pin_access(CASES / "wevolt_ed2d37e.lef", DRAWN, tmp_path)
+        run_pin_access(CASES / "wevolt_ed2d37e.lef", CASE_CELLS, tmp_path)
 
 
 def test_missing_lef_fails(tmp_path):
@@ -198,7 +204,7 @@ def test_garbled_lef_fails(tmp_path, garble):
     garbled = tmp_path / "garbled.lef"
     garbled.write_text(garble((CASES / "wevolt_ed2d37e.lef").read_text()))
     with pytest.raises(PinAccessError, match=r"exited with status [1-9]\d* on .*garbled\.lef.*ODB-0292"):
-        run_pin_access(garbled, DRAWN, tmp_path)
+        run_pin_access(garbled, CASE_CELLS, tmp_path)
 
 
 def test_cell_missing_from_lef_fails(tmp_path):
@@ -211,12 +217,12 @@ def test_cell_missing_from_lef_fails(tmp_path):
 
 def test_report_parses():
     text = "[INFO DRT-0166] Complete pin access.\n" + report(GOOD_COUNTS)
-    assert parse_report(text, DRAWN) == GOOD_COUNTS
+    assert parse_report(text, CASE_CELLS) == GOOD_COUNTS
 
 
 def test_zero_count_is_kept():
     counts = {**GOOD_COUNTS, (UP, "MX", "Y"): 0}
-    assert parse_report(report(counts), DRAWN)[(UP, "MX", "Y")] == 0
+    assert parse_report(report(counts), CASE_CELLS)[(UP, "MX", "Y")] == 0
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -236,23 +242,23 @@ def test_damaged_report_fails(old, new, message):
     text = report(GOOD_COUNTS)
     assert old in text
     with pytest.raises(PinAccessError, match=message):
-        parse_report(text.replace(old, new, 1), DRAWN)
+        parse_report(text.replace(old, new, 1), CASE_CELLS)
 
 
 def test_report_cut_inside_a_count_fails():
     text = report(GOOD_COUNTS)
     cut = text[:text.rindex("13\nend")] + "1"
     with pytest.raises(PinAccessError, match="no end line"):
-        parse_report(cut, DRAWN)
+        parse_report(cut, CASE_CELLS)
 
 
 def test_blocked_pins_are_named():
     output = ("[ERROR DRT-0073] No access point for u_wevolt_upshift_1_MX/Y (wevolt_upshift_1).\n"
               "[ERROR DRT-0073] No access point for u_wevolt_upshift_1_R0/Y (wevolt_upshift_1).\n")
-    assert blocked_pins(output, DRAWN) == [(UP, "MX", "Y"), (UP, "R0", "Y")]
+    assert blocked_pins(output, CASE_CELLS) == [(UP, "MX", "Y"), (UP, "R0", "Y")]
 
 
 def test_blocked_pin_of_an_unknown_instance_fails():
     output = "[ERROR DRT-0073] No access point for u_wevolt_upshift_1_R90/Y (wevolt_upshift_1).\n"
     with pytest.raises(PinAccessError, match="u_wevolt_upshift_1_R90/Y"):
-        blocked_pins(output, DRAWN)
+        blocked_pins(output, CASE_CELLS)

@@ -78,7 +78,7 @@ def case_netlist(folder, cell=CASE):
                                                      f"M1 xb G xb B sg13_lv_nmos\n.ends\n")
 
 
-def write_case(folder, devices, cell=CASE, name=None):
+def write_case(folder, devices, cell=CASE, name=None, label_gates=True):
     """A cell of single-gate NMOS, each given as (Activ box in um, net left of the gate, net right of it).
 
     X joins on a Metal1 rail above the devices and XB on a Metal2 rail below them, each labelled, and the
@@ -100,12 +100,19 @@ def write_case(folder, devices, cell=CASE, name=None):
     top.shapes(layout.layer(*r.layer("Metal1.text"))).insert(db.DText("X", left + 0.1, rail_x + 0.1))
     top.shapes(layout.layer(*r.layer("Metal2.text"))).insert(db.DText("XB", left + 0.1, rail_xb - 0.1))
 
-    lines = [f".SUBCKT {cell} X XB"]
+    gates = [f"G{index}" for index in range(len(devices))] if label_gates else []
+    lines = [f".SUBCKT {cell} X XB {' '.join(gates)}".rstrip()]
     for index, ((x0, y0, x1, y1), first, second) in enumerate(devices):
         middle, height = round((x0 + x1) / 2, 3), round((y1 + y0) / 2, 3)
         gate = (round(middle - GATE / 2, 3), round(middle + GATE / 2, 3))
         add("Activ.drawing", (x0, y0, x1, y1))
-        add("GatPoly.drawing", (gate[0], y0 - 0.2, gate[1], y1 + 0.2))
+        add("GatPoly.drawing", (gate[0], y0 - 0.2, gate[1], y1 + 0.5))
+
+        # each gate labelled as a port of its own, so that the comparer can tell like devices apart
+        if label_gates:
+            add("Cont.drawing", (middle - 0.04, y1 + 0.3, middle + 0.04, y1 + 0.38))
+            add("Metal1.drawing", (middle - 0.05, y1 + 0.28, middle + 0.05, y1 + 0.4))
+            top.shapes(layout.layer(*r.layer("Metal1.text"))).insert(db.DText(f"G{index}", middle, y1 + 0.34))
 
         # contacts, pads and rail spurs
         for net, (low, high) in ((first, (x0, gate[0])), (second, (gate[1], x1))):
@@ -422,3 +429,27 @@ def test_the_netlist_option_is_required(real_gds):
                             text=True)
     assert result.returncode != 0
     assert "--netlist" in result.stderr
+
+
+def test_like_devices_that_the_comparer_can_only_guess_at_fail(capsys, tmp_path):
+    boxes = [(0, 0, 0.6, 0.5), (2, 0, 2.6, 0.5)]
+    write_case(tmp_path, [(boxes[0], "X", "X"), (boxes[1], "X", "X"), ((5, 0, 5.6, 0.5), "XB", "XB")],
+               label_gates=False)
+    code, out, err = run_case(capsys, tmp_path)
+    assert code == 1 and not out
+    assert "does not join the devices as" in err and "nets not matched" in err
+
+
+def test_contacted_activ_of_no_transistor_fails(capsys, tmp_path, real_gds, real_netlist):
+    r = kit_rules()
+    layout = db.Layout()
+    layout.read(str(real_gds / f"{CELL}.gds"))
+    top = layout.cell(CELL)
+    top.shapes(layout.layer(*r.layer("Activ.drawing"))).insert(db.DBox(5.0, 4.9, 5.3, 5.05))
+    top.shapes(layout.layer(*r.layer("Cont.drawing"))).insert(db.DBox(5.07, 4.94, 5.23, 5.1))
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    layout.write(str(folder / f"{CELL}.gds"))
+    code, out, err = run_bench(capsys, folder, CELL, netlist=real_netlist)
+    assert code == 1 and not out
+    assert "is neither a transistor's source or drain nor a tap" in err

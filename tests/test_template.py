@@ -190,9 +190,14 @@ def test_contacted_span_whose_middle_is_off_grid_refused(field, steps, refused):
 
 def test_pitches_and_offset_come_from_the_technology_lef():
     r = kit_rules()
-    assert (base.site_width, base.track_pitch, base.m2_offset) == (
-        r.track("Metal2").pitch, r.track("Metal1").pitch, r.track("Metal2").offset)
+    assert (base.site_width, base.track_pitch, base.m1_offset, base.m2_offset) == (
+        r.track("Metal2").pitch, r.track("Metal1").pitch, r.track("Metal1").offset, r.track("Metal2").offset)
     assert from_kit(r) == TEMPLATE
+
+
+def test_a_metal1_offset_that_moves_the_vddh_track_off_its_mirror_refused():
+    found = violations(moved(TEMPLATE, m1_offset=0.21), kit_rules())
+    assert any(line.startswith("vddh_track: does not map") for line in found)
 
 
 def test_check_lists_the_fields():

@@ -91,7 +91,8 @@ def _derive(l2n, drawn, bounds):
     return layers
 
 
-def extract_layout(layout, name, rules=None):
+def extract_layout(layout, name, rules=None, devices=True):
+    """The cell's netlist; with devices False, only its metal and vias are traced, as a router sees them."""
     r = rules or kit_rules()
     cell = layout.cell(name)
     if cell is None:
@@ -99,29 +100,30 @@ def extract_layout(layout, name, rules=None):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     # drawn layers and labels
-    drawn = {}
+    layers = {}
     for key, layer in DRAWN.items():
         index = layout.find_layer(*r.layer(layer))
-        drawn[key] = l2n.make_layer(index, key) if index is not None else l2n.make_layer(key)
-    if drawn["activ"].is_empty():
-        raise ExtractError(f"{name}: no Activ.drawing shapes")
+        layers[key] = l2n.make_layer(index, key) if index is not None else l2n.make_layer(key)
     texts = {}
     for key, layer in TEXTS.items():
         index = layout.find_layer(*r.layer(layer))
         texts[key] = l2n.make_text_layer(index, f"{key}_text") if index is not None else l2n.make_layer(f"{key}_text")
-    layers = _derive(l2n, drawn, cell.bbox().enlarged(1, 1))
+    pairs = (("metal1", "via1"), ("via1", "metal2"), ("metal2", "via2"), ("via2", "metal3"))
 
     # devices
-    for model, (gate, diffusion, well) in GATES.items():
-        extractor = db.DeviceExtractorMOS4Transistor(model)
-        l2n.extract_devices(extractor, {"SD": layers[diffusion], "G": layers[gate], "tS": layers[diffusion],
-                                        "tD": layers[diffusion], "tG": layers["gatpoly"], "W": layers[well],
-                                        "tB": layers[well]})
+    if devices:
+        if layers["activ"].is_empty():
+            raise ExtractError(f"{name}: no Activ.drawing shapes")
+        layers = _derive(l2n, layers, cell.bbox().enlarged(1, 1))
+        for model, (gate, diffusion, well) in GATES.items():
+            extractor = db.DeviceExtractorMOS4Transistor(model)
+            l2n.extract_devices(extractor, {"SD": layers[diffusion], "G": layers[gate], "tS": layers[diffusion],
+                                            "tD": layers[diffusion], "tG": layers["gatpoly"], "W": layers[well],
+                                            "tB": layers[well]})
+        pairs = (("pwell", "ptap"), ("nwell", "ntap"), ("ntap", "cont"), ("ptap", "cont"), ("gatpoly", "cont"),
+                 ("nsd_fet", "cont"), ("psd_fet", "cont"), ("cont", "metal1")) + pairs
 
     # connections; unlike the deck's connect, the API's joins no shapes within a layer unless told
-    pairs = (("pwell", "ptap"), ("nwell", "ntap"), ("ntap", "cont"), ("ptap", "cont"), ("gatpoly", "cont"),
-             ("nsd_fet", "cont"), ("psd_fet", "cont"), ("cont", "metal1"), ("metal1", "via1"), ("via1", "metal2"),
-             ("metal2", "via2"), ("via2", "metal3"))
     for layer in dict.fromkeys(layer for pair in pairs for layer in pair):
         l2n.connect(layers[layer])
     for lower, upper in pairs:
@@ -184,10 +186,12 @@ def identify(extraction, schematic_path):
     # KLayout's SPICE reader gives every name in capitals; hand back the schematic's own spelling
     spelling = {net.upper(): net for net in schematic.nets}
 
+    # a pairing that the comparer could only guess, as between nets told apart by sizes alone, is refused too
     cross = db.NetlistCrossReference()
-    if not comparer.compare(extracted, reference, cross):
-        unmatched = sorted(spelling.get(pair.second().name, pair.second().name) for pair in _net_pairs(cross)
-                           if pair.second() is not None and pair.status() != db.NetlistCrossReference.Match)
+    matched = comparer.compare(extracted, reference, cross)
+    unmatched = sorted(spelling.get(pair.second().name, pair.second().name) for pair in _net_pairs(cross)
+                       if pair.second() is not None and pair.status() != db.NetlistCrossReference.Match)
+    if not matched or unmatched:
         raise ExtractError(f"{extraction.name}: the layout does not join the devices as {schematic_path} does"
                            + (f"; nets not matched: {', '.join(unmatched)}" if unmatched else ""))
     nets = {}

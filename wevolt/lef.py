@@ -155,16 +155,23 @@ def check_labels(cell, spec, rules, gds_path):
 
 
 def port_shapes(cell, spec, rules, gds_path):
-    """Every shape on Metal1 to Metal3 of each port's net, as the kit's layer connections join them."""
+    """Every shape on Metal1 to Metal3 of each port's net, joined through vias as a router sees them."""
     check_labels(cell, spec, rules, gds_path)
     try:
-        extraction = extract_layout(cell.layout(), cell.name, rules)
+        extraction = extract_layout(cell.layout(), cell.name, rules, devices=False)
     except ExtractError as error:
         raise LefError(f"{gds_path}: {error}") from None
+    pieces = {}
     for name in extraction.labelled():
         joined = [port for port in name.split(",") if port in spec.port_order]
         if len(joined) > 1:
             raise LefError(f"the ports {' and '.join(joined)} of {cell.name} are one net in {gds_path}")
+        for port in joined:
+            pieces[port] = pieces.get(port, 0) + 1
+    for port, count in pieces.items():
+        if count > 1:
+            raise LefError(f"the port {port} of {cell.name} is labelled on {count} pieces of metal that the "
+                           f"cell does not join in {gds_path}")
 
     ports = {}
     for name in spec.port_order:

@@ -9,6 +9,7 @@ class Template:
     site_width: float
     row_height: float
     track_pitch: float
+    m1_offset: float
     m2_offset: float
     rail_width: float
     vddh_track: int
@@ -38,7 +39,7 @@ class Template:
     guard_column: float
 
     def track_y(self, index):
-        return round(index * self.track_pitch, 3)
+        return round(self.m1_offset + index * self.track_pitch, 3)
 
     @property
     def vddh_y(self):
@@ -90,7 +91,8 @@ CONTACTED = ("inner_ptap", "inner_ntap", "top_ntap", "guard_strip")
 
 def from_kit(rules):
     metal1, metal2 = rules.track("Metal1"), rules.track("Metal2")
-    return Template(site_width=metal2.pitch, track_pitch=metal1.pitch, m2_offset=metal2.offset, **DRAWN)
+    return Template(site_width=metal2.pitch, track_pitch=metal1.pitch, m1_offset=metal1.offset,
+                    m2_offset=metal2.offset, **DRAWN)
 
 
 TEMPLATE = from_kit(kit_rules())
@@ -101,6 +103,7 @@ SOURCES = {
     "site_width": "Metal2 pitch of the kit's technology LEF",
     "row_height": "22 Metal1 tracks; both rings, the well band and the channel",
     "track_pitch": "Metal1 pitch of the kit's technology LEF",
+    "m1_offset": "Metal1 offset of the kit's technology LEF",
     "m2_offset": "Metal2 offset of the kit's technology LEF",
     "rail_width": "M1.a; the kit's rail width",
     "vddh_track": "track that maps onto itself when a row is flipped",

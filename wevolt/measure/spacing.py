@@ -56,6 +56,22 @@ def node_diffusion(extraction, net, name):
     return region.merged()
 
 
+def stray_diffusion(extraction):
+    """Refuse contacted Activ that is neither a transistor's source or drain nor a tap.
+
+    The kit's connections join no other Activ to a net, so a junction drawn onto a storage node that way
+    would be left out of the node's diffusion and of the figure.
+    """
+    layers = extraction.layers
+    known = layers["nsd_fet"] + layers["psd_fet"] + layers["ntap"] + layers["ptap"] + layers["gatpoly"]
+    stray = (layers["activ"] - known).interacting(layers["cont"])
+    if not stray.is_empty():
+        box = stray.bbox().to_dtype(extraction.dbu)
+        raise SpacingError(f"{extraction.name}: contacted Activ within ({box.left:g}, {box.bottom:g}; "
+                           f"{box.right:g}, {box.top:g}) is neither a transistor's source or drain nor a tap, "
+                           f"so the bench cannot tell which node it joins")
+
+
 def node_spacing(gds_path, cell, schematic_path, storage=STORAGE, rules=None):
     """Least distance in um between the source and drain Activ of the two storage nodes.
 
@@ -63,6 +79,7 @@ def node_spacing(gds_path, cell, schematic_path, storage=STORAGE, rules=None):
     joins the devices, so no probe point or label on the nodes is needed.
     """
     extraction = read_layout(gds_path, cell, rules)
+    stray_diffusion(extraction)
     nets = identify(extraction, schematic_path)
     regions = []
     for name in storage:
