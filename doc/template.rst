@@ -132,9 +132,10 @@ The vertical tracks lie on x = 0.48 k, not on the site centres that the design d
 technology LEF states Metal2 OFFSET 0 and the kit's own cells put their pins on these tracks, and OpenROAD
 makes its tracks from that LEF in the block. The template's contacts on ring segments that reach a side edge
 stay on the site centres, where they keep Cnt.b to a neighbour's contacts. A signal pin's LEF PIN holds every
-shape of its net on Metal1, Metal2 and Metal3, so that a router may land on its branches too, and OBS holds
-only the metal of the cell's inner nets. ``tests/test_pin_access.py`` runs OpenROAD's pin access on every
-drawn cell in all four orientations on these tracks and fails on any signal pin without an access point.
+shape of its net on Metal1, Metal2 and Metal3 that metal and vias join, so that a router may land on its
+branches too, and OBS holds only the metal of the cell's inner nets. ``tests/test_pin_access.py`` runs
+OpenROAD's pin access on every drawn cell, abutted in all four orientations in rows sharing a rail, on these
+tracks, and fails on any signal pin with fewer than two access points.
 
 The least spacing of the two storage nodes of a latch is the specification's row, and the spacing bench
 measures it from the layout's own connectivity. The ring contacts are placed so that LU.d and LU.d1 hold,
