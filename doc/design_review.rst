@@ -195,7 +195,8 @@ reviewer with no part in them, who ran the kit's DRC deck and OpenROAD on small 
    * - 24
      - The kit's DRC deck joins VDD, VDDH and VSS through the channels of its Activ, so its NW.b1 (different
        net) takes every well of a cell for one net and judges NW.b only. A layout with a VDDH island 1.70 um
-       from a VDD well across a shared rail drew no report from the kit's three decks.
+       from a VDD well across a shared rail drew no report in a run of the kit's three decks made once outside
+       the repository.
      - serious
      - The structure check holds each VDDH island NW.b1 from every NWell that does not merge with it, in
        each cell, in every pair and flip side by side, and in rows sharing either rail at every site offset.
@@ -253,16 +254,18 @@ reviewer with no part in them, who ran the kit's DRC deck and OpenROAD on small 
      - ``tests/test_pin_access.py``. The router's count is not mended here.
    * - 31
      - The kit's M1.e judges a narrow line beside a wide one only. Two separate lines 0.5 um wide, 0.18 um
-       apart over 1.6 um, drew no report.
+       apart over 1.6 um, drew no report in a run of the deck made once outside the repository.
      - moderate
      - No change in this repair. The cells meet M1.e by construction, the VDD strap at 0.11 um from the side
        edge giving 0.22 um to a mirrored neighbour's. No check covers the case.
      - None. It is listed as an open point.
    * - 32
-     - The kit's LU.d and LU.d1 pass a substrate tie whose reach past its contact is 6.02 um and report one
-       of 6.12 um, since the deck walks in steps of 0.21 um.
+     - In a run of the deck made once outside the repository, the kit's LU.d and LU.d1 passed a substrate tie
+       whose reach past its contact is 6.02 um and reported one of 6.12 um, since the deck walks in steps of
+       0.21 um.
      - minor
-     - No change. The removed own walk held 6.00 um and measured 5.59 um on ``wevolt_upshift_1`` at ed2d37e.
+     - No change. The removed own walk held 6.00 um, and its ``tie_reach`` run at ed2d37e measured 5.59 um
+       on ``wevolt_upshift_1``, whose layout this change leaves as it was.
      - Sign-off drc, with the deck's step as stated.
    * - 33
      - KLayout's netlist comparer pairs two nets told apart only by device sizes at a guess, marks the pair

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import gdstk
 
+from .router import snap_down, snap_up
 from .rules import kit_rules
 
 MODELS = {
@@ -20,16 +21,6 @@ class DeviceError(Exception):
 def snap(value, grid=None):
     grid = grid or kit_rules().grid
     return round(round(value / grid) * grid, 3)
-
-
-def snap_up(value, grid=None):
-    grid = grid or kit_rules().grid
-    return round(math.ceil(value / grid - 1e-6) * grid, 3)
-
-
-def snap_down(value, grid=None):
-    grid = grid or kit_rules().grid
-    return round(math.floor(value / grid + 1e-6) * grid, 3)
 
 
 class Canvas:

@@ -206,13 +206,18 @@ def _net_pairs(cross):
         yield from cross.each_net_pair(circuits)
 
 
-def read_layout(path, name, rules=None):
+def open_layout(path, failure=ExtractError):
+    """The layout of a GDS file, or failure raised with the reason it cannot be read."""
     path = Path(path)
     if not path.is_file():
-        raise ExtractError(f"{path}: no such layout file")
+        raise failure(f"{path}: no such layout file")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        raise ExtractError(f"{path}: cannot read the layout: {error}") from None
-    return extract_layout(layout, name, rules)
+        raise failure(f"{path}: cannot read the layout: {error}") from None
+    return layout
+
+
+def read_layout(path, name, rules=None):
+    return extract_layout(open_layout(path), name, rules)

@@ -1,9 +1,9 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from .devices import MODELS
+from .extract import open_layout
 from .rules import kit_rules
 
 LAYERS = ("Activ.drawing", "GatPoly.drawing", "pSD.drawing", "NWell.drawing", "ThickGateOx.drawing")
@@ -58,15 +58,7 @@ def from_layout(layout, name, rules=None):
 
 
 def read_cell(path, name, rules=None):
-    path = Path(path)
-    if not path.is_file():
-        raise StructureError(f"{path}: no such layout file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise StructureError(f"{path}: cannot read the layout: {error}") from None
-    return from_layout(layout, name, rules)
+    return from_layout(open_layout(path, StructureError), name, rules)
 
 
 def from_gdstk(cell, rules=None):
