@@ -14,9 +14,12 @@ CELLS := wevolt_upshift_1 wevolt_upshift_2 wevolt_downshift_1 wevolt_clamp_1 \
 
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 
+IO := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
+REFERENCE := build/reference/sg13g2_LevelUp.spice
+
 .PHONY: all gds lef liberty verilog views test pytest signoff clean
 
-all: gds lef liberty verilog
+all: gds lef liberty verilog $(REFERENCE)
 
 gds:
 	$(RUN) -m wevolt.build --out build/gds $(DRAWN)
@@ -29,6 +32,10 @@ liberty: gds
 
 verilog:
 	$(RUN) -m wevolt.verilog --out build/verilog $(CELLS)
+
+# the kit's LevelUp, extracted for the benches to compare with
+$(REFERENCE): wevolt/measure/reference.py $(IO)/gds/sg13g2_io.gds $(IO)/cdl/sg13g2_io.cdl
+	$(RUN) -m wevolt.measure.reference $(@D)
 
 # renew the committed views from build/
 views: lef liberty verilog

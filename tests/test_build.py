@@ -14,7 +14,7 @@ CELLS = ROOT / "cells"
 UP, TAP, FILL = "wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"
 PORTS = {UP: {"A", "Y", "VDD", "VDDH", "VSS"}, TAP: {"VDD", "VSS"}, FILL: {"VDD", "VSS"}}
 METALS = ("Metal1", "Metal2", "Metal3")
-LOAD = "MP1 X XB VDDH VDDH sg13_hv_pmos w=0.45u l=0.40u ng=1"
+LOAD = "MP1 X XB VDDH VDDH sg13_hv_pmos w=0.8u l=0.40u ng=1"
 
 
 @pytest.fixture(scope="module")
@@ -83,10 +83,10 @@ def test_command_line_exit_status(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("MN2 X A VSS VSS sg13_hv_nmos w=2.85u l=0.45u ng=3", "MN2 X A VSS VSS", "a MOS needs drain, gate"),
-    ("MN2 X A VSS VSS sg13_hv_nmos w=2.85u l=0.45u ng=3", "MN2 X A VSS VSS sg13_hv_nmos w=2.85q l=0.45u ng=3",
+    ("MN2 X A VSS VSS sg13_hv_nmos w=5.5u l=0.45u ng=5", "MN2 X A VSS VSS", "a MOS needs drain, gate"),
+    ("MN2 X A VSS VSS sg13_hv_nmos w=5.5u l=0.45u ng=5", "MN2 X A VSS VSS sg13_hv_nmos w=5.5q l=0.45u ng=5",
      "cannot read the size"),
-    ("MN2 X A VSS VSS sg13_hv_nmos w=2.85u l=0.45u ng=3", "MN2 X A VSS VSS sg13_hv_nmos w=2.85u l=0.45u ng=three",
+    ("MN2 X A VSS VSS sg13_hv_nmos w=5.5u l=0.45u ng=5", "MN2 X A VSS VSS sg13_hv_nmos w=5.5u l=0.45u ng=five",
      "ng must be"),
     (".ENDS", "", "has no .ENDS"),
 ], ids=["truncated device", "size suffix", "finger count", "no ends"])
@@ -120,8 +120,8 @@ def test_missing_schematic_refused(capsys, tmp_path, schematics):
 
 
 def test_unknown_device_model_refused(capsys, tmp_path, schematics):
-    replace_line(schematics, "MN3 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1",
-                 "MN3 Y X VSS VSS sg13_hv_nmos_x w=1.0u l=0.45u ng=1")
+    replace_line(schematics, "MN3 Y X VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=2",
+                 "MN3 Y X VSS VSS sg13_hv_nmos_x w=1.5u l=0.45u ng=2")
     out = tmp_path / "gds"
     out.mkdir()
     code, err = run(capsys, schematics, out, TAP, UP)

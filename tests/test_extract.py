@@ -68,16 +68,16 @@ def test_schematic_names_every_net(extraction):
 
 
 def test_storage_node_diffusion(extraction):
-    # X is the drain of MN2's two drain columns and of MP1, XB of MN1's two and of MP2
+    # X is the drain of MN2's three drain columns, of its keeper MN4 and of MP1, XB of MN1's three, of MN5 and of MP2
     nets = identify(extraction, CELLS / f"{UP}.cdl")
     for name in ("X", "XB"):
-        assert len(boxes(extraction.shapes(nets[name], "nsd_fet"))) == 2, name
+        assert len(boxes(extraction.shapes(nets[name], "nsd_fet"))) == 4, name
         assert len(boxes(extraction.shapes(nets[name], "psd_fet"))) == 1, name
     assert extraction.shapes(nets["VDDH"], "nsd_fet").is_empty()
 
 
 def test_sizes_are_not_compared(extraction, schematic):
-    edit(schematic, "MP1 X XB VDDH VDDH sg13_hv_pmos w=0.45u", "MP1 X XB VDDH VDDH sg13_hv_pmos w=0.9u")
+    edit(schematic, "MP1 X XB VDDH VDDH sg13_hv_pmos w=0.8u", "MP1 X XB VDDH VDDH sg13_hv_pmos w=1.6u")
     assert "X" in identify(extraction, schematic)
 
 

@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -11,7 +12,7 @@ from wevolt.template import TEMPLATE
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 UP = "wevolt_upshift_1"
 HEADER = ".SUBCKT wevolt_upshift_1 A Y VDD VDDH VSS"
-OUTPUT_NMOS = "MN3 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1"
+OUTPUT_NMOS = "MN3 Y X VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=2"
 
 
 def schematic(tmp_path, old=None, new=None, extra=None):
@@ -72,3 +73,41 @@ def test_metal_reach_is_that_of_a_gate_pad_over_the_first_column():
     left = min(polygon.bounding_box()[0][0] for polygon in metal)
     assert metal_reach(r) > 0
     assert x0 - left == pytest.approx(metal_reach(r), abs=1e-9)
+
+
+# inner ptap1 straps
+
+
+def test_ptap_straps_close_every_gap_within_lu_d(tmp_path):
+    r = kit_rules()
+    canvas = upshift.build(schematic(tmp_path))
+    chosen = upshift._ptap_straps(canvas.placed["nmos"], canvas.plan, r)
+    contacts = [canvas.plan.strap_x, *chosen, canvas.plan.guard_right + TEMPLATE.guard_column / 2]
+    assert chosen
+    assert max(b - a for a, b in zip(contacts, contacts[1:])) <= 2 * r("LU.d")
+
+
+def test_ptap_straps_keep_m1_b_from_every_gate_pad(tmp_path):
+    r = kit_rules()
+    canvas = upshift.build(schematic(tmp_path))
+    half = r("Cnt.a") / 2 + r("M1.c1")
+    for x in upshift._ptap_straps(canvas.placed["nmos"], canvas.plan, r):
+        for item in canvas.placed["nmos"]:
+            left, _, right, _ = item.gate_pad
+            assert x + half + r("M1.b") <= left + 1e-9 or x - half - r("M1.b") >= right - 1e-9
+
+
+def test_ptap_strap_out_of_reach_refused(tmp_path):
+    r = kit_rules()
+    canvas = upshift.build(schematic(tmp_path))
+    far = replace(canvas.plan, guard_right=canvas.plan.guard_right + 4 * r("LU.d"))
+    with pytest.raises(CellError, match="no free source column within"):
+        upshift._ptap_straps(canvas.placed["nmos"], far, r)
+
+
+def test_vddh_stack_stands_over_a_source_column(tmp_path):
+    canvas = upshift.build(schematic(tmp_path))
+    x, _ = upshift._stack(canvas.plan, kit_rules())
+    last = canvas.placed["nmos"][-1]
+    column, net = min(last.columns, key=lambda pair: abs(pair[0] - x))
+    assert net == last.device.source

@@ -26,19 +26,20 @@ def snap(value, grid=None):
 class Canvas:
     def __init__(self, name, rules=None):
         self.rules = rules or kit_rules()
+        self.grid = self.rules.grid
         self.cell = gdstk.Cell(name)
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = self.rules.layer(layer)
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
+        x0, x1 = sorted((snap(x0, self.grid), snap(x1, self.grid)))
+        y0, y1 = sorted((snap(y0, self.grid), snap(y1, self.grid)))
         if x1 - x0 <= 0 or y1 - y0 <= 0:
             raise DeviceError(f"empty {layer} rectangle at ({x0}, {y0})")
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
 
     def label(self, layer, text, x, y):
         number, datatype = self.rules.layer(layer)
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+        self.cell.add(gdstk.Label(text, (snap(x, self.grid), snap(y, self.grid)), layer=number, texttype=datatype))
 
     def contact(self, x, y):
         half = self.rules("Cnt.a") / 2

@@ -1,0 +1,460 @@
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from wevolt.measure import margin, qcrit, sequence, toggle
+from wevolt.measure.ngspice import Setup, SimulationError, bench, kit_header, probe, read_values
+from wevolt.measure.search import Found, SearchError, highest_passing, worst
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases" / "benches"
+CELL = "wevolt_upshift_1"
+VDD = 1.2
+VDDH = 3.3
+LITTLE = 1e-6
+
+# cells/wevolt_upshift_1.cdl of commit 0b78705, rewritten with the kit's devices called as subcircuits
+SHIFTER = CASES / "upshift.spice"
+# cells/wevolt_upshift_1.cdl with its keepers, rewritten in the same way and without wiring capacitance,
+# so that nothing but the sizes tips the latch when VDDH rises alone
+KEEPER = CASES / "keeper.spice"
+# the same ports and inner nets, with Y held at VSS by a source so that no strike or edge moves it
+HELD = CASES / "held.spice"
+
+PORTS = "A Y VDD VDDH VSS"
+
+
+def kit_setup(folder, netlist=SHIFTER):
+    header = kit_header(folder, "tt", 25, VDD, {"vddh": VDDH})
+    return Setup(header, (netlist,), folder / "runs")
+
+
+def netlist(folder, text, name="cell.spice"):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def crossing(time, voltage, level, rising):
+    """The first time the voltage passes the level in the given sense, interpolated linearly."""
+    side = voltage > level if rising else voltage < level
+    index = numpy.flatnonzero(~side[:-1] & side[1:])[0]
+    share = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+# search
+
+def test_pass_at_the_upper_bound_reports_that_bound():
+    found = highest_passing(lambda value: value <= 100.0, 1.0, 100.0, 1.01)
+    assert (found.value, found.bound) == (100.0, "upper")
+    assert found.trials == [(100.0, True)]
+
+
+def test_fail_just_below_the_upper_bound_searches():
+    found = highest_passing(lambda value: value < 100.0, 1.0, 100.0, 1.01)
+    assert found.bound == ""
+    assert 100.0 / 1.01 <= found.value < 100.0
+
+
+def test_fail_at_the_lower_bound_reports_that_bound():
+    found = highest_passing(lambda value: value < 1.0, 1.0, 100.0, 1.01)
+    assert (found.value, found.bound) == (1.0, "lower")
+    assert found.trials == [(100.0, False), (1.0, False)]
+
+
+def test_pass_just_at_the_lower_bound_searches():
+    found = highest_passing(lambda value: value <= 1.0, 1.0, 100.0, 1.01)
+    assert (found.value, found.bound) == (1.0, "")
+
+
+@pytest.mark.parametrize("threshold", [1.7, 37.3, 99.2])
+def test_closed_search_holds_within_the_ratio_of_a_failure(threshold):
+    found = highest_passing(lambda value: value <= threshold, 1.0, 100.0, 1.01)
+    assert found.bound == ""
+    assert (found.value, True) in found.trials
+    failed = min(value for value, held in found.trials if not held)
+    assert found.value <= threshold < failed <= found.value * 1.01
+
+
+@pytest.mark.parametrize("result", [1, 0, None, "yes", 1.0])
+def test_result_other_than_a_bool_refused(result):
+    with pytest.raises(SearchError, match="not a pass or a fail"):
+        highest_passing(lambda value: result, 1.0, 100.0, 1.01)
+
+
+@pytest.mark.parametrize("lower, upper, ratio", [
+    (0.0, 100.0, 1.01), (-1.0, 100.0, 1.01), (100.0, 100.0, 1.01), (100.0, 1.0, 1.01),
+    (1.0, 100.0, 1.0), (1.0, 100.0, 0.5), (math.nan, 100.0, 1.01), (1.0, math.nan, 1.01),
+])
+def test_bad_bounds_refused_before_any_trial(lower, upper, ratio):
+    trials = []
+    with pytest.raises(SearchError, match="a search needs"):
+        highest_passing(lambda value: trials.append(value) or True, lower, upper, ratio)
+    assert trials == []
+
+
+@pytest.mark.parametrize("values", [{"slow": 2.0, "fast": 1.0}, {"fast": 1.0, "slow": 2.0}])
+def test_worst_picks_the_greatest_and_the_least_in_either_order(values):
+    assert worst(values, greatest=True) == ("slow", 2.0)
+    assert worst(values, greatest=False) == ("fast", 1.0)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": 1.0, "b": math.nan}, {"a": math.nan}, {"a": 1.0, "b": None}])
+def test_worst_of_nothing_or_not_a_number_refused(values):
+    with pytest.raises(SearchError):
+        worst(values, greatest=True)
+    with pytest.raises(SearchError):
+        worst(values, greatest=False)
+
+
+# ngspice output
+
+FIGURES = ("supply              =  3.300000e+00 from=  0.000000e+00 to=  4.0e-09\n"
+           "top2                =  3.351794e+00 at=  1.6e-09\n")
+
+# what ngspice prints when a control-mode meas finds no crossing
+RISE_FAILED = ("Error: measure  rise  trig(TARG) : out of interval\n"
+               " meas tran rise trig v(in) val=6.000000e-01 rise=1 targ v(out) val=1.650000e+00 rise=1 failed!\n")
+
+
+def test_figures_read_once_each():
+    assert read_values(FIGURES, ["supply", "top2"], "deck.log") == {"supply": 3.3, "top2": 3.351794}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Note: No compatibility mode selected!\nNo. of Data Rows : 2122\n", "printed no supply, top2"),
+    (FIGURES.replace("top2", "bottom2"), "printed no top2"),
+    (FIGURES + "supply = 3.3\n", "printed supply twice"),
+    (FIGURES + "Error: unknown subckt: xfoo in 0 nosuchcell\n", "unknown subckt"),
+    (FIGURES + " .meas tran top2 max v(out) from=1e-9 to=2e-9 failed!\n", "failed!"),
+    (FIGURES + "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22\n", "Timestep too small"),
+    (FIGURES + RISE_FAILED, "out of interval"),
+])
+def test_garbled_output_refused(text, message):
+    with pytest.raises(SimulationError, match=message):
+        read_values(text, ["supply", "top2"], "deck.log")
+
+
+def test_optional_measure_that_found_nothing_is_none():
+    text = FIGURES + RISE_FAILED + "fall                =  4.339364e-10\n"
+    values = read_values(text, ["supply"], "deck.log", ["rise", "fall"])
+    assert values == {"supply": 3.3, "rise": None, "fall": 4.339364e-10}
+
+
+def test_failure_of_another_measure_not_excused_by_an_optional():
+    with pytest.raises(SimulationError, match="out of interval"):
+        read_values(FIGURES + RISE_FAILED, ["supply"], "deck.log", ["fall"])
+
+
+def test_missing_netlist_refused(tmp_path):
+    setup = kit_setup(tmp_path, tmp_path / "absent.spice")
+    with pytest.raises(SimulationError, match="does not exist"):
+        setup.run("absent", CELL, ".op", [])
+
+
+def test_netlist_without_the_cell_refused(tmp_path):
+    path = netlist(tmp_path, ".subckt wevolt_upshift_2 A Y VDD VDDH VSS\nRy Y VSS 1k\n.ends\n")
+    with pytest.raises(SimulationError, match=f"0 of the netlists .* define {CELL}"):
+        kit_setup(tmp_path, path).run("other", CELL, ".op", [])
+
+
+@pytest.mark.parametrize("ports", ["A Y VDD VSS", "A Y VDD VDDH VSS ISO", "A X VDD VDDH VSS", ""])
+def test_cell_with_other_ports_refused(tmp_path, ports):
+    path = netlist(tmp_path, f".subckt {CELL} {ports}\nRy Y VSS 1k\n.ends\n")
+    with pytest.raises(SimulationError, match=CELL):
+        kit_setup(tmp_path, path).run("ports", CELL, ".op", [])
+
+
+@pytest.mark.parametrize("body", [
+    "Vlow low\n.tran 1p 10p\n.meas tran level find v(low) at=5p",
+    "Vlow low 0 1\nXfoo low 0 nosuchcell\n.tran 1p 10p\n.meas tran level find v(low) at=5p",
+    "Vlow low 0 {nosuchparam}\n.tran 1p 10p\n.meas tran level find v(low) at=5p",
+    "Vlow low 0 1\n.tran 1p 10p\n.meas tran level find v(low) at=5p junk=3",
+])
+def test_deck_ngspice_cannot_parse_refused(tmp_path, body):
+    with pytest.raises(SimulationError, match="ngspice"):
+        kit_setup(tmp_path).run("garbled", CELL, body, ["level"])
+
+
+# toggle
+
+def swing_values(tops=(VDDH,) * 4, bottoms=(0.0,) * 4):
+    periods = range(toggle.SETTLING_PERIODS, toggle.SETTLING_PERIODS + toggle.JUDGED_PERIODS)
+    assert len(periods) == len(tops) == len(bottoms)
+    return ({"supply": VDDH} | {f"top{k}": top for k, top in zip(periods, tops)}
+            | {f"bottom{k}": bottom for k, bottom in zip(periods, bottoms)})
+
+
+def test_full_swing_at_each_limit_passes():
+    assert toggle.full_swing(swing_values((0.9 * VDDH,) * 4, (0.1 * VDDH,) * 4))
+
+
+def test_top_just_below_ninety_percent_fails():
+    assert not toggle.full_swing(swing_values(tops=(0.9 * VDDH - LITTLE,) * 4))
+
+
+def test_bottom_just_above_ten_percent_fails():
+    assert not toggle.full_swing(swing_values(bottoms=(0.1 * VDDH + LITTLE,) * 4))
+
+
+@pytest.mark.parametrize("judged", [0, 3])
+def test_one_short_period_fails_the_swing(judged):
+    tops = [VDDH] * 4
+    tops[judged] = 0.9 * VDDH - LITTLE
+    assert toggle.extremes(swing_values(tops=tops))[0] == 0.9 * VDDH - LITTLE
+    assert not toggle.full_swing(swing_values(tops=tops))
+    bottoms = [0.0] * 4
+    bottoms[judged] = 0.1 * VDDH + LITTLE
+    assert toggle.extremes(swing_values(bottoms=bottoms))[1] == 0.1 * VDDH + LITTLE
+    assert not toggle.full_swing(swing_values(bottoms=bottoms))
+
+
+def test_swing_reaches_both_levels_at_the_rate_and_not_above(tmp_path):
+    setup = kit_setup(tmp_path)
+    fixture = bench(BENCHES / "toggle.sp")
+    found = toggle.toggle_rate(setup, fixture, CELL)
+    assert found.bound == ""
+
+    for frequency, reaches in ((found.value, True), (found.value * 1.02, False)):
+        values = toggle.swing(setup, fixture, CELL, frequency)
+        top = min(value for name, value in values.items() if name.startswith("top"))
+        bottom = max(value for name, value in values.items() if name.startswith("bottom"))
+        assert (top >= 0.9 * values["supply"] and bottom <= 0.1 * values["supply"]) is reaches
+
+
+# qcrit
+
+def state(out, x):
+    return {"out": out, "x": x, "xb": VDDH - x, "a_n": 0.0, "vdd": VDD, "vddh": VDDH}
+
+
+def strike(top, bottom, x, xb):
+    return {"out_top": top, "out_bottom": bottom, "end_x": x, "end_xb": xb}
+
+
+HALF = VDDH / 2
+STORAGE = ("x", "xb")
+
+
+@pytest.mark.parametrize("bottom, upset", [(HALF + LITTLE, False), (HALF - LITTLE, True)])
+def test_high_output_upset_when_it_falls_below_half(bottom, upset):
+    assert qcrit.upset(strike(VDDH, bottom, 0.0, VDDH), state(VDDH, 0.0), STORAGE, True) is upset
+
+
+@pytest.mark.parametrize("top, upset", [(HALF - LITTLE, False), (HALF + LITTLE, True)])
+def test_low_output_upset_when_it_rises_above_half(top, upset):
+    assert qcrit.upset(strike(top, 0.0, VDDH, 0.0), state(0.0, VDDH), STORAGE, True) is upset
+
+
+@pytest.mark.parametrize("x, xb, upset", [
+    (HALF - LITTLE, VDDH, False), (HALF + LITTLE, VDDH, True), (0.0, HALF + LITTLE, False), (0.0, HALF - LITTLE, True),
+])
+def test_storage_node_on_the_wrong_side_is_an_upset(x, xb, upset):
+    assert qcrit.upset(strike(VDDH, VDDH, x, xb), state(VDDH, 0.0), STORAGE, True) is upset
+
+
+def test_node_that_stores_nothing_judged_by_the_output_alone():
+    flipped = strike(VDDH, HALF + LITTLE, VDDH, 0.0)
+    assert not qcrit.upset(flipped, state(VDDH, 0.0), STORAGE, False)
+    assert qcrit.upset(flipped | {"out_bottom": HALF - LITTLE}, state(VDDH, 0.0), STORAGE, False)
+
+
+@pytest.mark.parametrize("charges", [{"0": 40.0, "vdd": 25.0}, {"0": 25.0, "vdd": 40.0}])
+def test_node_charge_is_the_least_over_both_input_states(monkeypatch, charges):
+    found = {level: Found(charge) for level, charge in charges.items()}
+    asked = []
+
+    def critical_charge(setup, fixture, cell, node, level):
+        asked.append(level)
+        return found[level]
+
+    monkeypatch.setattr(qcrit, "critical_charge", critical_charge)
+    least = qcrit.node_charge(None, "", CELL, "x")
+    assert least.value == 25.0
+    assert least is found[min(charges, key=charges.get)]
+    assert sorted(asked) == ["0", "vdd"]
+
+
+# Rhold sets the store's level before the strike. With the 1 pF it has a time constant of 1 s, so it
+# takes back none of the charge in the few nanoseconds the deck runs.
+def charge_deck(node, high, charge_fc):
+    end = qcrit.STRIKE + 20 * qcrit.FALL
+    return "\n".join([
+        f"Vbias bias 0 {1 if high else 0}",
+        f"Rhold {node} bias 1e12",
+        f"Cstore {node} 0 1p",
+        qcrit.strike_line(node, high, charge_fc),
+        f".tran 2p {end:.4e} 0 10p",
+        f".meas tran before find v({node}) at={qcrit.STRIKE:.4e}",
+        f".meas tran after find v({node}) at={end:.4e}",
+    ])
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_strike_carries_its_charge_in_the_right_sense(tmp_path, high):
+    charge_fc = 100.0
+    values = kit_setup(tmp_path).run("pulse", CELL, charge_deck("store", high, charge_fc), ["before", "after"])
+    step = values["after"] - values["before"]
+    assert (step < 0) is high
+    carried_fc = 1e3 * abs(step)
+    assert carried_fc == pytest.approx(1e15 * qcrit.peak_current(charge_fc) * (qcrit.FALL - qcrit.RISE), rel=0.05)
+    assert carried_fc == pytest.approx(charge_fc, rel=0.05)
+
+
+def test_node_that_survives_the_most_charge_reports_the_upper_bound(tmp_path):
+    setup = kit_setup(tmp_path, HELD)
+    found = qcrit.critical_charge(setup, bench(BENCHES / "qcrit.sp"), CELL, "out", "0")
+    assert (found.value, found.bound) == (qcrit.MOST_FC, "upper")
+    assert found.trials == [(qcrit.MOST_FC, True)]
+    assert "upper bound of 1000 fC" in found.note("upshift_1_y_fc", "fC")
+
+
+# margin
+
+@pytest.mark.parametrize("rise, fall", [(2e-10, 3e-10), (3e-10, 2e-10)])
+def test_slower_edge_in_either_order(rise, fall):
+    edges, slower = margin.slower_edge({"rise": rise, "fall": fall})
+    assert edges == pytest.approx({"rise": rise * 1e9, "fall": fall * 1e9})
+    assert slower == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("missing", ["rise", "fall"])
+def test_edge_that_never_came_counts_as_the_whole_window(missing):
+    edges, slower = margin.slower_edge({"rise": 2e-10, "fall": 3e-10} | {missing: None})
+    assert edges[missing] == slower == margin.WINDOW * 1e9
+
+
+@pytest.mark.parametrize("values", [{"rise": -1e-12, "fall": 3e-10}, {"rise": 2e-10, "fall": -1e-12}])
+def test_negative_delay_refused(values):
+    with pytest.raises(SimulationError, match="before its input edge"):
+        margin.slower_edge(values)
+
+
+def test_held_output_gives_the_whole_window_for_both_edges(tmp_path):
+    edges, slower = margin.delay(kit_setup(tmp_path, HELD), bench(BENCHES / "margin.sp"), CELL)
+    assert edges == {"rise": margin.WINDOW * 1e9, "fall": margin.WINDOW * 1e9}
+    assert slower == margin.WINDOW * 1e9
+
+
+def test_delay_agrees_with_the_written_waveform(tmp_path):
+    wave = tmp_path / "margin.data"
+    edges, _ = margin.delay(kit_setup(tmp_path), bench(BENCHES / "margin.sp"), CELL, wave=wave)
+    time, voltage_in, _, voltage_out, _, supply = numpy.loadtxt(wave, unpack=True)
+    half_out = supply[0] / 2
+    assert half_out == pytest.approx(VDDH / 2)
+
+    for edge, rising in (("rise", True), ("fall", False)):
+        start = crossing(time, voltage_in, VDD / 2, rising)
+        delay = crossing(time[time > start], voltage_out[time > start], half_out, rising) - start
+        assert edges[edge] == pytest.approx(delay * 1e9, rel=0.02)
+
+
+# sequence
+
+def currents_by_case(peak):
+    keys = [(case, temperature) for case in sequence.CASES for temperature in (None, sequence.HOT)]
+    return {key: 100.0 if key == keys[peak] else 1.0 + index for index, key in enumerate(keys)}
+
+
+@pytest.mark.parametrize("peak", [0, -1])
+def test_worst_current_in_either_order(monkeypatch, peak):
+    currents = currents_by_case(peak)
+    monkeypatch.setattr(sequence, "held_current",
+                        lambda setup, fixture, cell, case, temperature=None: currents[(case, temperature)])
+    key = list(currents)[peak]
+    assert sequence.worst_current(None, "", CELL, 25.0) == (key, 100.0)
+
+
+@pytest.mark.parametrize("corner, temperatures", [(25.0, [None, sequence.HOT]), (125.0, [None])])
+def test_hot_case_added_only_away_from_125_c(monkeypatch, corner, temperatures):
+    asked = []
+    monkeypatch.setattr(sequence, "held_current",
+                        lambda setup, fixture, cell, case, temperature=None: asked.append((case, temperature)) or 1.0)
+    sequence.worst_current(None, "", CELL, corner)
+    assert len(asked) == len(set(asked))
+    assert set(asked) == {(case, temperature) for case in sequence.CASES for temperature in temperatures}
+
+
+def test_hot_case_runs_at_125_c(tmp_path):
+    setup = kit_setup(tmp_path)
+    fixture = bench(BENCHES / "sequence.sp")
+    corner = sequence.held_current(setup, fixture, CELL, "vdd_off_after_low")
+    hot = sequence.held_current(setup, fixture, CELL, "vdd_off_after_low", sequence.HOT)
+    assert hot > 10 * corner
+    for phase in ("ramp", "hold"):
+        assert "TEMP = 125.0" in (tmp_path / "runs" / f"{phase}_upshift_1_vdd_off_after_low_125C.log").read_text()
+
+
+@pytest.mark.parametrize("case", ["vdd_off_after_low", "vdd_off_after_high"])
+def test_held_current_agrees_with_an_operating_point(tmp_path, case):
+    setup = kit_setup(tmp_path)
+    fixture = bench(BENCHES / "sequence.sp")
+    current = sequence.held_current(setup, fixture, CELL, case)
+
+    body, wanted = sequence.ramp_deck(fixture, CELL, case)
+    ramp = setup.run(f"levels_ramp_{case}", CELL, body, wanted)
+    nodes = ("x", "xb", "a_n", "out")
+    ends = "\n".join(f"meas tran end_{node} find v({probe(CELL, node)}) at={sequence.HOLD:.6e}" for node in nodes)
+    deck = sequence.hold_deck(fixture, CELL, case, {node: ramp[f"level_{node}"] for node in nodes})
+    levels = setup.run(f"levels_{case}", CELL, deck.replace(".endc", f"{ends}\n.endc"),
+                       ["current", *(f"end_{node}" for node in nodes)])
+
+    nodeset = " ".join(f"v({probe(CELL, node)})={levels[f'end_{node}']:.6e}" for node in nodes)
+    body = "\n".join(["Vlow low 0 0", "Vhigh high 0 {vddh}", "Vin in 0 0", "Xdut in out low high 0 dut",
+                      f".nodeset {nodeset}", ".control", "op", "let steady = i(vhigh)", "print steady", ".endc"])
+    steady = setup.run(f"steady_{case}", CELL, body, ["steady"])["steady"]
+    assert abs(levels["current"]) == pytest.approx(abs(steady), rel=0.1)
+    assert current >= abs(levels["current"]) * 1e9
+
+
+def test_latch_powered_without_vdd_settles(tmp_path):
+    current = sequence.held_current(kit_setup(tmp_path, KEEPER), bench(BENCHES / "sequence.sp"), CELL,
+                                    "vddh_on_without_vdd")
+    assert current < 1.0
+
+
+def test_long_ramp_steps_would_hold_the_latch_balanced(tmp_path, monkeypatch):
+    monkeypatch.setattr(sequence, "RAMP_STEP", sequence.RAMP / 2)
+    current = sequence.held_current(kit_setup(tmp_path, KEEPER), bench(BENCHES / "sequence.sp"), CELL,
+                                    "vddh_on_without_vdd")
+    assert current > 1000.0
+
+
+# commands
+
+COMMANDS = [
+    (toggle.main, "toggle.sp", []),
+    (qcrit.main, "qcrit.sp", []),
+    (margin.main, "margin.sp", []),
+    (sequence.main, "sequence.sp", ["--temperature", "25"]),
+]
+
+
+def command(tmp_path, fixture, extra, header, path):
+    return ["--header", str(header), "--netlist", str(path), "--folder", str(tmp_path / "runs"),
+            "--bench", str(BENCHES / fixture), *extra, CELL]
+
+
+@pytest.mark.parametrize("main, fixture, extra", COMMANDS)
+def test_command_without_its_header_fails(tmp_path, capsys, main, fixture, extra):
+    assert main(command(tmp_path, fixture, extra, tmp_path / "absent.spice", SHIFTER)) != 0
+    assert "error:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("main, fixture, extra", COMMANDS)
+def test_command_without_its_netlist_fails(tmp_path, capsys, main, fixture, extra):
+    header = kit_header(tmp_path, "tt", 25, VDD, {"vddh": VDDH})
+    assert main(command(tmp_path, fixture, extra, header, tmp_path / "absent.spice")) != 0
+    assert "error:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["x#!\x07", f".subckt {CELL} {PORTS}\nXn0 a_n A VSS"])
+@pytest.mark.parametrize("main, fixture, extra", COMMANDS)
+def test_command_with_a_garbled_netlist_fails(tmp_path, capsys, main, fixture, extra, text):
+    header = kit_header(tmp_path, "tt", 25, VDD, {"vddh": VDDH})
+    assert main(command(tmp_path, fixture, extra, header, netlist(tmp_path, text))) != 0
+    assert "error:" in capsys.readouterr().err

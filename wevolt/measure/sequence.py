@@ -1,0 +1,93 @@
+import sys
+
+from .ngspice import command_line, each_cell, figure_name, part, probe
+from .search import worst
+
+SWITCH = 1e-6
+RAMP = 10e-6
+SETTLE = 1e-6
+HOLD = 1.0
+HOT = 125.0
+
+# The ramp runs with steps of at most 1 ns. With the long steps of the hold, the implicit
+# integration damps the latch's own unstable mode, and a latch that would resolve in a
+# nanosecond stays balanced between its states, drawing current that no real cell draws.
+RAMP_STEP = 1e-9
+
+# each case steps VDD, VDDH and the input from a first level to a second, then holds
+CASES = {
+    "vdd_off_after_high": {"low": ("vdd", 0), "high": ("vddh", "vddh"), "in": ("vdd", 0)},
+    "vdd_off_after_low": {"low": ("vdd", 0), "high": ("vddh", "vddh"), "in": (0, 0)},
+    "vddh_on_without_vdd": {"low": (0, 0), "high": (0, "vddh"), "in": (0, 0)},
+}
+
+
+def _nodes(cell):
+    known = part(cell)
+    return list(dict.fromkeys(("out", *known.storage, *known.struck)))
+
+
+def _levels(case, held):
+    pairs = {source: (second, second) if held else (first, second) for source, (first, second) in CASES[case].items()}
+    return " ".join(f"{source}_first={first} {source}_second={second}" for source, (first, second) in pairs.items())
+
+
+def _temperature(temperature):
+    return [] if temperature is None else [f"option temp={temperature:g}"]
+
+
+def ramp_deck(fixture, cell, case, temperature=None):
+    """The supplies step at SWITCH over RAMP, and the cell settles for SETTLE."""
+    end = SWITCH + RAMP + SETTLE
+    lines = [f".param tswitch={SWITCH:.3e} tramp={RAMP:.3e} {_levels(case, False)}", fixture, ".control",
+             *_temperature(temperature), f"tran {RAMP_STEP:.3e} {end + 10 * RAMP_STEP:.6e} 0 {RAMP_STEP:.3e}",
+             f"meas tran current find i(vhigh) at={end:.6e}"]
+    lines += [f"meas tran level_{node} find v({probe(cell, node)}) at={end:.6e}" for node in _nodes(cell)]
+    return "\n".join([*lines, ".endc"]), ["current", *(f"level_{node}" for node in _nodes(cell))]
+
+
+def hold_deck(fixture, cell, case, levels, temperature=None):
+    """The second levels held for HOLD, from the node levels that the ramp ended at."""
+    lines = [f".param tswitch={SWITCH:.3e} tramp={RAMP:.3e} {_levels(case, True)}", fixture]
+    lines += [f".ic v({probe(cell, node)})={levels[node]:.6e}" for node in _nodes(cell)]
+    lines += [".control", *_temperature(temperature), f"tran {HOLD / 1000:.3e} {HOLD * 1.001:.6e} 0 {HOLD / 100:.3e}",
+              f"meas tran current find i(vhigh) at={HOLD:.6e}",
+              f"meas tran output find v(out) at={HOLD:.6e}", ".endc"]
+    return "\n".join(lines)
+
+
+def held_current(setup, fixture, cell, case, temperature=None):
+    """The VDDH current in nA, the greater magnitude at the end of the ramp and after the hold."""
+    label = f"{figure_name(cell)}_{case}_" + ("corner" if temperature is None else f"{temperature:g}C")
+    body, wanted = ramp_deck(fixture, cell, case, temperature)
+    ramp = setup.run(f"ramp_{label}", cell, body, wanted)
+    levels = {node: ramp[f"level_{node}"] for node in _nodes(cell)}
+    held = setup.run(f"hold_{label}", cell, hold_deck(fixture, cell, case, levels, temperature), ["current", "output"])
+    return max(abs(ramp["current"]), abs(held["current"])) * 1e9
+
+
+def worst_current(setup, fixture, cell, corner_temperature):
+    """The greatest current over every case, at the corner's temperature and at 125 C."""
+    temperatures = [None] + [HOT] * (abs(corner_temperature - HOT) > 0.01)
+    currents = {(case, temperature): held_current(setup, fixture, cell, case, temperature)
+                for case in CASES for temperature in temperatures}
+    return worst(currents, greatest=True)
+
+
+def report(setup, fixture, cell, corner_temperature):
+    (case, temperature), current = worst_current(setup, fixture, cell, corner_temperature)
+    print(f"{figure_name(cell)}_vddh_na = {current:.4g}")
+    place = "the corner's temperature" if temperature is None else f"{temperature:g} C"
+    print(f"worst: {figure_name(cell)} in {case.replace('_', ' ')} at {place}")
+
+def main(argv=None):
+    setup, options = command_line(
+        "python -m wevolt.measure.sequence", "VDDH current after each supply sequence, held for 1 s.", argv,
+        lambda parser: parser.add_argument("--temperature", type=float, required=True,
+                                           help="the corner's temperature in C"))
+    return each_cell(setup, options,
+                     lambda setup, fixture, cell: report(setup, fixture, cell, options.temperature))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
