@@ -279,3 +279,46 @@ reviewer with no part in them, who ran the kit's DRC deck and OpenROAD on small 
      - minor
      - The bench refuses contacted Activ that is neither a source or drain nor a tap.
      - ``tests/test_spacing.py`` with such a pad added to the up-shifter.
+   * - 35
+     - After extraction the first up-shifter reached 43 fC on X at ss, under the 50 fC row, toggled at 0.94
+       times the kit's LevelUp at ss, and with VDD off after A was high let X drift up until the output stage
+       drew 4.7 uA from VDDH at 125 C (findings 13 and 14 of the review at the first landing).
+     - serious
+     - Cross-coupled HV NMOS keepers of 0.3/1.5 um hold the latch's low node through a gate at VDDH, the
+       pull-downs grow to 5.5 um, the loads to 0.8 um on X and 0.72 um on XB, and the output NMOS to 1.5 um.
+       The ports stay A, Y, VDD, VDDH and VSS. ``doc/upshift.rst`` gives the variants compared and the
+       figures.
+     - Sign-off rows ``upshift_1_toggle``, ``upshift_1_qcrit_x``, ``upshift_1_qcrit_xb``,
+       ``upshift_1_qcrit_y``, ``upshift_1_qcrit_a_n``, ``upshift_1_margin``, ``upshift_1_margin_mismatch``
+       and ``upshift_1_off_current``, all met in the sign-off run of commit ae55f95.
+   * - 36
+     - The sequence bench, when it ramped the supplies with the hold's long time steps, left a keeper latch
+       without wiring capacitance balanced between its states with VDDH up and VDD off, drawing about 97 uA at
+       25 C for the whole second in a run made once outside the repository. A latch resolves from that balance in nanoseconds, and the implicit
+       integration with long steps damps the mode that would tip it.
+     - moderate
+     - The ramp runs with steps of at most 1 ns and a settling time of 1 us, and the hold starts from the node
+       levels that the ramp ended at.
+     - ``tests/test_benches.py``, on the keeper latch without wiring capacitance, with the bench's steps and
+       with steps of half the ramp.
+   * - 37
+     - ``signoff extract`` looks kit cells up in the standard-cell schematics and finds no
+       ``sg13g2_LevelUp``, which is in the IO library, so the sign-off cannot extract the kit cell that the
+       up-shifter is compared with.
+     - moderate
+     - ``wevolt/measure/reference.py`` flattens the cell from the kit's IO GDS, extracts it with Magic at the
+       sign-off's settings, adds ``pre_layout=0`` to its transistors, and refuses a result that differs from
+       the kit's CDL. Its delay at tt with 20 fF came out at 555.5 ps, beside the 553 ps of the review at
+       the first landing. The pending row ``kit_levelup_route``, whose reason starts with 'tool:', keeps the
+       sign-off's own route open.
+     - ``tests/test_reference.py``. The delay comparison was a run made once outside the repository.
+   * - 38
+     - Widened for the new latch, the up-shifter's inner ``ptap1`` segment lay 10 um from its nearest contact
+       in the middle of the HV NMOS row, which LU.d1 refuses, and the VDDH stack stood over an X drain of
+       MN2, where no branch could pass it.
+     - serious
+     - The generator straps the inner segment to VSS over source columns of the HV NMOS row that keep M1.b
+       from every gate pad, until no gap between contacts exceeds twice LU.d. MN2 starts with a drain, so that
+       its outer column, under the stack, is a source, and the island reaches the end of the HV NMOS row.
+     - Sign-off drc and abutment; ``tests/test_upshift.py`` on the straps' reach, their distance to the gate
+       pads, a refusal when no column is within reach, and the column under the stack.

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wevolt.measure import margin, qcrit, sequence, toggle
+from wevolt.measure import margin, qcrit, sequence, toggle, write
 from wevolt.measure.ngspice import Setup, SimulationError, bench, kit_header, probe, read_values
-from wevolt.measure.search import Found, SearchError, highest_passing, worst
+from wevolt.measure.search import Found, SearchError, highest_passing, lowest_passing, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -16,7 +16,8 @@ VDD = 1.2
 VDDH = 3.3
 LITTLE = 1e-6
 
-# cells/wevolt_upshift_1.cdl of commit 0b78705, rewritten with the kit's devices called as subcircuits
+# cells/wevolt_upshift_1.cdl of commit 0b78705, rewritten with the kit's devices called as subcircuits, and an
+# inverter from a_n to a_b that drives nothing, so that the cell has every node that the benches probe
 SHIFTER = CASES / "upshift.spice"
 # cells/wevolt_upshift_1.cdl with its keepers, rewritten in the same way and without wiring capacitance,
 # so that nothing but the sizes tips the latch when VDDH rises alone
@@ -78,6 +79,27 @@ def test_closed_search_holds_within_the_ratio_of_a_failure(threshold):
     assert (found.value, True) in found.trials
     failed = min(value for value, held in found.trials if not held)
     assert found.value <= threshold < failed <= found.value * 1.01
+
+
+def test_lowest_pass_at_the_lower_bound_reports_that_bound():
+    found = lowest_passing(lambda value: value >= 1.0, 1.0, 100.0, 1.01)
+    assert (found.value, found.bound, found.held) == (1.0, "lower", True)
+    assert "an upper bound only" in found.note("upshift_1_vdd_v", "V")
+
+
+def test_lowest_fail_at_the_upper_bound_reports_that_bound():
+    found = lowest_passing(lambda value: value > 100.0, 1.0, 100.0, 1.01)
+    assert (found.value, found.bound, found.held) == (100.0, "upper", False)
+    assert found.trials == [(1.0, False), (100.0, False)]
+    assert "failed at the search's upper bound" in found.note("upshift_1_vdd_v", "V")
+
+
+@pytest.mark.parametrize("threshold", [1.3, 37.3, 99.2])
+def test_lowest_closed_search_holds_within_the_ratio_of_a_failure(threshold):
+    found = lowest_passing(lambda value: value >= threshold, 1.0, 100.0, 1.01)
+    assert found.bound == ""
+    failed = max(value for value, held in found.trials if not held)
+    assert found.value / 1.01 <= failed < threshold <= found.value
 
 
 @pytest.mark.parametrize("result", [1, 0, None, "yes", 1.0])
@@ -353,6 +375,40 @@ def test_delay_agrees_with_the_written_waveform(tmp_path):
         assert edges[edge] == pytest.approx(delay * 1e9, rel=0.02)
 
 
+# write
+
+def test_cell_that_never_switches_fails_at_the_upper_bound(tmp_path):
+    found = write.least_vdd(kit_setup(tmp_path, HELD), bench(BENCHES / "write.sp"), CELL)
+    assert (found.value, found.bound, found.held) == (write.HIGHEST_V, "upper", False)
+
+
+def test_write_just_above_and_below_the_found_vdd(tmp_path):
+    setup = kit_setup(tmp_path)
+    fixture = bench(BENCHES / "write.sp")
+    found = write.least_vdd(setup, fixture, CELL)
+    assert found.bound == ""
+    assert write.writes(setup, fixture, CELL, found.value)
+    assert not write.writes(setup, fixture, CELL, found.value / write.RESOLUTION ** 2)
+
+
+def ramp_flip(setup, fixture_level, preset):
+    """VDD at which Y turns over while VDD and the held input rise slowly from 0.6 V, the latch preset the other way."""
+    nodes = " ".join(f"v({probe(CELL, node)})={level}" for node, level in preset.items())
+    body = "\n".join([
+        "Vlow low 0 pwl(0 0.6 20u 1.2)", "Vhigh high 0 {vddh}", f"Vin in 0 pwl(0 {0.6 * fixture_level} 20u {1.2 * fixture_level})",
+        "Xdut in out low high 0 dut", "Cload out 0 20f", f".ic {nodes}", ".control", "tran 10n 20u 0 10n",
+        "meas tran flip find v(low) when v(out)=1.65 cross=1", ".endc"])
+    return setup.run(f"flip_{fixture_level}", CELL, body, ["flip"])["flip"]
+
+
+def test_least_vdd_agrees_with_a_slow_supply_ramp(tmp_path):
+    setup = kit_setup(tmp_path)
+    found = write.least_vdd(setup, bench(BENCHES / "write.sp"), CELL)
+    rising = ramp_flip(setup, 1, {"x": VDDH, "xb": 0.0, "out": 0.0})
+    falling = ramp_flip(setup, 0, {"x": 0.0, "xb": VDDH, "out": VDDH})
+    assert max(rising, falling) == pytest.approx(found.value, abs=0.03)
+
+
 # sequence
 
 def currents_by_case(peak):
@@ -397,7 +453,7 @@ def test_held_current_agrees_with_an_operating_point(tmp_path, case):
 
     body, wanted = sequence.ramp_deck(fixture, CELL, case)
     ramp = setup.run(f"levels_ramp_{case}", CELL, body, wanted)
-    nodes = ("x", "xb", "a_n", "out")
+    nodes = ("x", "xb", "a_n", "a_b", "out")
     ends = "\n".join(f"meas tran end_{node} find v({probe(CELL, node)}) at={sequence.HOLD:.6e}" for node in nodes)
     deck = sequence.hold_deck(fixture, CELL, case, {node: ramp[f"level_{node}"] for node in nodes})
     levels = setup.run(f"levels_{case}", CELL, deck.replace(".endc", f"{ends}\n.endc"),

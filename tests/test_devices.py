@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from wevolt import build
-from wevolt.devices import Canvas, Device, DeviceError, check_device, ring, spread
+from wevolt.devices import Canvas, Device, DeviceError, check_device, draw_mos, ring, spread
 from wevolt.rules import kit_rules
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
@@ -138,3 +138,16 @@ def test_build_writes_a_good_cell(tmp_path):
     status = build.main(["--cells", str(CELLS), "--out", str(tmp_path), "wevolt_tap"])
     assert status == 0
     assert [path.name for path in tmp_path.iterdir()] == ["wevolt_tap.gds"]
+
+
+@pytest.mark.parametrize("gate_column, expected", [(None, "source column"), ("gate", "gate middle"), (1, "drain column")])
+def test_gate_contact_placement(gate_column, expected):
+    r = kit_rules()
+    canvas = Canvas("probe", r)
+    device = Device("MN", "sg13_hv_nmos", "D", "G", "S", "VSS", 0.3, 1.5, 1)
+    placed = draw_mos(canvas, device, 2.0, 0.7, gate_column, "source", 0.1)
+    gate = next(term for term in placed.terminals if term.kind == "gate")
+    source_x, drain_x = (x for x, _ in placed.columns)
+    where = {"source column": source_x, "drain column": drain_x, "gate middle": round((source_x + drain_x) / 2, 3)}
+    assert gate.x == pytest.approx(where[expected], abs=1e-9)
+    assert gate.net == "G"

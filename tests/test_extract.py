@@ -62,7 +62,7 @@ def test_ports_are_the_labelled_nets(extraction):
 
 def test_schematic_names_every_net(extraction):
     nets = identify(extraction, CELLS / f"{UP}.cdl")
-    assert set(nets) == {"A", "A_N", "VDD", "VDDH", "VSS", "X", "XB", "Y"}
+    assert set(nets) == {"A", "A_N", "A_B", "VDD", "VDDH", "VSS", "X", "XB", "Y"}
     assert len({net.cluster_id for net in nets.values()}) == len(nets)
     assert nets["VSS"].cluster_id == extraction.net("VSS").cluster_id
 

@@ -10,6 +10,7 @@ import pytest
 from wevolt import build
 from wevolt.lef import LefError, cell_lef, library_lef, main, site_lef
 from wevolt.library import CellSpec, Port
+from wevolt.router import branch_box, bridge_box, dimensions
 from wevolt.rules import kit_rules
 
 TEMPLATE = SimpleNamespace(site_name="wevolt_site", site_width=0.48, row_height=9.24)
@@ -412,4 +413,12 @@ def test_no_obstruction_covers_a_pin_of_a_drawn_cell(drawn_lef, name, layer_name
 def test_up_shifter_pins_hold_their_metal2_branches(drawn_lef):
     macro = block(drawn_lef, "MACRO wevolt_upshift_1", "END wevolt_upshift_1")
     found = rects(macro, "Metal2")
-    assert len(found["A"]) == 2 and len(found["Y"]) == 2
+    canvas = build.draw("wevolt_upshift_1", Path(__file__).resolve().parents[1] / "cells")
+    size = dimensions(kit_rules())
+    for net in ("A", "Y"):
+        drawn = [branch_box(branch, size) for branch in canvas.routing.branches if branch.net == net]
+        drawn += [bridge_box(bridge, size) for bridge in canvas.routing.bridges if bridge.net == net]
+        pin = gdstk.boolean([gdstk.rectangle(box[:2], box[2:]) for box in found[net]], [], "or")
+        routed = gdstk.boolean([gdstk.rectangle(box[:2], box[2:]) for box in drawn], [], "or")
+        assert len(drawn) >= 2, net
+        assert not gdstk.boolean(pin, routed, "xor", precision=1e-4), net

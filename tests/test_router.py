@@ -7,7 +7,8 @@ import gdstk
 import pytest
 
 from wevolt import build
-from wevolt.router import Branch, Channel, Pin, RouteError, Routing, Trunk, dimensions, port_extent, read_channel, route
+from wevolt.router import (Branch, Channel, Pin, RouteError, Routing, Trunk, bridge_box, dimensions, net_shapes,
+                           port_extent, read_channel, route, shared_conflict)
 from wevolt.rules import kit_rules
 from wevolt.schematic import read
 from wevolt.template import TEMPLATE
@@ -269,10 +270,49 @@ def test_draw_puts_shapes_on_their_layers(rules):
     assert (len(routing.trunks), len(routing.branches), len(routing.vias)) == (2, 3, 7)
 
 
+# near branches of one net
+
+def test_near_branches_of_one_net_share_a_via_and_a_bridge(rules):
+    size = dimensions(rules)
+    near = round(1.0 + size.via_pitch - rules.grid, 3)
+    routing = route([bottom("a", 1.0), top("a", near), bottom("b", 6.0), top("b", 6.0)], channel(), rules)
+    trunk = next(trunk for trunk in routing.trunks if trunk.net == "a")
+    assert [x for net, x, y in routing.vias if net == "a" and y == trunk.y] == [1.0]
+    assert [(bridge.net, bridge.y, bridge.x0, bridge.x1) for bridge in routing.bridges] == [("a", trunk.y, 1.0, near)]
+
+    cell = gdstk.Cell("bridge")
+    routing.draw(cell, rules)
+    metal2 = [polygon for polygon in cell.polygons
+              if (polygon.layer, polygon.datatype) == rules.layer("Metal2.drawing") and polygon.bounding_box()[1][0] < 5.0]
+    assert len(gdstk.boolean(metal2, [], "or")) == 1
+
+
+def test_branches_a_via_pitch_apart_keep_a_via_each(rules):
+    size = dimensions(rules)
+    apart = round(1.0 + size.via_pitch, 3)
+    routing = route([bottom("a", 1.0), top("a", apart)], channel(), rules)
+    trunk = routing.trunks[0]
+    assert routing.bridges == ()
+    assert sorted(x for net, x, y in routing.vias if y == trunk.y) == [1.0, apart]
+
+
+def test_bridge_keeps_mn_b_from_another_net(rules):
+    size = dimensions(rules)
+    near = round(1.0 + size.via_pitch - rules.grid, 3)
+    bridged = net_shapes("a", (bottom("a", 1.0), top("a", near)), (0.5, 2.0), TRACKS[2], size)
+    reach = bridge_box(bridged.bridges[0], size)[2]
+    close = round(reach + size.branch_space + size.branch_width / 2 - rules.grid, 3)
+    clear = round(close + rules.grid, 3)
+    for x, found in ((close, True), (clear, False)):
+        other = net_shapes("b", (top("b", x),), (x - 0.5, x), TRACKS[0], size)
+        conflict = shared_conflict(other, bridged, size)
+        assert bool(conflict) == found, (x, conflict)
+
+
 # the up-shifter's own channel
 
 # every net of cells/wevolt_upshift_1.cdl but the supplies
-UPSHIFT_NETS = {"A", "A_N", "X", "XB", "Y"}
+UPSHIFT_NETS = {"A", "A_N", "A_B", "X", "XB", "Y"}
 UPSHIFT_SUPPLIES = {"VDD", "VDDH", "VSS"}
 
 

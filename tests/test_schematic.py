@@ -15,7 +15,7 @@ def test_upshift_schematic():
     schematic = read(CELLS / "wevolt_upshift_1.cdl")
     assert schematic.name == "wevolt_upshift_1"
     assert schematic.ports == ("A", "Y", "VDD", "VDDH", "VSS")
-    assert len(schematic.devices) == 10
+    assert len(schematic.devices) == 12
     device = schematic.device("MN1")
     assert (device.model, device.w, device.l, device.fingers) == ("sg13_hv_nmos", 5.5, 0.45, 5)
     assert (device.drain, device.gate, device.source, device.bulk) == ("XB", "A_N", "VSS", "VSS")

@@ -186,11 +186,12 @@ def test_real_cell_matches_the_hand_calculation(real_figure):
     mp3 = 2 * end + 2 * pmos_length + inner
     pmos_pair = gap + mp3 + gap + end + pmos_length
 
-    # In the NMOS row MN1 | MN3 | MN2 the nearest drains are MN1's second (ending at its third gate) and
-    # MN2's first (starting after its first gate).
-    # 0.45 + 0.34 + 0.21 + (2 * 0.34 + 0.45) + 0.21 + 0.34 + 0.45 = 3.13 um
-    mn3 = 2 * end + nmos_length
-    nmos_pair = nmos_length + end + gap + mn3 + gap + end + nmos_length
+    # In the NMOS row MN1 | MN3 | MN4 the XB drain is the right end of MN1 and the X drain the right end of
+    # the keeper MN4, whose source on A_N and 1.5 um gate lie between. MN3 has two fingers.
+    # 0.21 + (2 * 0.34 + 2 * 0.45 + 0.38) + 0.21 + 0.34 + 1.50 = 4.22 um
+    keeper_length = 1.5
+    mn3 = 2 * end + 2 * nmos_length + inner
+    nmos_pair = gap + mn3 + gap + end + keeper_length
     by_hand = min(pmos_pair, nmos_pair)
     assert by_hand == pytest.approx(3.02, abs=1e-6)
     assert float(real_figure) == pytest.approx(by_hand, abs=0.01)
@@ -217,14 +218,17 @@ def test_bridge_from_x_to_xb_fails(real_gds, real_netlist, capsys, tmp_path):
     pairs = [(first.bbox(), second.bbox()) for first in x_metal.each() for second in xb_metal.each()]
     facing = [(first, second) for first, second in pairs
               if min(first.right, second.right) - max(first.left, second.left) >= width]
-    first, second = min(facing, key=lambda pair: max(pair[0].bottom - pair[1].top, pair[1].bottom - pair[0].top))
-    left = max(first.left, second.left)
-    gap = db.Box(left, min(first.top, second.top), left + width, max(first.bottom, second.bottom))
 
+    # the nearest facing pair with no other Metal1 in the gap between
     layout = db.Layout()
     layout.read(str(real_gds / f"{CELL}.gds"))
     metal1 = layout.layer(*kit_rules().layer("Metal1.drawing"))
-    assert (db.Region(layout.cell(CELL).begin_shapes_rec(metal1)) & db.Region(gap)).is_empty()
+    drawn = db.Region(layout.cell(CELL).begin_shapes_rec(metal1))
+    gaps = []
+    for first, second in facing:
+        left = max(first.left, second.left)
+        gaps.append(db.Box(left, min(first.top, second.top), left + width, max(first.bottom, second.bottom)))
+    gap = min((box for box in gaps if box.height() > 0 and (drawn & db.Region(box)).is_empty()), key=db.Box.height)
     layout.cell(CELL).shapes(metal1).insert(gap.enlarged(0, width))
     layout.write(str(tmp_path / f"{CELL}.gds"))
     assert_fails(run_bench(capsys, tmp_path, CELL, netlist=real_netlist), "does not join the devices")

@@ -180,7 +180,8 @@ def draw_mos(canvas, device, x0, y0, gate_column, first, gate_gap):
     """Draw a MOS with vertical gates and its Activ's lower left corner at (x0, y0).
 
     NMOS gates are contacted above the Activ and PMOS gates below it, toward the channel. The gate
-    contact sits over a source column so that its branch stays clear of the drain branches.
+    contact sits over a source column so that its branch stays clear of the drain branches, or, with
+    gate_column "gate", over the middle of the first gate, for a device whose source is a signal too.
     """
     r = canvas.rules
     check_device(device, r)
@@ -202,9 +203,12 @@ def draw_mos(canvas, device, x0, y0, gate_column, first, gate_gap):
     up = device.polarity == "n"
     contact_low = y1 + gate_gap if up else y0 - gate_gap - r("Cnt.a")
     contact_y = snap(contact_low + r("Cnt.a") / 2)
-    if gate_column is None:
-        gate_column = next(index for index, net in enumerate(roles) if net == device.source)
-    gate_x = columns[gate_column]
+    if gate_column == "gate":
+        gate_x = snap((gates[0][0] + gates[0][1]) / 2)
+    else:
+        if gate_column is None:
+            gate_column = next(index for index, net in enumerate(roles) if net == device.source)
+        gate_x = columns[gate_column]
     cover = r("Cnt.a") / 2 + r("Cnt.d")
     poly_low, poly_high = contact_y - cover, contact_y + cover
     strap_x0 = min(gates[0][0], gate_x - cover)

@@ -76,12 +76,23 @@ class Dimensions:
 
 
 @dataclass(frozen=True)
+class Bridge:
+    """Metal2 across the trunk between branches of one net that stand too close for a Via1 each."""
+
+    net: str
+    y: float
+    x0: float
+    x1: float
+
+
+@dataclass(frozen=True)
 class NetShapes:
     net: str
     pins: tuple
     trunk: Trunk
     branches: tuple
     vias: tuple
+    bridges: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -90,6 +101,7 @@ class Routing:
     branches: tuple
     vias: tuple
     track_of: dict
+    bridges: tuple = ()
 
     def draw(self, cell, rules):
         size = dimensions(rules)
@@ -100,6 +112,8 @@ class Routing:
             add_box(cell, trunk_box(trunk, size), metal1)
         for branch in self.branches:
             add_box(cell, branch_box(branch, size), metal2)
+        for bridge in self.bridges:
+            add_box(cell, bridge_box(bridge, size), metal2)
         for _, x, y in self.vias:
             add_box(cell, via_box(x, y, size), via1)
 
@@ -161,6 +175,13 @@ def trunk_box(trunk, size):
 def branch_box(branch, size):
     half = size.branch_width / 2
     return fixed(branch.x - half), branch.y0, fixed(branch.x + half), branch.y1
+
+
+def bridge_box(bridge, size):
+    """As tall as the branch ends around the trunk, so that no notch stays between the joined branches."""
+    half_width = size.branch_width / 2
+    half_height = max(half_width, size.branch_end)
+    return fixed(bridge.x0 - half_width), fixed(bridge.y - half_height), fixed(bridge.x1 + half_width), fixed(bridge.y + half_height)
 
 
 def via_box(x, y, size):
@@ -310,15 +331,6 @@ def check_pin_spacing(nets, size):
                         f"x={second.x:.3f} are closer than {size.pin_pitch:.3f} (branch width and Mn.b)"
                     )
 
-    # trunk vias of one net
-    for net, net_pins in nets.items():
-        xs = sorted({pin.x for pin in net_pins})
-        for left, right in zip(xs, xs[1:]):
-            if right - left < size.via_pitch - TOLERANCE:
-                raise RouteError(
-                    f"the pins of net {net} at x={left:.3f} and x={right:.3f} would put two Via1 on its trunk "
-                    f"closer than V1.b; align them or space them {size.via_pitch:.3f} apart"
-                )
 
 
 def trunk_extent(net, net_pins, port, channel, size, template=TEMPLATE):
@@ -433,10 +445,23 @@ def merge_branches(branches):
     return merged
 
 
+def clusters(xs, size):
+    """Runs of branch positions closer than two Via1 may stand on a trunk."""
+    groups = []
+    for x in sorted(set(xs)):
+        if groups and x - groups[-1][-1] < size.via_pitch - TOLERANCE:
+            groups[-1].append(x)
+        else:
+            groups.append([x])
+    return groups
+
+
 def net_shapes(net, net_pins, extent, y, size):
     branches = merge_branches(branch_for(pin, y, size) for pin in net_pins)
-    vias = {(pin.x, y) for pin in net_pins} | {(pin.x, pin.y) for pin in net_pins}
-    return NetShapes(net, net_pins, Trunk(net, y, *extent), tuple(branches), tuple(sorted(vias)))
+    groups = clusters([pin.x for pin in net_pins], size)
+    vias = {(group[0], y) for group in groups} | {(pin.x, pin.y) for pin in net_pins}
+    bridges = tuple(Bridge(net, y, group[0], group[-1]) for group in groups if len(group) > 1)
+    return NetShapes(net, net_pins, Trunk(net, y, *extent), tuple(branches), tuple(sorted(vias)), bridges)
 
 
 def spacing_conflict(layer, rule, space, first, second, names, same_net=False):
@@ -451,10 +476,13 @@ def spacing_conflict(layer, rule, space, first, second, names, same_net=False):
 
 def own_conflict(shapes, size):
     names = (shapes.net, shapes.net)
-    boxes = [branch_box(branch, size) for branch in shapes.branches]
-    for index, first in enumerate(boxes):
-        for second in boxes[index + 1:]:
-            conflict = spacing_conflict("Metal2", "Mn.b", size.branch_space, first, second, names, same_net=True)
+    joined = [(bridge.x0, bridge.x1) for bridge in shapes.bridges]
+    for index, first in enumerate(shapes.branches):
+        for second in shapes.branches[index + 1:]:
+            if any(low <= first.x <= high and low <= second.x <= high for low, high in joined):
+                continue
+            conflict = spacing_conflict("Metal2", "Mn.b", size.branch_space, branch_box(first, size),
+                                        branch_box(second, size), names, same_net=True)
             if conflict:
                 return conflict
     vias = [via_box(x, y, size) for x, y in shapes.vias]
@@ -473,11 +501,9 @@ def shared_conflict(shapes, other, size):
     pairs = [("Metal1", "M1.b", size.trunk_space, trunk, other_trunk)]
     pairs += [("Metal1", "M1.b", size.trunk_space, trunk, landing_box(pin, size)) for pin in other.pins]
     pairs += [("Metal1", "M1.b", size.trunk_space, landing_box(pin, size), other_trunk) for pin in shapes.pins]
-    pairs += [
-        ("Metal2", "Mn.b", size.branch_space, branch_box(first, size), branch_box(second, size))
-        for first in shapes.branches
-        for second in other.branches
-    ]
+    metal2 = [branch_box(branch, size) for branch in shapes.branches] + [bridge_box(bridge, size) for bridge in shapes.bridges]
+    other_metal2 = [branch_box(branch, size) for branch in other.branches] + [bridge_box(bridge, size) for bridge in other.bridges]
+    pairs += [("Metal2", "Mn.b", size.branch_space, first, second) for first in metal2 for second in other_metal2]
     pairs += [
         ("Via1", "V1.b", size.via_space, via_box(*first, size), via_box(*second, size))
         for first in shapes.vias
@@ -546,7 +572,7 @@ def assign_tracks(nets, extents, above, channel, size):
             if waiting:
                 details.append(f"{net} needs {', '.join(waiting)} above it")
             else:
-                details.append(f"{net} {reasons[net]}")
+                details.append(f"{net} {reasons.get(net, 'has no track left below the nets above it')}")
         raise RouteError(
             f"channel overflow: {len(unplaced)} of {len(nets)} nets do not fit on the "
             f"{len(channel.tracks)} tracks ({'; '.join(details)})"
@@ -579,4 +605,5 @@ def route(pins, channel, rules, ports=()):
         key=lambda branch: (branch.x, branch.y0, branch.net),
     )
     vias = sorted(((item.net, x, y) for item in shapes for x, y in item.vias), key=lambda via: (via[1], via[2], via[0]))
-    return Routing(tuple(trunks), tuple(branches), tuple(vias), dict(sorted(track_of.items())))
+    bridges = sorted((bridge for item in shapes for bridge in item.bridges), key=lambda bridge: (bridge.x0, bridge.y))
+    return Routing(tuple(trunks), tuple(branches), tuple(vias), dict(sorted(track_of.items())), tuple(bridges))

@@ -20,10 +20,12 @@ class Slot:
 
 
 # The XB pull-down and keeper sit left of the output NMOS and the X ones right of it, so that
-# the drains of the two storage nodes lie apart by the storage node spacing.
-NMOS_LV = (Slot("MN0"),)
-NMOS_HV = (Slot("MN5"), Slot("MN1"), Slot("MN3"), Slot("MN4"), Slot("MN2", "drain"))
-PMOS_LV = (Slot("MP0"),)
+# the drains of the two storage nodes lie apart by the storage node spacing. The keepers' sources
+# are A_N and A_B, so their gates are contacted over the gate itself.
+NMOS_LV = (Slot("MN0"), Slot("MN6"))
+NMOS_HV = (Slot("MN5", gate_column="gate"), Slot("MN1"), Slot("MN3"), Slot("MN4", gate_column="gate"),
+           Slot("MN2", "drain"))
+PMOS_LV = (Slot("MP0"), Slot("MP6"))
 PMOS_HV = (Slot("MP1"), Slot("MP3"), Slot("MP2"))
 GROUPS = ((NMOS_LV, "sg13_lv_nmos"), (NMOS_HV, "sg13_hv_nmos"), (PMOS_LV, "sg13_lv_pmos"), (PMOS_HV, "sg13_hv_pmos"))
 
@@ -242,7 +244,7 @@ def _devices(canvas, schematic, plan, r):
 def _rail_sources(canvas, placed, y, half):
     for item in placed:
         for x, net in item.columns:
-            if net == item.device.source:
+            if net == item.device.source and net in SUPPLIES:
                 low, high = sorted((y, sum(item.strip) / 2))
                 canvas.rect("Metal1.drawing", x - half, low, x + half, high)
 
@@ -257,7 +259,7 @@ def _ptap_straps(nmos, plan, r):
     half = r("Cnt.a") / 2 + r("M1.c1")
     pads = [(item.gate_pad[0] - r("M1.b") - half, item.gate_pad[2] + r("M1.b") + half) for item in nmos]
     free = sorted(x for item in nmos for x, net in item.columns
-                  if net == item.device.source and not any(low < x < high for low, high in pads))
+                  if net == "VSS" and not any(low < x < high for low, high in pads))
     contacts = [plan.strap_x, plan.guard_right + TEMPLATE.guard_column / 2]
     chosen = []
     left = contacts[0]

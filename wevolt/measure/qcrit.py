@@ -32,7 +32,7 @@ def _levels(cell):
 def state(setup, fixture, cell, level):
     """The levels of every struck and storing node with the input held, before any strike."""
     nodes = _levels(cell)
-    lines = [f".param vin={level}", fixture, f".tran 5p {STRIKE:.3e} 0 20p",
+    lines = [f".param vin={level}", fixture, f".tran 5p {STRIKE + 20e-12:.4e} 0 20p",
              ".meas tran low_level avg v(low) from=0 to=1n", ".meas tran high_level avg v(high) from=0 to=1n"]
     lines += [f".meas tran level_{node} find v({name}) at={STRIKE:.3e}" for node, name in nodes.items()]
     wanted = ["low_level", "high_level", *(f"level_{node}" for node in nodes)]

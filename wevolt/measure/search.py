@@ -8,26 +8,40 @@ class SearchError(Exception):
 
 @dataclass
 class Found:
-    """The greatest value at which the test held, and which bound the search stopped at, if any."""
+    """Where the search ended, which bound it stopped at, if any, and whether the test held there."""
 
     value: float
     bound: str = ""
     trials: list = field(default_factory=list)
+    held: bool = True
 
     def note(self, figure, unit):
-        if self.bound == "upper":
-            return f"bound: {figure} held at the search's upper bound of {self.value:g} {unit}, a lower bound only"
-        if self.bound == "lower":
-            return f"bound: {figure} failed at the search's lower bound of {self.value:g} {unit}"
-        return ""
+        if not self.bound:
+            return ""
+        if not self.held:
+            return f"bound: {figure} failed at the search's {self.bound} bound of {self.value:g} {unit}"
+        side = "a lower" if self.bound == "upper" else "an upper"
+        return f"bound: {figure} held at the search's {self.bound} bound of {self.value:g} {unit}, {side} bound only"
 
 
 def highest_passing(holds, lower, upper, ratio, limit=40):
     """Bisect on a log scale between two bounds for the greatest value at which holds(value) is true.
 
-    The result is a value that held, within ratio of one that failed. At the lower bound a failure
-    is reported as that bound; a pass at the upper bound is reported as that bound.
+    The result is a value that held, within ratio of one that failed. A pass at the upper bound is
+    reported as that bound, and so is a failure at the lower bound.
     """
+    return _bisect(holds, lower, upper, ratio, limit, rising=False)
+
+
+def lowest_passing(holds, lower, upper, ratio, limit=40):
+    """As highest_passing, for a test that holds from some value upward: the least value at which it held.
+
+    A pass at the lower bound is reported as that bound, and so is a failure at the upper bound.
+    """
+    return _bisect(holds, lower, upper, ratio, limit, rising=True)
+
+
+def _bisect(holds, lower, upper, ratio, limit, rising):
     if not 0 < lower < upper or ratio <= 1:
         raise SearchError(f"a search needs 0 < lower < upper and a ratio above 1, not {lower}, {upper}, {ratio}")
     trials = []
@@ -39,19 +53,22 @@ def highest_passing(holds, lower, upper, ratio, limit=40):
         trials.append((value, result))
         return result
 
-    if judge(upper):
-        return Found(upper, "upper", trials)
-    if not judge(lower):
-        return Found(lower, "lower", trials)
-    low, high = lower, upper
+    # the bound on the passing side first, then the other
+    best, other = ("lower", "upper") if rising else ("upper", "lower")
+    bounds = {"lower": lower, "upper": upper}
+    if judge(bounds[best]):
+        return Found(bounds[best], best, trials)
+    if not judge(bounds[other]):
+        return Found(bounds[other], other, trials, held=False)
+    passing, failing = bounds[other], bounds[best]
     for _ in range(limit):
-        if high / low <= ratio:
-            return Found(low, "", trials)
-        middle = math.sqrt(low * high)
+        if max(passing, failing) / min(passing, failing) <= ratio:
+            return Found(passing, "", trials)
+        middle = math.sqrt(passing * failing)
         if judge(middle):
-            low = middle
+            passing = middle
         else:
-            high = middle
+            failing = middle
     raise SearchError(f"the search did not close to a ratio of {ratio} in {limit} steps")
 
 

@@ -1,0 +1,122 @@
+Benches
+=======
+
+The library's own benches measure what the kit's checks do not: how fast an up-shifter toggles, how much
+charge it takes to upset it, how much margin its pull-down has at the worst supply ratio, what it draws from
+VDDH while VDD is off, and how far apart the diffusions of its two storage nodes lie. Each is a ``[[bench]]``
+entry of ``signoff/wevolt.toml`` that the sign-off runs at the corners of the rows that name its figures, on
+the netlist that the sign-off extracts from the drawn cell. Every run uses one ngspice thread and a folder
+of its own.
+
+The simulating benches are Python commands in ``wevolt/measure/`` around SPICE fixtures in ``benches/``. A
+fixture holds the supplies, the input source and the load, and places the cell as ``Xdut in out low high 0
+dut``. The command writes a ``dut`` subcircuit that puts the cell's ports on these nodes, adds the stimulus
+and the measures, and reads the figures that ngspice prints. Any ngspice error line, a missing or repeated
+figure, a measure that found nothing where one is needed, or a netlist without the cell fails the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 36 32
+
+   * - Bench
+     - Fixture and command
+     - Method
+     - Figures
+   * - toggle
+     - ``benches/toggle.sp``, ``wevolt.measure.toggle``
+     - A square wave with 20 ps edges drives the input and 10 fF loads the output. The frequency is bisected
+       on a log scale between 10 MHz and 5 GHz to within 1 %. A frequency passes when, in each of the four
+       periods after two periods of settling, the output rises to 90 % and falls to 10 % of its own supply.
+     - ``CELL_mhz``, the highest passing frequency, and ``CELL_input_ff``, the charge that the input source
+       gives over one rising edge divided by VDD.
+   * - qcrit
+     - ``benches/qcrit.sp``, ``wevolt.measure.qcrit``
+     - With the input held low and then high, a double-exponential current with a rise constant of 10 ps and
+       a fall constant of 150 ps is drawn out of the struck node when it is high and driven into it when it is
+       low. The charge is bisected on a log scale between 1 fC and 1 pC to within 1 %. An upset is Y crossing
+       half of VDDH at any time after the strike, or, where the struck node is a storage node, X or XB on the
+       wrong side of half of VDDH 2 ns after the strike. Y carries 10 fF.
+     - ``CELL_NODE_fc`` for X, XB, Y and A_N, the greatest charge that caused no upset, the least over both
+       input states.
+   * - margin
+     - ``benches/margin.sp``, ``wevolt.measure.margin``
+     - One rising and one falling input edge of 20 ps, 10 ns apart, with 20 fF on the output. Each delay runs
+       from half of VDD at the input to half of the output's supply. The rows run it at VDD 1.08 V and VDDH
+       3.60 V, at -40 and 125 C. An edge that never comes counts as the whole window.
+     - ``CELL_rise_ns``, ``CELL_fall_ns`` and ``CELL_delay_ns``, the slower of the two.
+   * - sequence
+     - ``benches/sequence.sp``, ``wevolt.measure.sequence``
+     - Three cases: VDD and the input fall together after the input was high, the same after it was low, and
+       VDDH rises while VDD stays off. The supplies step over 10 us, the cell settles for 1 us, and the second
+       levels are then held for 1 s, starting from the node levels that the ramp ended at. Each case runs at
+       the corner's temperature and at 125 C.
+     - ``CELL_vddh_na``, the greatest VDDH current at the end of a ramp or a hold, over every case and
+       temperature.
+   * - spacing
+     - ``benches/spacing.py``
+     - The layout's own connectivity names the Activ of X and XB, and KLayout measures the least distance
+       between them.
+     - ``CELL_nodes_um``.
+
+``CELL`` is the cell's name without ``wevolt_``, and ``kit_buf_1`` or ``kit_levelup`` for the kit's cells.
+
+Searches
+--------
+
+The toggle and critical-charge searches first try the upper bound and then the lower one. A search that
+passes at its upper bound reports that bound, which is then a proven lower bound of the figure, and prints a
+``bound:`` line. A search that fails at its lower bound reports that bound and prints a ``bound:`` line too.
+Otherwise it reports a value at which the test held, within 1 % of one at which it failed.
+
+Special cases
+-------------
+
+The sequence bench ramps with time steps of at most 1 ns and holds with steps of up to 10 ms. With long steps
+through the ramp, the implicit integration damps the latch's own unstable mode, and a keeper latch powered by
+VDDH alone stays balanced between its states and draws about 100 uA, which no real cell does, since the latch
+resolves within nanoseconds. ``tests/test_benches.py`` shows both sides of this on a latch without wiring
+capacitance.
+
+A mismatch sample draws its parameters once, from ``.option seed=N`` in the model header that the sign-off
+writes for the sample.
+
+The kit's reference cells
+-------------------------
+
+The toggle, critical-charge and margin benches run the kit's ``sg13g2_buf_1`` and ``sg13g2_LevelUp`` in the
+same runs as the library's cells, so that every ratio comes from one run. ``sg13g2_buf_1`` comes from the
+sign-off's extraction. ``signoff extract`` looks kit cells up in the standard-cell schematics and does not
+find ``sg13g2_LevelUp``, which is in the IO library, so ``wevolt/measure/reference.py`` extracts it. It
+flattens the cell from the kit's IO GDS, runs Magic with the kit's setup and the sign-off's extraction
+settings, adds ``pre_layout=0`` to every transistor as the sign-off's own extractions do, names the inner nets
+``net2``, ``net3`` and ``net4`` by their place in the circuit, and refuses a result whose transistors differ
+from the kit's CDL. ``make`` writes it to ``build/reference/sg13g2_LevelUp.spice``. The pending row
+``kit_levelup_route`` keeps the sign-off's own route open.
+
+Second routes
+-------------
+
+``tests/test_benches.py`` checks each kind of figure against a second route, on small netlists in
+``tests/cases/benches/`` at tt, 25 C, VDD 1.2 V and VDDH 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Figure
+     - Second route
+     - Bar
+   * - strike charge and sense
+     - The strike current into a 1 pF capacitor gives a voltage step of the stated charge, downward from a
+       high node and upward into a low one.
+     - within 5 %
+   * - toggle rate
+     - The output's extremes at the found frequency reach 10 % and 90 % of VDDH, and at 1.02 times that
+       frequency they do not.
+     - as stated
+   * - delay
+     - Both delays recomputed by linear interpolation from the waveform that the bench writes.
+     - within 2 %
+   * - VDDH current with VDD off
+     - An operating point from the node levels at the end of the hold.
+     - within 10 %
