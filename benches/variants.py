@@ -12,7 +12,10 @@ PORTS = "A Y VDD VDDH VSS"
 CORNERS = {"tt": ("tt", 25, 1.2, 3.3), "ss": ("ss", 125, 1.08, 3.0), "sf": ("sf", 125, 1.08, 3.6)}
 SAMPLES = 30
 
-INVERTER = ["n0 a_n A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1", "p0 a_n A VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2"]
+# Every variant carries the inverter from A_N to A_B, driving nothing where the keepers sit on VSS, so that
+# each has every node that the benches probe.
+INVERTER = ["n0 a_n A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1", "p0 a_n A VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2",
+            "n6 a_b a_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1", "p6 a_b a_n VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1"]
 
 
 def latch(pull_down, fingers, load_x, load_xb, output_nmos, output_fingers, keeper=None, sources=("VSS", "VSS")):
@@ -28,24 +31,22 @@ def latch(pull_down, fingers, load_x, load_xb, output_nmos, output_fingers, keep
         width, length = keeper
         lines += [f"n4 x xb {sources[0]} VSS sg13_hv_nmos w={width}u l={length}u ng=1",
                   f"n5 xb x {sources[1]} VSS sg13_hv_nmos w={width}u l={length}u ng=1"]
-    if "a_b" in sources:
-        lines += ["n6 a_b a_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1", "p6 a_b a_n VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1"]
     return lines
 
 
-# the first cell, the remedies of the first landing's review, and the chosen cell with its neighbours
+# the first cell, the remedies of the first landing's review, the keeper latch on VSS with its neighbours,
+# and the chosen cell with its neighbours
 VARIANTS = {
     "first cell": latch(2.85, 3, 0.45, 0.45, 1.0, 1),
     "latch 1.6 times": latch(4.56, 5, 0.72, 0.72, 1.0, 1),
-    "latch 1.6 times, keepers 0.3/1.5": latch(4.56, 5, 0.72, 0.72, 1.0, 1, (0.3, 1.5)),
-    "chosen": latch(5.5, 5, 0.8, 0.72, 1.5, 2, (0.3, 1.5)),
-    "chosen, keepers 0.3/1.0": latch(5.5, 5, 0.8, 0.72, 1.5, 2, (0.3, 1.0)),
-    "chosen, output NMOS 1.1/1": latch(5.5, 5, 0.8, 0.72, 1.1, 1, (0.3, 1.5)),
-    "chosen, load on X 0.9": latch(5.5, 5, 0.9, 0.72, 1.5, 2, (0.3, 1.5)),
-    "keepers to A_N and A_B": latch(5.5, 5, 0.8, 0.72, 1.5, 2, (0.3, 1.5), ("a_n", "a_b")),
-    "keepers to A_N and A_B, pull-downs 4.4": latch(4.4, 4, 0.8, 0.72, 1.5, 2, (0.3, 1.5), ("a_n", "a_b")),
-    "keepers to A_N and A": latch(5.5, 5, 0.8, 0.72, 1.5, 2, (0.3, 1.5), ("a_n", "A")),
-    "keepers to A_N and A, pull-downs 4.4": latch(4.4, 4, 0.8, 0.72, 1.5, 2, (0.3, 1.5), ("a_n", "A")),
+    "latch 1.6 times, keepers 0.3/1.5 on VSS": latch(4.56, 5, 0.72, 0.72, 1.0, 1, (0.3, 1.5)),
+    "keepers on VSS": latch(5.5, 5, 0.8, 0.72, 1.5, 2, (0.3, 1.5)),
+    "keepers on VSS, 0.3/1.0": latch(5.5, 5, 0.8, 0.72, 1.5, 2, (0.3, 1.0)),
+    "keepers on VSS, MP1 0.9 um": latch(5.5, 5, 0.9, 0.72, 1.5, 2, (0.3, 1.5)),
+    "keepers on A_N and A_B, MN3 1.5 um in two fingers": latch(5.5, 5, 0.8, 0.72, 1.5, 2, (0.3, 1.5), ("a_n", "a_b")),
+    "chosen, keepers on A_N and A_B": latch(5.5, 5, 0.8, 0.72, 1.1, 1, (0.3, 1.5), ("a_n", "a_b")),
+    "keepers on A_N and A_B, pull-downs 4.4 um": latch(4.4, 4, 0.8, 0.72, 1.1, 1, (0.3, 1.5), ("a_n", "a_b")),
+    "keepers on A_N and A": latch(5.5, 5, 0.8, 0.72, 1.1, 1, (0.3, 1.5), ("a_n", "A")),
 }
 
 
@@ -58,9 +59,12 @@ def wiring(extracted):
 
 
 def netlist(folder, name, devices, capacitors):
+    """The variant with the wiring capacitors of its own nets; a net that it lacks takes none."""
     path = folder / "cell.spice"
     folder.mkdir(parents=True, exist_ok=True)
     body = [f"X{line}" for line in devices]
+    nets = {net for line in devices for net in line.split()[1:5]} | set(PORTS.split())
+    capacitors = [line for line in capacitors if set(line.split()[1:3]) <= nets]
     path.write_text("\n".join([f"* {name}", f".subckt {CELL} {PORTS}", *body, *capacitors, f".ends {CELL}"]) + "\n")
     return path
 

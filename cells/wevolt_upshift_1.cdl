@@ -10,6 +10,6 @@ MN4 X XB A_N VSS sg13_hv_nmos w=0.3u l=1.5u ng=1
 MN5 XB X A_B VSS sg13_hv_nmos w=0.3u l=1.5u ng=1
 MP1 X XB VDDH VDDH sg13_hv_pmos w=0.8u l=0.40u ng=1
 MP2 XB X VDDH VDDH sg13_hv_pmos w=0.72u l=0.40u ng=1
-MN3 Y X VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=2
+MN3 Y X VSS VSS sg13_hv_nmos w=1.1u l=0.45u ng=1
 MP3 Y X VDDH VDDH sg13_hv_pmos w=1.94u l=0.40u ng=2
 .ENDS

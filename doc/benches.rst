@@ -1,9 +1,10 @@
 Benches
 =======
 
-The library's own benches measure what the kit's checks do not: how fast an up-shifter toggles, how much
-charge it takes to upset it, how much margin its pull-down has at the worst supply ratio, what it draws from
-VDDH while VDD is off, and how far apart the diffusions of its two storage nodes lie. Each is a ``[[bench]]``
+The library's own benches measure what the kit's checks do not. They find how fast an up-shifter toggles,
+how much charge it takes to upset it, how much margin its pull-down has at the worst supply ratio, how low VDD may fall
+before the input can no longer write it, what it draws from VDDH while VDD is off, and how far apart the
+diffusions of its two storage nodes lie. Each is a ``[[bench]]``
 entry of ``signoff/wevolt.toml`` that the sign-off runs at the corners of the rows that name its figures, on
 the netlist that the sign-off extracts from the drawn cell. Every run uses one ngspice thread and a folder
 of its own.
@@ -26,7 +27,8 @@ figure, a measure that found nothing where one is needed, or a netlist without t
      - ``benches/toggle.sp``, ``wevolt.measure.toggle``
      - A square wave with 20 ps edges drives the input and 10 fF loads the output. The frequency is bisected
        on a log scale between 10 MHz and 5 GHz to within 1 %. A frequency passes when, in each of the four
-       periods after two periods of settling, the output rises to 90 % and falls to 10 % of its own supply.
+       periods after sixteen periods of settling, the output rises to 90 % and falls to 10 % of its own
+       supply.
      - ``CELL_mhz``, the highest passing frequency, and ``CELL_input_ff``, the charge that the input source
        gives over one rising edge divided by VDD.
    * - qcrit
@@ -44,6 +46,12 @@ figure, a measure that found nothing where one is needed, or a netlist without t
        from half of VDD at the input to half of the output's supply. The rows run it at VDD 1.08 V and VDDH
        3.60 V, at -40 and 125 C. An edge that never comes counts as the whole window.
      - ``CELL_rise_ns``, ``CELL_fall_ns`` and ``CELL_delay_ns``, the slower of the two.
+   * - write
+     - ``benches/write.sp``, ``wevolt.measure.write``
+     - VDD and the input's high level are set together, and the input rises and falls once, 300 ns apart, with
+       20 fF on the output. The cell writes when the output crosses half of its supply after each edge. VDD
+       is bisected on a log scale between 0.60 V and 1.32 V to within 0.5 %.
+     - ``CELL_vdd_v``, the least VDD at which both edges write.
    * - sequence
      - ``benches/sequence.sp``, ``wevolt.measure.sequence``
      - Three cases: VDD and the input fall together after the input was high, the same after it was low, and
@@ -63,10 +71,12 @@ figure, a measure that found nothing where one is needed, or a netlist without t
 Searches
 --------
 
-The toggle and critical-charge searches first try the upper bound and then the lower one. A search that
-passes at its upper bound reports that bound, which is then a proven lower bound of the figure, and prints a
-``bound:`` line. A search that fails at its lower bound reports that bound and prints a ``bound:`` line too.
-Otherwise it reports a value at which the test held, within 1 % of one at which it failed.
+The toggle and critical-charge searches look for the greatest value at which the test holds, and first try
+the upper bound and then the lower one. The write search looks for the least value at which the test holds,
+and tries the lower bound first. A search that holds at its first bound reports that bound, which is then a
+proven bound of the figure, and prints a ``bound:`` line in the bench's log. A search that fails at its
+second bound reports that bound and prints a ``bound:`` line too. Otherwise it reports a value at which the
+test held, within the search's resolution of one at which it failed.
 
 Special cases
 -------------
@@ -120,3 +130,7 @@ Second routes
    * - VDDH current with VDD off
      - An operating point from the node levels at the end of the hold.
      - within 10 %
+   * - least VDD that writes
+     - VDD and the held input rise together from 0.6 V over 20 us with the latch preset the other way, in
+       each direction, and the later of the two flips is taken.
+     - within 30 mV

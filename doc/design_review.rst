@@ -12,7 +12,11 @@ deck through its ``run_drc.py``, with main and extra rules, on 19 arrangements o
 fill, with rows sharing each rail, found them clean and accepted the changes. Rows 18 and 20 hold the
 reviewer's notes, and row 19 came from the structure tests. The repairs of rows 21 to 28 were read by another
 reviewer with no part in them, who ran the kit's DRC deck and OpenROAD on small cases of its own. Rows 24 and
-29 to 34 hold that reviewer's notes.
+29 to 34 hold that reviewer's notes. The up-shifter's change of circuit in row 35 and the benches behind it,
+as of commit ae55f95, were read by a third reviewer with no part in them, who ran ngspice on the extracted
+cell, on schematic variants with its wiring and through the project's benches. Rows 39 to 43 hold that
+reviewer's findings. The keeper sources of row 39 follow the reviewer's proposal, and the cell drawn with
+them, with rows 44 and 45, was not read by that reviewer.
 
 .. list-table::
    :header-rows: 1
@@ -284,13 +288,14 @@ reviewer with no part in them, who ran the kit's DRC deck and OpenROAD on small 
        times the kit's LevelUp at ss, and with VDD off after A was high let X drift up until the output stage
        drew 4.7 uA from VDDH at 125 C (findings 13 and 14 of the review at the first landing).
      - serious
-     - Cross-coupled HV NMOS keepers of 0.3/1.5 um hold the latch's low node through a gate at VDDH, the
-       pull-downs grow to 5.5 um, the loads to 0.8 um on X and 0.72 um on XB, and the output NMOS to 1.5 um.
-       The ports stay A, Y, VDD, VDDH and VSS. ``doc/upshift.rst`` gives the variants compared and the
-       figures.
+     - Cross-coupled HV NMOS keepers of 0.3/1.5 um hold the latch's low node through a gate at VDDH, with
+       their sources on A_N and on A_B from a new LV inverter (row 39). The pull-downs grow to 5.5 um, the
+       loads to 0.8 um on X and 0.72 um on XB, and the output NMOS to 1.1 um. The ports stay A, Y, VDD, VDDH
+       and VSS. ``doc/upshift.rst`` gives the variants compared and the figures.
      - Sign-off rows ``upshift_1_toggle``, ``upshift_1_qcrit_x``, ``upshift_1_qcrit_xb``,
-       ``upshift_1_qcrit_y``, ``upshift_1_qcrit_a_n``, ``upshift_1_margin``, ``upshift_1_margin_mismatch``
-       and ``upshift_1_off_current``, all met in the sign-off run of commit ae55f95.
+       ``upshift_1_qcrit_y``, ``upshift_1_qcrit_a_n``, ``upshift_1_qcrit_a_b``, ``upshift_1_margin``,
+       ``upshift_1_margin_mismatch``, ``upshift_1_write`` and ``upshift_1_off_current``, all met in the
+       sign-off run of commit aa4e8bd.
    * - 36
      - The sequence bench, when it ramped the supplies with the hold's long time steps, left a keeper latch
        without wiring capacitance balanced between its states with VDDH up and VDD off, drawing about 97 uA at
@@ -322,3 +327,62 @@ reviewer with no part in them, who ran the kit's DRC deck and OpenROAD on small 
        its outer column, under the stack, is a source, and the island reaches the end of the HV NMOS row.
      - Sign-off drc and abutment; ``tests/test_upshift.py`` on the straps' reach, their distance to the gate
        pads, a refusal when no column is within reach, and the column under the stack.
+   * - 39
+     - With the keepers' sources on VSS, the keeper on the node being pulled up holds it until the pull-down
+       has taken the other node to the keeper's trip point, so at sf with VDDH at 3.6 V the input wrote the
+       latch only from a VDD of 1.03 to 1.04 V, 40 to 65 mV under the slow corners' 1.08 V. The first cell
+       and the kit's LevelUp write from about 0.9 V.
+     - serious
+     - MN4's source is on A_N and MN5's on A_B, from an LV inverter of 0.5/1.0 um on A_N. A keeper then lets
+       go of the node that its input side releases, and both still hold the low node with VDD off, since
+       A_N and A_B sit near 0 V. The least VDD that writes at sf fell to 0.92 V. Sourcing MN5 from A directly
+       did as well but raised the input's charge from 22 to 31 fF on the same wiring.
+     - Sign-off row ``upshift_1_write``; ``doc/upshift.rst``, section Variants.
+   * - 40
+     - The margin bench runs at a VDD of 1.08 V only, where 1.2 to 1.8 ns looked like room under 3 ns, while
+       the cell stopped switching 40 mV lower.
+     - moderate
+     - A write bench finds the least VDD at which the input writes the latch both ways within 300 ns, at sf
+       and -40, 27 and 125 C, against a row of at most 0.97 V, 10 % under the slow corners' VDD.
+     - Sign-off rows ``upshift_1_write`` and ``kit_levelup_write``; ``tests/test_benches.py``, with a slow
+       supply ramp as the second route.
+   * - 41
+     - The toggle bench judged four periods after two of settling. On the keeper latch at tt it passed
+       1467 MHz although every frequency from 1023 to 1365 MHz failed, and over 60 periods at 1467 MHz Y stuck
+       high from the sixth. The bisection never tried 1467 MHz, so the reported figures were right.
+     - moderate
+     - The bench settles for sixteen periods before it judges four. It does not count output edges against
+       input edges, and it does not try twice the found frequency after the search, which the reviewer also
+       proposed.
+     - ``tests/test_benches.py``, the toggle tests and their second route.
+   * - 42
+     - When VDDH rises with VDD off, the latch resolves to either state, so Y comes up high in some mismatch
+       samples (7 of 40 at sf and 125 C with a 100 us ramp), and after VDD goes off Y keeps its last value.
+       The current stays under 0.6 nA.
+     - minor
+     - ``doc/upshift.rst`` says that Y is a valid but unknown level at power-up without VDD and holds its last
+       value once VDD is off. A line that must be low then needs ``wevolt_clamp_1`` with ISO.
+     - The sequence bench's current row; no row judges Y's level.
+   * - 43
+     - The sign-off's area stretch row reads the GDS bounding box with its rail and well overhangs, while the
+       LEF, the Liberty and the lvs figure give the outline.
+     - minor
+     - ``doc/upshift.rst`` gives both.
+     - Sign-off lvs figure and the ``upshift_1_area`` stretch row.
+   * - 44
+     - The keepers' gate contacts, placed over the gate because both of their diffusions now carry signals,
+       brought pins of X and of XB on the two sides of the channel within 0.41 um of each other at every
+       offset that the generator tried, and the router refused two Via1 on one trunk closer than V1.b.
+     - moderate
+     - The router joins branches of one net that stand closer than two Via1 may with a Metal2 bridge across
+       the trunk, as tall as the branch ends, and puts one Via1 on the trunk for them.
+     - ``tests/test_router.py`` on a bridged pair, a pair just a via pitch apart, and a bridge beside another
+       net's branch on each side of Mn.b; sign-off drc and lvs on the up-shifter.
+   * - 45
+     - On the drawn cell the charge into A over a rising edge is 31 fF, against 22 fF on the schematic with
+       the previous cell's wiring. The A trunk runs beside the X trunk over about 12 um, and X swings 3.3 V
+       the other way.
+     - minor
+     - No change. The router does not weigh the coupling of neighbouring trunks. The figure stands in the
+       ``upshift_1_input`` stretch row.
+     - Sign-off stretch row ``upshift_1_input``.

@@ -39,10 +39,11 @@ Ports
 Circuit
 -------
 
-An LV inverter makes A_N from A. Two HV NMOS pull-downs, MN2 on X driven by A and MN1 on XB driven by A_N,
-set a latch of cross-coupled HV PMOS loads, MP1 on X and MP2 on XB. Two weak cross-coupled HV NMOS keepers,
-MN4 on X gated by XB and MN5 on XB gated by X, make the latch a pair of cross-coupled inverters on VDDH. An HV
-inverter, MN3 and MP3, drives Y from X.
+An LV inverter makes A_N from A, and a second LV inverter makes A_B from A_N. Two HV NMOS pull-downs, MN2 on X
+driven by A and MN1 on XB driven by A_N, set a latch of cross-coupled HV PMOS loads, MP1 on X and MP2 on XB.
+Two weak cross-coupled HV NMOS keepers, MN4 on X gated by XB with its source on A_N and MN5 on XB gated by X
+with its source on A_B, make the latch a pair of cross-coupled inverters on VDDH. An HV inverter, MN3 and MP3,
+drives Y from X.
 
 .. list-table::
    :header-rows: 1
@@ -66,6 +67,18 @@ inverter, MN3 and MP3, drives Y from X.
      - 2.0
      - 0.13
      - 2
+   * - MN6
+     - ``sg13_lv_nmos``
+     - A_B, A_N, VSS
+     - 0.5
+     - 0.13
+     - 1
+   * - MP6
+     - ``sg13_lv_pmos``
+     - A_B, A_N, VDD
+     - 1.0
+     - 0.13
+     - 1
    * - MN1
      - ``sg13_hv_nmos``
      - XB, A_N, VSS
@@ -80,13 +93,13 @@ inverter, MN3 and MP3, drives Y from X.
      - 5
    * - MN4
      - ``sg13_hv_nmos``
-     - X, XB, VSS
+     - X, XB, A_N
      - 0.3
      - 1.5
      - 1
    * - MN5
      - ``sg13_hv_nmos``
-     - XB, X, VSS
+     - XB, X, A_B
      - 0.3
      - 1.5
      - 1
@@ -105,9 +118,9 @@ inverter, MN3 and MP3, drives Y from X.
    * - MN3
      - ``sg13_hv_nmos``
      - Y, X, VSS
-     - 1.5
+     - 1.1
      - 0.45
-     - 2
+     - 1
    * - MP3
      - ``sg13_hv_pmos``
      - Y, X, VDDH
@@ -119,30 +132,36 @@ The pull-downs are sized at the sf corner with VDD at 1.08 V and VDDH at 3.60 V,
 swings to VDD is weakest against the PMOS whose gate swings to VDDH. MP1 is wider than MP2 because X's high
 state is the one that a strike upsets first, through the output inverter.
 
-With VDD off, A and A_N are both low and neither pull-down conducts. The keepers then hold the low node of the
-latch through a gate at VDDH, so the output stage sees a full level and draws no current, and the latch has a
-defined state when VDDH rises with VDD off. The same gate drive raises the charge that a strike must bring to
-the low node. The keepers are narrow and long, so that the pull-downs overcome them at the worst supply
-ratio.
+Each keeper holds the low node of the latch through a gate at VDDH, which raises the charge that a strike
+must bring to that node. Its source is the input side that turns the keeper's node off. When A rises, A_B
+rises with it and MN5 lets go of XB, so that XB rises through MP2 without a fight, and when A falls, A_N
+rises and MN4 lets go of X in the same way. With VDD off, A_N and A_B sit near 0 V, and the keepers hold the
+latch's low node, so the output stage sees a full level and draws no current. The keepers are narrow and
+long, so that the pull-downs overcome them at the worst supply ratio.
+
+When VDDH rises with VDD off, the latch resolves to either state, so Y comes up at either level, and once VDD
+goes off Y keeps its last value. A line that must be low while VDD is off needs ``wevolt_clamp_1`` with ISO.
 
 Layout
 ------
 
-The NMOS band holds, from the left, MN0, MN5, MN1, MN3, MN4 and MN2, so that the XB devices lie left of the
-output NMOS and the X devices right of it. MN2's outer column is a source, over which the VDDH stack stands.
-The VDDH island holds MP1, MP3 and MP2, and reaches to the end of the HV NMOS row. The generator slides the
-HV PMOS group through the island's free room, which costs no width, before it slides the HV NMOS group, until
-the channel routes. Inner ``ptap1`` contacts are strapped to VSS over source columns of the HV NMOS row that
-keep M1.b from every gate pad, so that no ring Activ lies more than 6 um from a contact.
+The NMOS band holds, from the left, MN0, MN6, MN5, MN1, MN3, MN4 and MN2, so that the XB devices lie left of
+the output NMOS and the X devices right of it. The keepers' gates are contacted over the gate itself, since
+both of their diffusions carry signals. MN2's outer column is a source, over which the VDDH stack stands. The
+VDDH island holds MP1, MP3 and MP2, and reaches to the end of the HV NMOS row. The generator slides the HV PMOS
+group through the island's free room, which costs no width, before it slides the HV NMOS group, until the
+channel routes. Inner ``ptap1`` contacts are strapped to VSS over source columns of the HV NMOS row that keep
+M1.b from every gate pad, so that no ring Activ lies more than 6 um from a contact.
 
-The cell is 43 sites wide, 20.64 um by 9.24 um, 190.71 um2 by the sign-off's lvs figure of the run below.
-The kit's ``sg13g2_LevelUp`` takes 95.19 um2. The HV NMOS row sets the width, at 16.06 um for its five
-devices.
+The cell is 43 sites wide, 20.64 um by 9.24 um. Its outline is 190.71 um2, the area of the LEF, the Liberty
+and the sign-off's lvs figure, and its GDS bounding box with the rail and well overhangs is 202.41 um2, the
+figure of the sign-off's area row. The kit's ``sg13g2_LevelUp`` takes 95.19 um2. The HV NMOS row sets the
+width, at 15.23 um for its five devices.
 
 Figures
 -------
 
-The sign-off run of commit ae55f95, made by ``.ci/run`` on a clean clone, gave these figures on the netlists
+The sign-off run of commit aa4e8bd, made by ``.ci/run`` on a clean clone, gave these figures on the netlists
 that the sign-off extracts, beside the kit's cells in the same runs.
 
 .. list-table::
@@ -156,52 +175,62 @@ that the sign-off extracts, beside the kit's cells in the same runs.
      - ``sg13g2_buf_1``
    * - highest toggle rate (MHz)
      - tt / ss
-     - 989 / 514
-     - 1064 / 375
-     - above 5000 / 3759
+     - 909 / 480
+     - 815 / 375
+     - above 5000 / 3782
    * - delay rise / fall at 1.08 V, 3.60 V, 125 C (ns)
      - sf
-     - 1.76 / 1.43
+     - 1.11 / 1.18
      - 1.74 / 1.87
      -
    * - slower edge at 1.08 V, 3.60 V, -40 and 125 C (ns)
      - tt / ss / sf
-     - 1.05 / 1.49 / 1.76
+     - 0.99 / 1.27 / 1.18
      - 1.26 / 1.77 / 1.87
      -
    * - slower edge, worst of 30 mismatch samples at each of -40 and 125 C (ns)
      - sf
-     - 2.04
+     - 1.21
      - 2.26
+     -
+   * - least VDD that writes at -40, 27 and 125 C (V)
+     - sf
+     - 0.92 / 0.92 / 0.89
+     - 0.95 / 0.92 / 0.83
      -
    * - critical charge of X (fC)
      - tt / ss / sf
-     - 98.9 / 74.0 / 100.9
+     - 103.0 / 77.0 / 103.0
      - 48.4 / 35.7 / 47.4
      -
    * - critical charge of XB (fC)
      - tt / ss / sf
-     - 418.9 / 337.5 / 107.2
+     - above 1000 / 405.0 / 104.4
      - above 1000 / 615.3 / 70.6
      -
    * - critical charge of Y into 10 fF (fC)
      - tt / ss / sf
-     - 119.4 / 80.8 / 130.4
+     - 117.8 / 79.7 / 128.6
      - 180.2 / 120.2 / 198.1
      -
    * - critical charge of A_N (fC)
      - tt / ss / sf
-     - above 1000 / above 1000 / 399.5
+     - above 1000 / above 1000 / 388.9
      - above 1000 at each
+     -
+   * - critical charge of A_B (fC)
+     - tt / ss / sf
+     - above 1000 at each
+     -
      -
    * - VDDH current with VDD off, worst case held 1 s (nA)
      - tt / ss / sf
-     - 0.41 / 0.12 / 0.49
+     - 0.45 / 0.26 / 0.49
      -
      -
    * - input capacitance (fF)
      - tt
-     - 19.0
+     - 31.1
      - 19.2
      - 2.65
    * - least distance between the Activ of X and XB (um)
@@ -210,84 +239,142 @@ that the sign-off extracts, beside the kit's cells in the same runs.
      -
      -
 
-The critical charge of X is at least twice the kit's at every corner. That of XB is below the kit's at tt
-and ss, where the kit's narrow loads leave its XB held by a stronger pull-down than its load.
+The critical charge of X is at least twice the kit's at every corner. That of XB is below the kit's at ss,
+where the kit's narrow loads leave its XB held by a stronger pull-down than its load. The input capacitance
+includes the charge that the coupling of the A trunk to the X trunk, which swings the other way, draws over
+the edge.
 
 Variants
 --------
 
 The choice among circuits was made with the same benches on schematic variants that carry the wiring
-capacitance of the chosen cell's extraction, by ``benches/variants.py --extracted
-build/extracted/wevolt_upshift_1.spice`` at commit ae55f95 after ``signoff extract signoff/wevolt.toml
-wevolt_upshift_1``. The chosen cell's wiring is heavier than the first cell's own, so the first cell reads
-slower here than in its own extraction. The worst sample is over 30 mismatch samples at each of -40 and
-125 C at sf.
+capacitance of the drawn cell, a capacitor on a net that a variant lacks left out. The table comes from
+``benches/variants.py --extracted build/extracted/wevolt_upshift_1.spice``, run with the script and the cell
+of the commit that brings this table, after ``signoff extract signoff/wevolt.toml wevolt_upshift_1``. Every
+variant carries the inverter from A_N to A_B. The drawn cell's wiring is heavier than that of the first cell,
+so the first cell reads slower here than in its own extraction. The worst sample is over 30 mismatch samples at
+each of -40 and 125 C at sf, and the least VDD that writes is the greatest over -40, 27 and 125 C at sf.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 11 9 12 14 14 18
+   :widths: 20 10 8 12 8 11 12 12 7
 
    * - Variant
      - Toggle tt / ss (MHz)
      - Slower edge at sf (ns)
      - Worst sample (ns)
+     - Least VDD that writes (V)
      - X tt / ss / sf (fC)
      - XB tt / ss / sf (fC)
      - VDDH current with VDD off, tt / ss / sf (nA)
+     - Input (fF)
    * - first cell
-     - 609 / 294
-     - 3.27
-     - 4.20, 32 past 3 ns
-     - 69 / 52 / 66
-     - 806 / 227 / 80
-     - 4010 / 4156 / 1255
+     - 552 / 263
+     - 3.80
+     - 4.69, 51 past 3 ns
+     - 0.964
+     - 73 / 55 / 70
+     - 874 / 285 / 78
+     - 98050 / 4156 / 122500
+     - 28.5
    * - latch 1.6 times
-     - 776 / 408
-     - 2.42
-     - 2.93
-     - 88 / 66 / 86
-     - 922 / 199 / 100
-     - 28 / 42 / 29840
-   * - latch 1.6 times, keepers 0.3/1.5
-     - 717 / 318
-     - 3.18
-     - 5.17, 31 past 3 ns
-     - 95 / 72 / 100
-     - 374 / 263 / 113
+     - 700 / 307
+     - 2.77
+     - 3.32, 7 past 3 ns
+     - 0.955
+     - 92 / 69 / 89
+     - 980 / 235 / 96
+     - 98040 / 62040 / 122200
+     - 32.2
+   * - latch 1.6 times, keepers 0.3/1.5 on VSS
+     - 663 / 297
+     - 3.38
+     - 5.14, 39 past 3 ns
+     - 1.07
+     - 98 / 74 / 104
+     - 411 / 301 / 109
      - 0.39 / 0.11 / 0.49
-   * - chosen
-     - 871 / 455
-     - 1.98
-     - 2.31
-     - 107 / 80 / 110
-     - 545 / 349 / 116
+     - 32.2
+   * - keepers on VSS
+     - 790 / 393
+     - 2.02
+     - 2.43
+     - 1.04
+     - 110 / 83 / 114
+     - 607 / 389 / 112
      - 0.42 / 0.12 / 0.51
-   * - chosen, keepers 0.3/1.0
-     - 909 / 480
-     - 2.08
-     - 2.59
-     - 104 / 78 / 112
-     - 335 / 241 / 112
+     - 34.3
+   * - keepers on VSS, 0.3/1.0
+     - 824 / 478
+     - 2.11
+     - 2.78
+     - 1.06
+     - 109 / 81 / 116
+     - 361 / 265 / 109
      - 0.42 / 0.12 / 0.51
-   * - chosen, MN3 1.1 um in one finger
-     - 835 / 472
-     - 1.93
-     - 2.26
-     - 102 / 77 / 109
-     - 483 / 379 / 116
+     - 34.3
+   * - keepers on VSS, MN3 1.1 um in one finger
+     - 762 / 386
+     - 1.97
+     - 2.38
+     - 1.04
+     - 106 / 80 / 112
+     - 530 / 436 / 113
      - 0.42 / 0.12 / 0.51
-   * - chosen, MP1 0.9 um
-     - 1151 / 379
-     - 3.19
-     - 4.60, 24 past 3 ns
-     - 112 / 84 / 110
-     - 556 / 139 / 111
+     - 34.3
+   * - keepers on VSS, MP1 0.9 um
+     - 845 / 372
+     - 3.20
+     - 5.05, 19 past 3 ns
+     - 1.07
+     - 117 / 88 / 114
+     - 615 / 154 / 108
      - 0.42 / 0.12 / 0.51
+     - 34.3
+   * - chosen, keepers on A_N and A_B
+     - 800 / 526
+     - 1.33
+     - 1.40
+     - 0.923
+     - 110 / 83 / 112
+     - above 1000 / 392 / 113
+     - 0.46 / 0.29 / 0.52
+     - 34.3
+   * - keepers on A_N and A_B, pull-downs 4.4 um
+     - 757 / 398
+     - 1.66
+     - 1.77
+     - 0.958
+     - 109 / 82 / 101
+     - 448 / 109 / 104
+     - 0.42 / 0.29 / 0.49
+     - 31.9
+   * - keepers on A_N and A
+     - 800 / 420
+     - 1.33
+     - 1.40
+     - 0.926
+     - 110 / 83 / 112
+     - above 1000 / 392 / 113
+     - 0.42 / 0.12 / 0.51
+     - 43.8
+   * - keepers on A_N and A, pull-downs 4.4 um
+     - 757 / 420
+     - 1.66
+     - 1.77
+     - 0.958
+     - 109 / 82 / 101
+     - 448 / 109 / 104
+     - 0.37 / 0.11 / 0.48
+     - 42.9
 
-Only the keeper latches hold the VDDH current under 100 nA. Among them, the 1.6 times latch misses the margin
-row, and the chosen sizing meets every row. A wider MP1 raises the charge of X but crosses into the margin
-row's failure, so MP1 stays at 0.8 um. An output NMOS of 1.1 um in one finger would save 0.83 um of the HV
-NMOS row, at a critical charge of X that the extraction would bring near twice the kit's at ss; the cell keeps
-the wider MN3. Two other circuits of the first landing's review were not run again here. An inverting
-C-element output draws microamperes with VDD off, and a pull-down on XB gated from the VDDH domain needs a
-further pin.
+Only the keeper latches hold the VDDH current with VDD off under 100 nA. With the keepers' sources on VSS, the
+keeper on the node being pulled up holds it until the other node falls to the keeper's trip point, so the
+input writes the latch only from 1.04 V, and a wider MP1 crosses into the margin row's failure. Sourcing the
+keepers from the input side lets each keeper go as its node is released, which lowers the least VDD that
+writes to 0.92 V and the slower edge to 1.33 ns. Sourcing MN5 from A instead of A_B works as well but adds
+about 10 fF to the input. Pull-downs of 4.4 um would save two fingers of each but bring the least VDD that
+writes to 0.96 V and XB to 109 fC at ss. An output NMOS of 1.1 um in one finger would save 0.83 um of the HV
+NMOS row at a critical charge of X near twice the kit's at ss, so the cell keeps the wider MN3. Two other
+circuits of the first landing's review were not run again here. An inverting C-element output draws
+microamperes with VDD off, and a pull-down on XB gated from the VDDH domain needs a further pin.

@@ -310,7 +310,7 @@ def charge_deck(node, high, charge_fc):
         f"Rhold {node} bias 1e12",
         f"Cstore {node} 0 1p",
         qcrit.strike_line(node, high, charge_fc),
-        f".tran 2p {end:.4e} 0 10p",
+        f".tran 2p {end + 20e-12:.4e} 0 10p",
         f".meas tran before find v({node}) at={qcrit.STRIKE:.4e}",
         f".meas tran after find v({node}) at={end:.4e}",
     ])

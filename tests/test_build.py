@@ -120,8 +120,8 @@ def test_missing_schematic_refused(capsys, tmp_path, schematics):
 
 
 def test_unknown_device_model_refused(capsys, tmp_path, schematics):
-    replace_line(schematics, "MN3 Y X VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=2",
-                 "MN3 Y X VSS VSS sg13_hv_nmos_x w=1.5u l=0.45u ng=2")
+    replace_line(schematics, "MN3 Y X VSS VSS sg13_hv_nmos w=1.1u l=0.45u ng=1",
+                 "MN3 Y X VSS VSS sg13_hv_nmos_x w=1.1u l=0.45u ng=1")
     out = tmp_path / "gds"
     out.mkdir()
     code, err = run(capsys, schematics, out, TAP, UP)

@@ -25,7 +25,7 @@ ROW_HEIGHT = 9.24
 GRID = 0.005
 
 # site counts of the drawn cells and the areas they give
-AREAS = {UP: (45, "199.584"), TAP: (2, "8.8704"), FILL: (1, "4.4352")}
+AREAS = {UP: (43, "190.7136"), TAP: (2, "8.8704"), FILL: (1, "4.4352")}
 
 # header fields and the corner value behind each
 FIELDS = {

@@ -187,10 +187,10 @@ def test_real_cell_matches_the_hand_calculation(real_figure):
     pmos_pair = gap + mp3 + gap + end + pmos_length
 
     # In the NMOS row MN1 | MN3 | MN4 the XB drain is the right end of MN1 and the X drain the right end of
-    # the keeper MN4, whose source on A_N and 1.5 um gate lie between. MN3 has two fingers.
-    # 0.21 + (2 * 0.34 + 2 * 0.45 + 0.38) + 0.21 + 0.34 + 1.50 = 4.22 um
+    # the keeper MN4, whose source on A_N and 1.5 um gate lie between.
+    # 0.21 + (2 * 0.34 + 0.45) + 0.21 + 0.34 + 1.50 = 3.39 um
     keeper_length = 1.5
-    mn3 = 2 * end + 2 * nmos_length + inner
+    mn3 = 2 * end + nmos_length
     nmos_pair = gap + mn3 + gap + end + keeper_length
     by_hand = min(pmos_pair, nmos_pair)
     assert by_hand == pytest.approx(3.02, abs=1e-6)

@@ -377,13 +377,13 @@ def test_devices_without_their_classifying_layer_refused(up, layer):
 def test_devices_without_gate_poly_refused(up):
     stripped = with_layer(up, "GatPoly.drawing", db.Region())
     with pytest.raises(StructureError, match=r"has gates of 0 sg13_lv_nmos, 0 sg13_lv_pmos, 0 sg13_hv_nmos, "
-                                             r"0 sg13_hv_pmos, but the schematics give 2, 3, 14, 4"):
+                                             r"0 sg13_hv_pmos, but the schematics give 2, 3, 13, 4"):
         structure.ring_problems(stripped, gates_of(UP))
 
 
 def test_devices_without_thick_oxide_refused(up):
     stripped = with_layer(up, "ThickGateOx.drawing", db.Region())
-    with pytest.raises(StructureError, match=r"has gates of 16 sg13_lv_nmos, 7 sg13_lv_pmos, 0 sg13_hv_nmos"):
+    with pytest.raises(StructureError, match=r"has gates of 15 sg13_lv_nmos, 7 sg13_lv_pmos, 0 sg13_hv_nmos"):
         structure.ring_problems(stripped, gates_of(UP))
 
 
@@ -404,7 +404,7 @@ def test_cell_without_activ_refused(cells, name):
 
 
 def test_fingers_of_the_up_shifter():
-    assert gates_of(UP) == {"sg13_lv_nmos": 2, "sg13_lv_pmos": 3, "sg13_hv_nmos": 14, "sg13_hv_pmos": 4}
+    assert gates_of(UP) == {"sg13_lv_nmos": 2, "sg13_lv_pmos": 3, "sg13_hv_nmos": 13, "sg13_hv_pmos": 4}
     assert set(gates_of(TAP).values()) == set(gates_of(FILL).values()) == {0}
 
 

@@ -12,7 +12,7 @@ from wevolt.template import TEMPLATE
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 UP = "wevolt_upshift_1"
 HEADER = ".SUBCKT wevolt_upshift_1 A Y VDD VDDH VSS"
-OUTPUT_NMOS = "MN3 Y X VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=2"
+OUTPUT_NMOS = "MN3 Y X VSS VSS sg13_hv_nmos w=1.1u l=0.45u ng=1"
 
 
 def schematic(tmp_path, old=None, new=None, extra=None):

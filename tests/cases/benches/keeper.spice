@@ -9,6 +9,6 @@ Xn4 x xb a_n VSS sg13_hv_nmos w=0.3u l=1.5u ng=1
 Xn5 xb x a_b VSS sg13_hv_nmos w=0.3u l=1.5u ng=1
 Xp1 x xb VDDH VDDH sg13_hv_pmos w=0.8u l=0.40u ng=1
 Xp2 xb x VDDH VDDH sg13_hv_pmos w=0.72u l=0.40u ng=1
-Xn3 Y x VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=2
+Xn3 Y x VSS VSS sg13_hv_nmos w=1.1u l=0.45u ng=1
 Xp3 Y x VDDH VDDH sg13_hv_pmos w=1.94u l=0.40u ng=2
 .ends wevolt_upshift_1
