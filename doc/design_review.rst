@@ -295,7 +295,7 @@ them, with rows 44 and 45, was not read by that reviewer.
      - Sign-off rows ``upshift_1_toggle``, ``upshift_1_qcrit_x``, ``upshift_1_qcrit_xb``,
        ``upshift_1_qcrit_y``, ``upshift_1_qcrit_a_n``, ``upshift_1_qcrit_a_b``, ``upshift_1_margin``,
        ``upshift_1_margin_mismatch``, ``upshift_1_write`` and ``upshift_1_off_current``, all met in the
-       sign-off run of commit aa4e8bd.
+       sign-off run of commit b050ce3.
    * - 36
      - The sequence bench, when it ramped the supplies with the hold's long time steps, left a keeper latch
        without wiring capacitance balanced between its states with VDDH up and VDD off, drawing about 97 uA at
@@ -336,7 +336,7 @@ them, with rows 44 and 45, was not read by that reviewer.
      - MN4's source is on A_N and MN5's on A_B, from an LV inverter of 0.5/1.0 um on A_N. A keeper then lets
        go of the node that its input side releases, and both still hold the low node with VDD off, since
        A_N and A_B sit near 0 V. The least VDD that writes at sf fell to 0.92 V. Sourcing MN5 from A directly
-       did as well but raised the input's charge from 22 to 31 fF on the same wiring.
+       did as well but added about 9 fF to the input in the variant run of ``doc/upshift.rst``.
      - Sign-off row ``upshift_1_write``; ``doc/upshift.rst``, section Variants.
    * - 40
      - The margin bench runs at a VDD of 1.08 V only, where 1.2 to 1.8 ns looked like room under 3 ns, while
@@ -379,10 +379,16 @@ them, with rows 44 and 45, was not read by that reviewer.
      - ``tests/test_router.py`` on a bridged pair, a pair just a via pitch apart, and a bridge beside another
        net's branch on each side of Mn.b; sign-off drc and lvs on the up-shifter.
    * - 45
-     - On the drawn cell the charge into A over a rising edge is 31 fF, against 22 fF on the schematic with
-       the previous cell's wiring. The A trunk runs beside the X trunk over about 12 um, and X swings 3.3 V
-       the other way.
+     - On the drawn cell the charge into A over a rising edge is 30.4 fF in the sign-off run of commit
+       b050ce3, against 19.2 fF for the kit's LevelUp. The A trunk runs beside the X trunk over about 11 um,
+       with 2.6 fF between them, and X swings 3.3 V the other way.
      - minor
      - No change. The router does not weigh the coupling of neighbouring trunks. The figure stands in the
        ``upshift_1_input`` stretch row.
      - Sign-off stretch row ``upshift_1_input``.
+   * - 46
+     - The router's overflow report crashed with a KeyError, in place of a RouteError, for a net whose nets
+       above it took the last track before it was ever tried, as the first keeper layouts did.
+     - minor
+     - The report names such a net as having no track left below the nets above it.
+     - ``tests/test_router.py`` on a chain of three nets over two tracks.

@@ -161,7 +161,7 @@ width, at 15.23 um for its five devices.
 Figures
 -------
 
-The sign-off run of commit aa4e8bd, made by ``.ci/run`` on a clean clone, gave these figures on the netlists
+The sign-off run of commit b050ce3, made by ``.ci/run`` on a clean clone, gave these figures on the netlists
 that the sign-off extracts, beside the kit's cells in the same runs.
 
 .. list-table::
@@ -175,22 +175,22 @@ that the sign-off extracts, beside the kit's cells in the same runs.
      - ``sg13g2_buf_1``
    * - highest toggle rate (MHz)
      - tt / ss
-     - 909 / 480
+     - 892 / 480
      - 815 / 375
      - above 5000 / 3782
    * - delay rise / fall at 1.08 V, 3.60 V, 125 C (ns)
      - sf
-     - 1.11 / 1.18
+     - 1.06 / 1.18
      - 1.74 / 1.87
      -
    * - slower edge at 1.08 V, 3.60 V, -40 and 125 C (ns)
      - tt / ss / sf
-     - 0.99 / 1.27 / 1.18
+     - 1.00 / 1.28 / 1.18
      - 1.26 / 1.77 / 1.87
      -
    * - slower edge, worst of 30 mismatch samples at each of -40 and 125 C (ns)
      - sf
-     - 1.21
+     - 1.22
      - 2.26
      -
    * - least VDD that writes at -40, 27 and 125 C (V)
@@ -200,22 +200,22 @@ that the sign-off extracts, beside the kit's cells in the same runs.
      -
    * - critical charge of X (fC)
      - tt / ss / sf
-     - 103.0 / 77.0 / 103.0
+     - 97.6 / 73.0 / 103.7
      - 48.4 / 35.7 / 47.4
      -
    * - critical charge of XB (fC)
      - tt / ss / sf
-     - above 1000 / 405.0 / 104.4
+     - above 1000 / 563.6 / 103.7
      - above 1000 / 615.3 / 70.6
      -
    * - critical charge of Y into 10 fF (fC)
      - tt / ss / sf
-     - 117.8 / 79.7 / 128.6
+     - 118.6 / 80.2 / 129.5
      - 180.2 / 120.2 / 198.1
      -
    * - critical charge of A_N (fC)
      - tt / ss / sf
-     - above 1000 / above 1000 / 388.9
+     - above 1000 / above 1000 / 469.8
      - above 1000 at each
      -
    * - critical charge of A_B (fC)
@@ -230,7 +230,7 @@ that the sign-off extracts, beside the kit's cells in the same runs.
      -
    * - input capacitance (fF)
      - tt
-     - 31.1
+     - 30.4
      - 19.2
      - 2.65
    * - least distance between the Activ of X and XB (um)
@@ -269,112 +269,106 @@ each of -40 and 125 C at sf, and the least VDD that writes is the greatest over 
      - VDDH current with VDD off, tt / ss / sf (nA)
      - Input (fF)
    * - first cell
-     - 552 / 263
-     - 3.80
-     - 4.69, 51 past 3 ns
+     - 562 / 270
+     - 3.72
+     - 4.59, 51 past 3 ns
      - 0.964
-     - 73 / 55 / 70
-     - 874 / 285 / 78
-     - 98050 / 4156 / 122500
-     - 28.5
+     - 72 / 55 / 70
+     - 862 / 276 / 76
+     - 97760 / 4156 / 123200
+     - 27.8
    * - latch 1.6 times
-     - 700 / 307
-     - 2.77
-     - 3.32, 7 past 3 ns
+     - 717 / 312
+     - 2.71
+     - 3.26, 5 past 3 ns
      - 0.955
-     - 92 / 69 / 89
-     - 980 / 235 / 96
-     - 98040 / 62040 / 122200
-     - 32.2
+     - 91 / 69 / 89
+     - 967 / 228 / 95
+     - 98120 / 61900 / 123100
+     - 31.5
    * - latch 1.6 times, keepers 0.3/1.5 on VSS
-     - 663 / 297
-     - 3.38
-     - 5.14, 39 past 3 ns
-     - 1.07
+     - 671 / 303
+     - 3.32
+     - 5.04, 37 past 3 ns
+     - 1.070
      - 98 / 74 / 104
-     - 411 / 301 / 109
+     - 405 / 295 / 108
      - 0.39 / 0.11 / 0.49
-     - 32.2
+     - 31.5
    * - keepers on VSS
-     - 790 / 393
-     - 2.02
-     - 2.43
-     - 1.04
-     - 110 / 83 / 114
-     - 607 / 389 / 112
+     - 800 / 452
+     - 1.98
+     - 2.39
+     - 1.040
+     - 109 / 82 / 113
+     - 595 / 381 / 111
      - 0.42 / 0.12 / 0.51
-     - 34.3
+     - 33.6
    * - keepers on VSS, 0.3/1.0
-     - 824 / 478
-     - 2.11
-     - 2.78
-     - 1.06
-     - 109 / 81 / 116
-     - 361 / 265 / 109
+     - 840 / 423
+     - 2.08
+     - 2.74
+     - 1.060
+     - 108 / 81 / 115
+     - 359 / 261 / 107
      - 0.42 / 0.12 / 0.51
-     - 34.3
-   * - keepers on VSS, MN3 1.1 um in one finger
-     - 762 / 386
-     - 1.97
-     - 2.38
-     - 1.04
-     - 106 / 80 / 112
-     - 530 / 436 / 113
-     - 0.42 / 0.12 / 0.51
-     - 34.3
+     - 33.6
    * - keepers on VSS, MP1 0.9 um
-     - 845 / 372
-     - 3.20
-     - 5.05, 19 past 3 ns
-     - 1.07
-     - 117 / 88 / 114
-     - 615 / 154 / 108
+     - 860 / 379
+     - 3.15
+     - 4.96, 17 past 3 ns
+     - 1.070
+     - 116 / 86 / 113
+     - 607 / 151 / 106
      - 0.42 / 0.12 / 0.51
-     - 34.3
-   * - chosen, keepers on A_N and A_B
-     - 800 / 526
-     - 1.33
-     - 1.40
+     - 33.6
+   * - keepers on A_N and A_B, MN3 1.5 um in two fingers
+     - 810 / 431
+     - 1.31
+     - 1.38
      - 0.923
-     - 110 / 83 / 112
-     - above 1000 / 392 / 113
+     - 109 / 82 / 111
+     - above 1000 / 386 / 112
      - 0.46 / 0.29 / 0.52
-     - 34.3
-   * - keepers on A_N and A_B, pull-downs 4.4 um
-     - 757 / 398
-     - 1.66
-     - 1.77
-     - 0.958
-     - 109 / 82 / 101
-     - 448 / 109 / 104
-     - 0.42 / 0.29 / 0.49
-     - 31.9
-   * - keepers on A_N and A
-     - 800 / 420
+     - 33.6
+   * - chosen, keepers on A_N and A_B
+     - 781 / 420
      - 1.33
-     - 1.40
-     - 0.926
-     - 110 / 83 / 112
-     - above 1000 / 392 / 113
-     - 0.42 / 0.12 / 0.51
-     - 43.8
-   * - keepers on A_N and A, pull-downs 4.4 um
-     - 757 / 420
-     - 1.66
+     - 1.41
+     - 0.923
+     - 105 / 79 / 112
+     - above 1000 / 516 / 112
+     - 0.46 / 0.29 / 0.52
+     - 33.6
+   * - keepers on A_N and A_B, pull-downs 4.4 um
+     - 1077 / 415
+     - 1.65
      - 1.77
      - 0.958
-     - 109 / 82 / 101
-     - 448 / 109 / 104
-     - 0.37 / 0.11 / 0.48
-     - 42.9
+     - 104 / 78 / 104
+     - 545 / 119 / 104
+     - 0.42 / 0.28 / 0.49
+     - 31.2
+   * - keepers on A_N and A
+     - 785 / 418
+     - 1.33
+     - 1.41
+     - 0.926
+     - 105 / 79 / 112
+     - above 1000 / 516 / 112
+     - 0.42 / 0.11 / 0.51
+     - 42.8
 
 Only the keeper latches hold the VDDH current with VDD off under 100 nA. With the keepers' sources on VSS, the
 keeper on the node being pulled up holds it until the other node falls to the keeper's trip point, so the
 input writes the latch only from 1.04 V, and a wider MP1 crosses into the margin row's failure. Sourcing the
 keepers from the input side lets each keeper go as its node is released, which lowers the least VDD that
 writes to 0.92 V and the slower edge to 1.33 ns. Sourcing MN5 from A instead of A_B works as well but adds
-about 10 fF to the input. Pull-downs of 4.4 um would save two fingers of each but bring the least VDD that
-writes to 0.96 V and XB to 109 fC at ss. An output NMOS of 1.1 um in one finger would save 0.83 um of the HV
-NMOS row at a critical charge of X near twice the kit's at ss, so the cell keeps the wider MN3. Two other
-circuits of the first landing's review were not run again here. An inverting C-element output draws
-microamperes with VDD off, and a pull-down on XB gated from the VDDH domain needs a further pin.
+about 9 fF to the input. Pull-downs of 4.4 um would save a finger of each but bring the least VDD that writes
+to 0.96 V and XB to 119 fC at ss. An output NMOS of 1.5 um in two fingers raises X by about 3 fC at ss and
+costs 0.83 um of the HV NMOS row, two sites, so the cell takes 1.1 um in one finger. Two other circuits of
+the first landing's review were not run again here. An inverting C-element output draws microamperes with
+VDD off, and a pull-down on XB gated from the VDDH domain needs a further pin.
+
+The variants' transistors carry no drawn junction areas, so their figures differ from the sign-off's on the
+extraction by up to about 15 %. They serve to compare the variants with each other.

@@ -270,6 +270,12 @@ def test_draw_puts_shapes_on_their_layers(rules):
     assert (len(routing.trunks), len(routing.branches), len(routing.vias)) == (2, 3, 7)
 
 
+def test_chain_longer_than_the_tracks_names_the_net_left_over(rules):
+    pins = [top("a", 1.0), bottom("a", 0.4), bottom("b", 1.0), top("b", 3.0), bottom("c", 3.0), top("c", 4.0)]
+    with pytest.raises(RouteError, match="c has no track left below the nets above it"):
+        route(pins, channel(tracks=(TRACKS[0], TRACKS[2])), rules)
+
+
 # near branches of one net
 
 def test_near_branches_of_one_net_share_a_via_and_a_bridge(rules):

@@ -332,7 +332,6 @@ def check_pin_spacing(nets, size):
                     )
 
 
-
 def trunk_extent(net, net_pins, port, channel, size, template=TEMPLATE):
     xs = [pin.x for pin in net_pins]
     x0 = fixed(min(xs) - size.trunk_end)
