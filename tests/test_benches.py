@@ -102,6 +102,13 @@ def test_lowest_closed_search_holds_within_the_ratio_of_a_failure(threshold):
     assert found.value / 1.01 <= failed < threshold <= found.value
 
 
+def test_figure_line_carries_a_bound_note_only_at_a_bound():
+    assert Found(123.456).lines("upshift_1_x_fc", "fC") == "upshift_1_x_fc = 123.5"
+    bounded = Found(1000.0, "upper").lines("upshift_1_x_fc", "fC").splitlines()
+    assert bounded[0] == "upshift_1_x_fc = 1000"
+    assert bounded[1].startswith("bound: upshift_1_x_fc held at the search's upper bound")
+
+
 @pytest.mark.parametrize("result", [1, 0, None, "yes", 1.0])
 def test_result_other_than_a_bool_refused(result):
     with pytest.raises(SearchError, match="not a pass or a fail"):

@@ -9,7 +9,7 @@ WINDOW = 10e-9
 
 def delay_deck(fixture, cell, wave=None):
     """One rising input edge at START and one falling edge a WINDOW later, both judged at half of each supply."""
-    supply = "high" if part(cell).output_supply == "vddh" else "low"
+    supply = part(cell).supply_node
     stop = START + 2 * WINDOW
     lines = [f".param tstart={START:.3e} twindow={WINDOW:.3e}", fixture, ".control",
              f"tran 2p {stop:.3e} 0 10p",

@@ -29,6 +29,16 @@ class Part:
     struck: tuple = ()
     output_supply: str = "vddh"
 
+    @property
+    def supply_node(self):
+        """The bench node of the output's own supply."""
+        return "high" if self.output_supply == "vddh" else "low"
+
+    @property
+    def nodes(self):
+        """Y, then every storing and struck node, each once."""
+        return tuple(dict.fromkeys(("out", *self.storage, *self.struck)))
+
 
 PARTS = {
     "wevolt_upshift_1": Part("wevolt_upshift_1", {"in": "A", "out": "Y", "low": "VDD", "high": "VDDH", "vss": "VSS"},

@@ -24,14 +24,9 @@ def strike_line(node, high, charge_fc):
             f"{STRIKE:.3e} {FALL:.3e})")
 
 
-def _levels(cell):
-    known = part(cell)
-    return {"out": probe(cell, "out"), **{node: probe(cell, node) for node in known.struck + known.storage}}
-
-
 def state(setup, fixture, cell, level):
     """The levels of every struck and storing node with the input held, before any strike."""
-    nodes = _levels(cell)
+    nodes = {node: probe(cell, node) for node in part(cell).nodes}
     lines = [f".param vin={level}", fixture, f".tran 5p {STRIKE + 20e-12:.4e} 0 20p",
              ".meas tran low_level avg v(low) from=0 to=1n", ".meas tran high_level avg v(high) from=0 to=1n"]
     lines += [f".meas tran level_{node} find v({name}) at={STRIKE:.3e}" for node, name in nodes.items()]
@@ -88,10 +83,8 @@ def node_word(node):
 def report(setup, fixture, cell):
     for node in part(cell).struck:
         figure = f"{figure_name(cell)}_{node_word(node)}_fc"
-        found = node_charge(setup, fixture, cell, node)
-        print(f"{figure} = {found.value:.4g}")
-        if found.bound:
-            print(found.note(figure, "fC"))
+        print(node_charge(setup, fixture, cell, node).lines(figure, "fC"))
+
 
 def main(argv=None):
     setup, options = command_line("python -m wevolt.measure.qcrit",

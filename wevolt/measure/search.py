@@ -15,6 +15,10 @@ class Found:
     trials: list = field(default_factory=list)
     held: bool = True
 
+    def lines(self, figure, unit, digits=4):
+        """The figure as the sign-off reads it, and the note of a bound below it."""
+        return f"{figure} = {self.value:.{digits}g}" + (f"\n{self.note(figure, unit)}" if self.bound else "")
+
     def note(self, figure, unit):
         if not self.bound:
             return ""

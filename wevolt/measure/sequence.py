@@ -22,11 +22,6 @@ CASES = {
 }
 
 
-def _nodes(cell):
-    known = part(cell)
-    return list(dict.fromkeys(("out", *known.storage, *known.struck)))
-
-
 def _levels(case, held):
     pairs = {source: (second, second) if held else (first, second) for source, (first, second) in CASES[case].items()}
     return " ".join(f"{source}_first={first} {source}_second={second}" for source, (first, second) in pairs.items())
@@ -42,14 +37,14 @@ def ramp_deck(fixture, cell, case, temperature=None):
     lines = [f".param tswitch={SWITCH:.3e} tramp={RAMP:.3e} {_levels(case, False)}", fixture, ".control",
              *_temperature(temperature), f"tran {RAMP_STEP:.3e} {end + 10 * RAMP_STEP:.6e} 0 {RAMP_STEP:.3e}",
              f"meas tran current find i(vhigh) at={end:.6e}"]
-    lines += [f"meas tran level_{node} find v({probe(cell, node)}) at={end:.6e}" for node in _nodes(cell)]
-    return "\n".join([*lines, ".endc"]), ["current", *(f"level_{node}" for node in _nodes(cell))]
+    lines += [f"meas tran level_{node} find v({probe(cell, node)}) at={end:.6e}" for node in part(cell).nodes]
+    return "\n".join([*lines, ".endc"]), ["current", *(f"level_{node}" for node in part(cell).nodes)]
 
 
 def hold_deck(fixture, cell, case, levels, temperature=None):
     """The second levels held for HOLD, from the node levels that the ramp ended at."""
     lines = [f".param tswitch={SWITCH:.3e} tramp={RAMP:.3e} {_levels(case, True)}", fixture]
-    lines += [f".ic v({probe(cell, node)})={levels[node]:.6e}" for node in _nodes(cell)]
+    lines += [f".ic v({probe(cell, node)})={levels[node]:.6e}" for node in part(cell).nodes]
     lines += [".control", *_temperature(temperature), f"tran {HOLD / 1000:.3e} {HOLD * 1.001:.6e} 0 {HOLD / 100:.3e}",
               f"meas tran current find i(vhigh) at={HOLD:.6e}",
               f"meas tran output find v(out) at={HOLD:.6e}", ".endc"]
@@ -61,7 +56,7 @@ def held_current(setup, fixture, cell, case, temperature=None):
     label = f"{figure_name(cell)}_{case}_" + ("corner" if temperature is None else f"{temperature:g}C")
     body, wanted = ramp_deck(fixture, cell, case, temperature)
     ramp = setup.run(f"ramp_{label}", cell, body, wanted)
-    levels = {node: ramp[f"level_{node}"] for node in _nodes(cell)}
+    levels = {node: ramp[f"level_{node}"] for node in part(cell).nodes}
     held = setup.run(f"hold_{label}", cell, hold_deck(fixture, cell, case, levels, temperature), ["current", "output"])
     return max(abs(ramp["current"]), abs(held["current"])) * 1e9
 

@@ -13,7 +13,7 @@ JUDGED_PERIODS = 4
 
 def swing_deck(fixture, cell, frequency_mhz):
     period = 1e-6 / frequency_mhz
-    supply = "high" if part(cell).output_supply == "vddh" else "low"
+    supply = part(cell).supply_node
     stop = (SETTLING_PERIODS + JUDGED_PERIODS) * period
     lines = [f".param tperiod={period:.6e} tedge={EDGE:.3e}", fixture,
              f".tran {period / 200:.4e} {stop:.6e} 0 {period / 50:.4e}",
@@ -58,11 +58,9 @@ def input_capacitance(setup, fixture, cell):
 
 
 def report(setup, fixture, cell):
-    found = toggle_rate(setup, fixture, cell)
-    print(f"{figure_name(cell)}_mhz = {found.value:.4g}")
-    if found.bound:
-        print(found.note(f"{figure_name(cell)}_mhz", "MHz"))
+    print(toggle_rate(setup, fixture, cell).lines(f"{figure_name(cell)}_mhz", "MHz"))
     print(f"{figure_name(cell)}_input_ff = {input_capacitance(setup, fixture, cell):.4g}")
+
 
 def main(argv=None):
     setup, options = command_line("python -m wevolt.measure.toggle",

@@ -12,7 +12,7 @@ RESOLUTION = 1.005
 
 def write_deck(fixture, cell, vdd):
     """A rising and a falling input edge at VDD = vdd, each given WINDOW to reach half of the output's supply."""
-    supply = "high" if part(cell).output_supply == "vddh" else "low"
+    supply = part(cell).supply_node
     stop = START + 2 * WINDOW
     return "\n".join([
         f".param vwrite={vdd:.4f} tstart={START:.3e} twindow={WINDOW:.3e}", fixture, ".control",
@@ -35,11 +35,7 @@ def least_vdd(setup, fixture, cell):
 
 
 def report(setup, fixture, cell):
-    found = least_vdd(setup, fixture, cell)
-    figure = f"{figure_name(cell)}_vdd_v"
-    print(f"{figure} = {found.value:.4g}")
-    if found.bound:
-        print(found.note(figure, "V"))
+    print(least_vdd(setup, fixture, cell).lines(f"{figure_name(cell)}_vdd_v", "V"))
 
 
 def main(argv=None):
