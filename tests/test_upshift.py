@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from wevolt.cells import upshift
+from wevolt.cells import island
 from wevolt.cells.frame import CellError
 from wevolt.devices import Canvas, Device, draw_mos, metal_reach
 from wevolt.rules import kit_rules
@@ -28,19 +28,19 @@ def schematic(tmp_path, old=None, new=None, extra=None):
 
 
 def test_shipped_schematic_builds(tmp_path):
-    assert upshift.build(schematic(tmp_path)).cell.name == UP
+    assert island.build(schematic(tmp_path)).cell.name == UP
 
 
 def test_device_the_floorplan_does_not_place_refused(tmp_path):
     path = schematic(tmp_path, extra="MN9 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1")
     with pytest.raises(CellError, match=r"the floorplan places .* but the schematic has .*'MN9'"):
-        upshift.build(path)
+        island.build(path)
 
 
 def test_device_missing_from_the_schematic_refused(tmp_path):
     path = schematic(tmp_path, OUTPUT_NMOS, "")
     with pytest.raises(CellError, match="the floorplan places .*'MN3'.* but the schematic has"):
-        upshift.build(path)
+        island.build(path)
 
 
 @pytest.mark.parametrize("ports", ["A Y VDD VDDH VSS B", "A Y VDD VSS", "A Z VDD VDDH VSS"],
@@ -48,7 +48,7 @@ def test_device_missing_from_the_schematic_refused(tmp_path):
 def test_ports_of_another_cell_refused(tmp_path, ports):
     path = schematic(tmp_path, HEADER, f".SUBCKT wevolt_upshift_1 {ports}")
     with pytest.raises(CellError, match="are not those of an up-shifter"):
-        upshift.build(path)
+        island.build(path)
 
 
 @pytest.mark.parametrize("old, new, model, slot", [
@@ -59,7 +59,7 @@ def test_ports_of_another_cell_refused(tmp_path, ports):
 def test_device_of_another_kind_refused(tmp_path, old, new, model, slot):
     path = schematic(tmp_path, old, new)
     with pytest.raises(CellError, match=f"is a {model}, but its slot takes {slot}"):
-        upshift.build(path)
+        island.build(path)
 
 
 def test_metal_reach_is_that_of_a_gate_pad_over_the_first_column():
@@ -80,8 +80,8 @@ def test_metal_reach_is_that_of_a_gate_pad_over_the_first_column():
 
 def test_ptap_straps_close_every_gap_within_lu_d(tmp_path):
     r = kit_rules()
-    canvas = upshift.build(schematic(tmp_path))
-    chosen = upshift._ptap_straps(canvas.placed["nmos"], canvas.plan, r)
+    canvas = island.build(schematic(tmp_path))
+    chosen = island._ptap_straps(canvas.placed["nmos"], canvas.plan, r)
     contacts = [canvas.plan.strap_x, *chosen, canvas.plan.guard_right + TEMPLATE.guard_column / 2]
     assert chosen
     assert max(b - a for a, b in zip(contacts, contacts[1:])) <= 2 * r("LU.d")
@@ -89,9 +89,9 @@ def test_ptap_straps_close_every_gap_within_lu_d(tmp_path):
 
 def test_ptap_straps_keep_m1_b_from_every_gate_pad(tmp_path):
     r = kit_rules()
-    canvas = upshift.build(schematic(tmp_path))
+    canvas = island.build(schematic(tmp_path))
     half = r("Cnt.a") / 2 + r("M1.c1")
-    for x in upshift._ptap_straps(canvas.placed["nmos"], canvas.plan, r):
+    for x in island._ptap_straps(canvas.placed["nmos"], canvas.plan, r):
         for item in canvas.placed["nmos"]:
             left, _, right, _ = item.gate_pad
             assert x + half + r("M1.b") <= left + 1e-9 or x - half - r("M1.b") >= right - 1e-9
@@ -99,15 +99,15 @@ def test_ptap_straps_keep_m1_b_from_every_gate_pad(tmp_path):
 
 def test_ptap_strap_out_of_reach_refused(tmp_path):
     r = kit_rules()
-    canvas = upshift.build(schematic(tmp_path))
+    canvas = island.build(schematic(tmp_path))
     far = replace(canvas.plan, guard_right=canvas.plan.guard_right + 4 * r("LU.d"))
     with pytest.raises(CellError, match="no free source column within"):
-        upshift._ptap_straps(canvas.placed["nmos"], far, r)
+        island._ptap_straps(canvas.placed["nmos"], far, r)
 
 
 def test_vddh_stack_stands_over_a_source_column(tmp_path):
-    canvas = upshift.build(schematic(tmp_path))
-    x, _ = upshift._stack(canvas.plan, kit_rules())
+    canvas = island.build(schematic(tmp_path))
+    x, _ = island._stack(canvas.plan, kit_rules())
     last = canvas.placed["nmos"][-1]
     column, net = min(last.columns, key=lambda pair: abs(pair[0] - x))
     assert net == last.device.source

@@ -4,16 +4,26 @@ from pathlib import Path
 
 import gdstk
 
-from .cells import support, upshift
+from .cells import gate, island, support
 from .cells.frame import CellError
 from .devices import DeviceError
 from .router import RouteError
 from .schematic import SchematicError
 
 GENERATORS = {
-    "wevolt_upshift_1": lambda path: upshift.build(path),
+    "wevolt_upshift_1": lambda path: island.build(path),
+    "wevolt_downshift_1": lambda path: gate.build(path),
+    "wevolt_clamp_1": lambda path: island.build(path),
+    "wevolt_inv_1": lambda path: gate.build(path),
+    "wevolt_inv_2": lambda path: gate.build(path),
+    "wevolt_buf_1": lambda path: gate.build(path),
+    "wevolt_buf_2": lambda path: gate.build(path),
+    "wevolt_tiehi": lambda path: gate.build(path),
+    "wevolt_tielo": lambda path: gate.build(path),
     "wevolt_tap": lambda path: support.tap(path),
     "wevolt_fill_1": lambda path: support.fill(path, 1),
+    "wevolt_fill_2": lambda path: support.fill(path, 2),
+    "wevolt_fill_4": lambda path: support.fill(path, 4),
 }
 
 

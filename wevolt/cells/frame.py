@@ -1,11 +1,76 @@
 import math
+from dataclasses import dataclass
 
-from ..devices import Canvas, snap
+from ..devices import Canvas, check_device, draw_mos, mos_length, snap
 from ..template import TEMPLATE
 
 
 class CellError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Slot:
+    device: str
+    first: str = "source"
+    gate_column: int = None
+
+
+class Sketch(Canvas):
+    """A canvas that keeps no shapes, for trying a placement against the router."""
+
+    def rect(self, layer, x0, y0, x1, y1):
+        pass
+
+    def label(self, layer, text, x, y):
+        pass
+
+
+def band(polarity, thick, template=TEMPLATE):
+    t = template
+    return {("n", False): t.lv_nmos, ("n", True): t.hv_nmos,
+            ("p", False): t.lv_pmos, ("p", True): t.hv_pmos}[(polarity, thick)]
+
+
+def check_slots(schematic, groups, rules):
+    """Refuse a schematic whose devices are not those the floorplan's groups place, or do not fit their band."""
+    placed = {slot.device for group, _ in groups for slot in group}
+    named = {device.name for device in schematic.devices}
+    if placed != named:
+        raise CellError(f"{schematic.name}: the floorplan places {sorted(placed)} but the schematic has "
+                        f"{sorted(named)}")
+    for group, model in groups:
+        for slot in group:
+            device = schematic.device(slot.device)
+            if device.model != model:
+                raise CellError(f"{schematic.name}: {device.name} is a {device.model}, but its slot takes {model}")
+            low, high = band(device.polarity, device.thick)
+            check_device(device, rules, round(high - low, 3))
+
+
+def row_length(schematic, slots, rules):
+    if not slots:
+        return 0.0
+    lengths = sum(mos_length(schematic.device(slot.device), rules) for slot in slots)
+    return snap(lengths + rules("Act.b") * (len(slots) - 1))
+
+
+def draw_row(canvas, schematic, slots, x, y, rules):
+    placed = []
+    for slot in slots:
+        device = schematic.device(slot.device)
+        placed.append(draw_mos(canvas, device, x, y, slot.gate_column, slot.first, TEMPLATE.gate_contact_gap))
+        x = snap(placed[-1].x1 + rules("Act.b"))
+    return placed
+
+
+def rail_sources(canvas, placed, y, half, supplies):
+    """Metal1 from each supply source column to the rail or ring segment at y."""
+    for item in placed:
+        for x, net in item.columns:
+            if net == item.device.source and net in supplies:
+                low, high = sorted((y, sum(item.strip) / 2))
+                canvas.rect("Metal1.drawing", x - half, low, x + half, high)
 
 
 def sites_for(width, template=TEMPLATE):

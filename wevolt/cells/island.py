@@ -1,39 +1,71 @@
 from dataclasses import dataclass
 
 from .. import router
-from ..devices import Canvas, check_device, draw_mos, metal_reach, mos_length, ring, snap
+from ..devices import metal_reach, ring, snap
 from ..rules import kit_rules
 from ..schematic import read
 from ..template import TEMPLATE
-from .frame import (CellError, inner_ptap, nmos_side_column, open_cell, pmos_implant, port_trunk, sites_for,
-                    thick_oxide, vdd_well, vss_strap)
+from .frame import (CellError, Sketch, Slot, band, check_slots, draw_row, inner_ptap, nmos_side_column, open_cell,
+                    pmos_implant, port_trunk, rail_sources, row_length, sites_for, thick_oxide, vdd_well, vss_strap)
 
 SUPPLIES = ("VDD", "VDDH", "VSS")
-PORTS = ("A", "Y", *SUPPLIES)
 
 
 @dataclass(frozen=True)
-class Slot:
-    device: str
-    first: str = "source"
-    gate_column: int = None
+class Floorplan:
+    """The signal ports of a cell with a VDDH island and the devices of each group, left to right.
+
+    A cell with no LV group has no VDD well. Its guard ring then closes on the left as on the right,
+    strapped to VSS from the lower ring up.
+    """
+
+    kind: str
+    ports: tuple
+    nmos_lv: tuple
+    nmos_hv: tuple
+    pmos_lv: tuple
+    pmos_hv: tuple
+
+    @property
+    def groups(self):
+        return ((self.nmos_lv, "sg13_lv_nmos"), (self.nmos_hv, "sg13_hv_nmos"),
+                (self.pmos_lv, "sg13_lv_pmos"), (self.pmos_hv, "sg13_hv_pmos"))
+
+    @property
+    def vdd_well(self):
+        return bool(self.nmos_lv or self.pmos_lv)
 
 
 # The XB pull-down and keeper sit left of the output NMOS and the X ones right of it, so that
 # the drains of the two storage nodes lie apart by the storage node spacing. The keepers' sources
 # are A_N and A_B, so their gates are contacted over the gate itself.
-NMOS_LV = (Slot("MN0"), Slot("MN6"))
-NMOS_HV = (Slot("MN5", gate_column="gate"), Slot("MN1"), Slot("MN3"), Slot("MN4", gate_column="gate"),
-           Slot("MN2", "drain"))
-PMOS_LV = (Slot("MP0"), Slot("MP6"))
-PMOS_HV = (Slot("MP1"), Slot("MP3"), Slot("MP2"))
-GROUPS = ((NMOS_LV, "sg13_lv_nmos"), (NMOS_HV, "sg13_hv_nmos"), (PMOS_LV, "sg13_lv_pmos"), (PMOS_HV, "sg13_hv_pmos"))
+UPSHIFT = Floorplan(
+    "an up-shifter", ("A", "Y"),
+    nmos_lv=(Slot("MN0"), Slot("MN6")),
+    nmos_hv=(Slot("MN5", gate_column="gate"), Slot("MN1"), Slot("MN3"), Slot("MN4", gate_column="gate"),
+             Slot("MN2", "drain")),
+    pmos_lv=(Slot("MP0"), Slot("MP6")),
+    pmos_hv=(Slot("MP1"), Slot("MP3"), Slot("MP2")),
+)
+
+# The last NMOS starts with its drain, so that the row ends on a source column under the VDDH stack.
+# MP2's source is the series node Y_S, so its gate is contacted over the gate itself.
+CLAMP = Floorplan(
+    "a clamp", ("A", "ISO", "Y"),
+    nmos_lv=(),
+    nmos_hv=(Slot("MN0"), Slot("MN1"), Slot("MN2", "drain")),
+    pmos_lv=(),
+    pmos_hv=(Slot("MP0"), Slot("MP1"), Slot("MP2", gate_column="gate")),
+)
+
+FLOORPLANS = {"wevolt_upshift_1": UPSHIFT, "wevolt_upshift_2": UPSHIFT, "wevolt_clamp_1": CLAMP}
 
 
 @dataclass(frozen=True)
 class Plan:
     """The x positions of every group, ring and well of the cell."""
 
+    floorplan: Floorplan
     width: float
     lv_nmos_x: float
     hv_nmos_x: float
@@ -49,16 +81,6 @@ class Plan:
     hv_pmos_x: float
 
 
-class _Sketch(Canvas):
-    """A canvas that keeps no shapes, for trying a placement against the router."""
-
-    def rect(self, layer, x0, y0, x1, y1):
-        pass
-
-    def label(self, layer, text, x, y):
-        pass
-
-
 def build(schematic_path, rules=None):
     """Draw the cell at the first offsets of the HV groups at which the channel routes.
 
@@ -67,16 +89,16 @@ def build(schematic_path, rules=None):
     """
     schematic = read(schematic_path)
     r = rules or kit_rules()
-    _check(schematic, r)
+    floorplan = _check(schematic, r)
     site = int(round(TEMPLATE.site_width / r.grid))
     last = None
     for nmos_step in range(site + 1):
         nmos_shift = snap(nmos_step * r.grid)
-        room = _island_room(schematic, _plan(schematic, r, 0, nmos_shift), r)
+        room = _island_room(schematic, floorplan, _plan(schematic, floorplan, r, 0, nmos_shift), r)
         for pmos_step in range(int(round(room / r.grid)) + site + 1):
-            plan = _plan(schematic, r, snap(pmos_step * r.grid), nmos_shift)
+            plan = _plan(schematic, floorplan, r, snap(pmos_step * r.grid), nmos_shift)
             try:
-                _routing(_devices(_Sketch(schematic.name, r), schematic, plan, r), plan, r)
+                _routing(_devices(Sketch(schematic.name, r), schematic, plan, r), plan, r)
             except router.RouteError as error:
                 last = error
                 continue
@@ -95,59 +117,51 @@ def _draw(schematic, r, plan):
 
 
 def _check(schematic, r):
-    placed = {slot.device for group, _ in GROUPS for slot in group}
-    named = {device.name for device in schematic.devices}
-    if placed != named:
-        raise CellError(f"{schematic.name}: the floorplan places {sorted(placed)} but the schematic has "
-                        f"{sorted(named)}")
-    if set(schematic.ports) != set(PORTS):
-        raise CellError(f"{schematic.name}: ports {schematic.ports} are not those of an up-shifter")
-    for group, model in GROUPS:
-        for slot in group:
-            device = schematic.device(slot.device)
-            if device.model != model:
-                raise CellError(f"{schematic.name}: {device.name} is a {device.model}, but its slot takes {model}")
-            low, high = _band(device.polarity, device.thick)
-            check_device(device, r, round(high - low, 3))
+    if schematic.name not in FLOORPLANS:
+        raise CellError(f"{schematic.name}: no floorplan for this cell")
+    floorplan = FLOORPLANS[schematic.name]
+    if set(schematic.ports) != set(floorplan.ports + SUPPLIES):
+        raise CellError(f"{schematic.name}: ports {schematic.ports} are not those of {floorplan.kind}")
+    check_slots(schematic, floorplan.groups, r)
+    return floorplan
 
 
-def _band(polarity, thick):
-    t = TEMPLATE
-    return {("n", False): t.lv_nmos, ("n", True): t.hv_nmos,
-            ("p", False): t.lv_pmos, ("p", True): t.hv_pmos}[(polarity, thick)]
-
-
-def _length(schematic, slots, r):
-    return sum(mos_length(schematic.device(slot.device), r) for slot in slots) + r("Act.b") * (len(slots) - 1)
-
-
-def _plan(schematic, r, pmos_shift, nmos_shift):
+def _plan(schematic, floorplan, r, pmos_shift, nmos_shift):
     t = TEMPLATE
     column = t.guard_column
     tgo_gap = snap(r("TGO.a") + r("TGO.b"))
     strip = snap(r("V1.a") / 2 + r("V1.c"))
     strap_half = snap(r("Cnt.a") / 2 + r("M1.c1"))
+    lv_pmos_x = max(t.device_inset, t.nmos_inset)
+    lv_nmos_x = t.nmos_inset
 
     # PMOS band: the input inverter's PMOS starts with its NMOS so that the two gates share a branch
-    lv_pmos_x = max(t.device_inset, t.nmos_inset)
-    lv_pmos_end = lv_pmos_x + _length(schematic, PMOS_LV, r)
-    well_ring_right = snap(lv_pmos_end + max(r("Act.b"), r("pSD.c") + r("pSD.d1")) + column)
-    well_edge = snap(well_ring_right + t.well_overhang)
-    guard_left = snap(well_edge + r("NW.f"))
-    island_edge = snap(max(well_edge + r("NW.b1"), guard_left + column + r("NW.f"), t.island_inset))
+    if floorplan.vdd_well:
+        lv_pmos_end = lv_pmos_x + row_length(schematic, floorplan.pmos_lv, r)
+        well_ring_right = snap(lv_pmos_end + max(r("Act.b"), r("pSD.c") + r("pSD.d1")) + column)
+        well_edge = snap(well_ring_right + t.well_overhang)
+        guard_left = snap(well_edge + r("NW.f"))
+        island_edge = snap(max(well_edge + r("NW.b1"), guard_left + column + r("NW.f"), t.island_inset))
+    else:
+        well_ring_right = None
+        guard_left = t.guard_inset
+        island_edge = snap(max(guard_left + column + r("NW.f"), t.island_inset))
     island_ring = snap(island_edge + t.well_overhang)
     hv_pmos_x = snap(island_ring + column + tgo_gap + pmos_shift)
 
     # NMOS band
-    lv_nmos_x = t.nmos_inset
-    lv_nmos_end = lv_nmos_x + _length(schematic, NMOS_LV, r)
-    strap_x = snap(lv_nmos_end - r("Cnt.c") - r("Cnt.a") / 2 + strip + r("M1.b") + strap_half)
+    if floorplan.vdd_well:
+        lv_nmos_end = lv_nmos_x + row_length(schematic, floorplan.nmos_lv, r)
+        strap_x = snap(lv_nmos_end - r("Cnt.c") - r("Cnt.a") / 2 + strip + r("M1.b") + strap_half)
+    else:
+        lv_nmos_end = snap(guard_left + column)
+        strap_x = snap(guard_left + column / 2)
     hv_nmos_x = snap(max(lv_nmos_end + tgo_gap, strap_x + strap_half + r("M1.b") + metal_reach(r)) + nmos_shift)
-    hv_nmos_end = hv_nmos_x + _length(schematic, NMOS_HV, r)
+    hv_nmos_end = hv_nmos_x + row_length(schematic, floorplan.nmos_hv, r)
 
     # The island reaches at least to the end of the HV NMOS row, so that the VDDH stack in its
     # right column stands over the row's outer source column and no drain branch meets it.
-    island_ring_right = snap(max(_pmos_ring_right(schematic, hv_pmos_x, r), hv_nmos_end))
+    island_ring_right = snap(max(_pmos_ring_right(schematic, floorplan, hv_pmos_x, r), hv_nmos_end))
     island_right_edge = snap(island_ring_right + t.well_overhang)
 
     # width
@@ -156,16 +170,17 @@ def _plan(schematic, r, pmos_shift, nmos_shift):
                 island_right_edge + r("NW.f") + column + t.guard_inset)
     width = snap(sites_for(least) * t.site_width)
     guard_right = snap(width - t.guard_inset - column)
-    return Plan(width, lv_nmos_x, hv_nmos_x, strap_x, lv_pmos_x, well_ring_right, guard_left, guard_right,
+    return Plan(floorplan, width, lv_nmos_x, hv_nmos_x, strap_x, lv_pmos_x, well_ring_right, guard_left, guard_right,
                 island_edge, island_ring, island_ring_right, island_right_edge, hv_pmos_x)
 
 
-def _pmos_ring_right(schematic, hv_pmos_x, r):
-    return snap(hv_pmos_x + _length(schematic, PMOS_HV, r) + r("TGO.a") + r("TGO.b") + TEMPLATE.guard_column)
+def _pmos_ring_right(schematic, floorplan, hv_pmos_x, r):
+    length = row_length(schematic, floorplan.pmos_hv, r)
+    return snap(hv_pmos_x + length + r("TGO.a") + r("TGO.b") + TEMPLATE.guard_column)
 
 
-def _island_room(schematic, plan, r):
-    return max(0.0, snap(plan.island_ring_right - _pmos_ring_right(schematic, plan.hv_pmos_x, r)))
+def _island_room(schematic, floorplan, plan, r):
+    return max(0.0, snap(plan.island_ring_right - _pmos_ring_right(schematic, floorplan, plan.hv_pmos_x, r)))
 
 
 def _stack(plan, r):
@@ -181,10 +196,15 @@ def _rings_and_guard(canvas, plan, r):
     margin = t.psd_overhang
     strap_half = snap(r("Cnt.a") / 2 + r("M1.c1"))
 
-    # NMOS ring, with the right guard column reaching the edge
-    nmos_side_column(canvas, left=True)
+    # NMOS ring, with the right guard column reaching the edge, and the left one too without a VDD well
     inner_ptap(canvas, 0, plan.width)
-    vss_strap(canvas, plan.strap_x)
+    if plan.floorplan.vdd_well:
+        nmos_side_column(canvas, left=True)
+        vss_strap(canvas, plan.strap_x)
+    else:
+        canvas.rect("Activ.drawing", 0, -t.lower_ring_half, plan.guard_left + column, t.inner_ptap[1])
+        canvas.rect("pSD.drawing", -margin, -t.lower_psd_half, plan.guard_left + column + margin,
+                    t.inner_ptap[1] + margin)
     canvas.rect("Activ.drawing", plan.guard_right, -t.lower_ring_half, plan.width, t.inner_ptap[1])
     canvas.rect("pSD.drawing", plan.guard_right - margin, -t.lower_psd_half, plan.width + margin,
                 t.inner_ptap[1] + margin)
@@ -204,49 +224,36 @@ def _rings_and_guard(canvas, plan, r):
     contact_high = top - r("Cnt.c")
     middle = (t.guard_strip[0] + t.guard_strip[1]) / 2
     left_centre, right_centre = left + column / 2, right + column / 2
-    canvas.contact_column(left_centre, clear, contact_high - r("Cnt.a") - r("Cnt.b"))
+    left_low = clear if plan.floorplan.vdd_well else t.lower_ring_half + r("Cnt.b")
+    canvas.contact_column(left_centre, left_low, contact_high - r("Cnt.a") - r("Cnt.b"))
     canvas.contact_column(right_centre, t.lower_ring_half + r("Cnt.b"), contact_high - r("Cnt.a") - r("Cnt.b"))
     canvas.contact_row(left_centre + r("Cnt.a") / 2 + r("Cnt.b"), right_centre - r("Cnt.a") / 2 - r("Cnt.b"), middle)
     canvas.contact(left_centre, middle)
     canvas.contact(right_centre, middle)
-    canvas.rect("Metal1.drawing", left_centre - strap_half, clear, left_centre + strap_half, contact_high)
+    canvas.rect("Metal1.drawing", left_centre - strap_half, clear if plan.floorplan.vdd_well else 0,
+                left_centre + strap_half, contact_high)
     canvas.rect("Metal1.drawing", right_centre - strap_half, 0, right_centre + strap_half, contact_high)
     canvas.rect("Metal1.drawing", left_centre - strap_half, t.guard_strip[0] + r("Cnt.c"), right_centre + strap_half,
                 contact_high)
 
     # VDD well and the VDDH island
-    pmos_implant(canvas, *vdd_well(canvas, 0, plan.well_ring_right))
+    if plan.floorplan.vdd_well:
+        pmos_implant(canvas, *vdd_well(canvas, 0, plan.well_ring_right))
     canvas.rect("NWell.drawing", plan.island_edge, t.nwell[0], plan.island_right_edge, t.nwell[1])
     ring(canvas, plan.island_ring, t.inner_ntap[0], plan.island_ring_right, t.top_ntap[1], "ntap1", column)
     pmos_implant(canvas, plan.island_ring + column, plan.island_ring_right - column)
 
 
-def _row(canvas, schematic, slots, x, y, r):
-    placed = []
-    for slot in slots:
-        device = schematic.device(slot.device)
-        placed.append(draw_mos(canvas, device, x, y, slot.gate_column, slot.first, TEMPLATE.gate_contact_gap))
-        x = snap(placed[-1].x1 + r("Act.b"))
-    return placed
-
-
 def _devices(canvas, schematic, plan, r):
     t = TEMPLATE
-    lv_pmos = _row(canvas, schematic, PMOS_LV, plan.lv_pmos_x, t.lv_pmos[0], r)
-    hv_pmos = _row(canvas, schematic, PMOS_HV, plan.hv_pmos_x, t.hv_pmos[0], r)
+    floorplan = plan.floorplan
+    lv_pmos = draw_row(canvas, schematic, floorplan.pmos_lv, plan.lv_pmos_x, t.lv_pmos[0], r)
+    hv_pmos = draw_row(canvas, schematic, floorplan.pmos_hv, plan.hv_pmos_x, t.hv_pmos[0], r)
     thick_oxide(canvas, hv_pmos, None, None)
-    lv_nmos = _row(canvas, schematic, NMOS_LV, plan.lv_nmos_x, t.lv_nmos[0], r)
-    hv_nmos = _row(canvas, schematic, NMOS_HV, plan.hv_nmos_x, t.hv_nmos[0], r)
+    lv_nmos = draw_row(canvas, schematic, floorplan.nmos_lv, plan.lv_nmos_x, t.lv_nmos[0], r)
+    hv_nmos = draw_row(canvas, schematic, floorplan.nmos_hv, plan.hv_nmos_x, t.hv_nmos[0], r)
     thick_oxide(canvas, hv_nmos, t.tgo_inset, None)
     return {"nmos": lv_nmos + hv_nmos, "pmos": lv_pmos + hv_pmos}
-
-
-def _rail_sources(canvas, placed, y, half):
-    for item in placed:
-        for x, net in item.columns:
-            if net == item.device.source and net in SUPPLIES:
-                low, high = sorted((y, sum(item.strip) / 2))
-                canvas.rect("Metal1.drawing", x - half, low, x + half, high)
 
 
 def _ptap_straps(nmos, plan, r):
@@ -277,8 +284,8 @@ def _supplies(canvas, placed, plan, r):
     strip = snap(r("V1.a") / 2 + r("V1.c"))
 
     # sources to the rails and ring segments
-    _rail_sources(canvas, placed["nmos"], 0, strip)
-    _rail_sources(canvas, placed["pmos"], (t.top_ntap[0] + t.top_ntap[1]) / 2, strip)
+    rail_sources(canvas, placed["nmos"], 0, strip, SUPPLIES)
+    rail_sources(canvas, placed["pmos"], (t.top_ntap[0] + t.top_ntap[1]) / 2, strip, SUPPLIES)
 
     # inner ptap1 contacts over free source columns, for LU.d
     for x in _ptap_straps(placed["nmos"], plan, r):
@@ -305,13 +312,14 @@ def _routing(placed, plan, r):
             for kind, side in (("nmos", "bottom"), ("pmos", "top"))
             for item in placed[kind] for term in item.terminals if term.net not in SUPPLIES]
     strap_half = snap(r("Cnt.a") / 2 + r("M1.c1"))
+    x_min = r("M1.b") / 2 if plan.floorplan.vdd_well else plan.strap_x + strap_half + r("M1.b")
     channel = router.Channel(
         tracks=tuple(t.track_y(index) for index in t.channel_tracks),
-        x_min=snap(r("M1.b") / 2),
+        x_min=snap(x_min),
         x_max=snap(plan.guard_right + t.guard_column / 2 - strap_half - r("M1.b")),
         keepout=(_stack(plan, r)[1],),
     )
-    return pins, channel, router.route(pins, channel, r, ports=("A", "Y"))
+    return pins, channel, router.route(pins, channel, r, ports=plan.floorplan.ports)
 
 
 def _channel(canvas, placed, plan, r):
@@ -320,7 +328,7 @@ def _channel(canvas, placed, plan, r):
 
     # pins and labels
     for trunk in routing.trunks:
-        if trunk.net in ("A", "Y"):
+        if trunk.net in plan.floorplan.ports:
             port_trunk(canvas, trunk, TEMPLATE)
     canvas.plan = plan
     canvas.placed = placed
