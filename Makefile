@@ -7,8 +7,9 @@ endif
 endif
 export PDK_ROOT
 
-DRAWN := wevolt_upshift_1 wevolt_downshift_1 wevolt_clamp_1 wevolt_inv_1 wevolt_inv_2 wevolt_buf_1 wevolt_buf_2 \
-         wevolt_tiehi wevolt_tielo wevolt_tap wevolt_fill_1 wevolt_fill_2 wevolt_fill_4
+DRAWN := wevolt_upshift_1 wevolt_upshift_2 wevolt_downshift_1 wevolt_clamp_1 \
+         wevolt_inv_1 wevolt_inv_2 wevolt_buf_1 wevolt_buf_2 wevolt_tiehi wevolt_tielo \
+         wevolt_tap wevolt_fill_1 wevolt_fill_2 wevolt_fill_4
 CELLS := wevolt_upshift_1 wevolt_upshift_2 wevolt_downshift_1 wevolt_clamp_1 \
          wevolt_inv_1 wevolt_inv_2 wevolt_buf_1 wevolt_buf_2 wevolt_tiehi wevolt_tielo \
          wevolt_tap wevolt_fill_1 wevolt_fill_2 wevolt_fill_4

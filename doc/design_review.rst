@@ -325,7 +325,7 @@ them, with rows 44 and 45, was not read by that reviewer.
      - The generator straps the inner segment to VSS over source columns of the HV NMOS row that keep M1.b
        from every gate pad, until no gap between contacts exceeds twice LU.d. MN2 starts with a drain, so that
        its outer column, under the stack, is a source, and the island reaches the end of the HV NMOS row.
-     - Sign-off drc and abutment; ``tests/test_upshift.py`` on the straps' reach, their distance to the gate
+     - Sign-off drc and abutment; ``tests/test_island.py`` on the straps' reach, their distance to the gate
        pads, a refusal when no column is within reach, and the column under the stack.
    * - 39
      - With the keepers' sources on VSS, the keeper on the node being pulled up holds it until the pull-down

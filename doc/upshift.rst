@@ -2,7 +2,7 @@ Up-shifter
 ==========
 
 ``wevolt_upshift_1`` passes a signal from the VDD domain to the VDDH domain, Y = A. Its schematic is
-``cells/wevolt_upshift_1.cdl`` and its generator ``wevolt/cells/upshift.py``.
+``cells/wevolt_upshift_1.cdl`` and its generator ``wevolt/cells/island.py``.
 
 Ports
 -----
@@ -372,3 +372,268 @@ VDD off, and a pull-down on XB gated from the VDDH domain needs a further pin.
 
 The variants' transistors carry no drawn junction areas, so their figures differ from the sign-off's on the
 extraction by up to about 15 %. They serve to compare the variants with each other.
+
+Second drive
+------------
+
+``wevolt_upshift_2`` is the up-shifter with twice the output drive. Its schematic is
+``cells/wevolt_upshift_2.cdl``. It has the ports, nets, device names, models and lengths of
+``wevolt_upshift_1``, so the same generator draws it with the same floorplan.
+
+The output stage is twice that of the first cell. It loads X, which rises only through MP1, so the latch is
+widened 1.4 times with it. The keepers are widened by the same factor at their length of 1.5 um, and the input
+inverters are those of the first cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Device
+     - W (um)
+     - Fingers
+     - W in ``wevolt_upshift_1`` (um)
+   * - MN0
+     - 1.0
+     - 1
+     - 1.0
+   * - MP0
+     - 2.0
+     - 2
+     - 2.0
+   * - MN6
+     - 0.5
+     - 1
+     - 0.5
+   * - MP6
+     - 1.0
+     - 1
+     - 1.0
+   * - MN1
+     - 7.7
+     - 7
+     - 5.5
+   * - MN2
+     - 7.7
+     - 7
+     - 5.5
+   * - MN4
+     - 0.42
+     - 1
+     - 0.3
+   * - MN5
+     - 0.42
+     - 1
+     - 0.3
+   * - MP1
+     - 1.12
+     - 2
+     - 0.8
+   * - MP2
+     - 1.0
+     - 2
+     - 0.72
+   * - MN3
+     - 2.2
+     - 2
+     - 1.1
+   * - MP3
+     - 3.88
+     - 4
+     - 1.94
+
+The pull-downs keep an odd number of fingers, because MN2 starts with its drain and must end on the source
+column under the VDDH stack. Seven fingers are therefore the next step above the first cell's five. Drawn at
+the commit that brings this section, the cell is 52 sites wide, 24.96 um by 9.24 um, an outline of 230.63 um2.
+The HV NMOS row sets the width, at 19.38 um for its five devices. MN3's second finger adds 0.83 um to it and
+the pull-downs' four further fingers 3.32 um.
+
+The sizes were chosen with the benches on schematic variants, as for the first cell. The figures come from
+``benches/variants.py --cell wevolt_upshift_2 --extracted build/extracted/wevolt_upshift_1.spice --scale 1.2``,
+run at the commit that brings this section, with its script and schematic, after
+``signoff extract signoff/wevolt.toml wevolt_upshift_1``. The second drive has no extraction yet, so every
+variant carries the wiring capacitance of the first cell's extraction scaled by 1.2, the ratio of the chosen
+cell's width to the first's. The five-finger variants, 21.60 um wide, thus carry more wiring than their own
+layout would. Every variant has the doubled output stage and keepers of 1.5 um length on A_N and A_B. Each
+variant's width is that of its schematic drawn by the generator at the same commit. The variant with wider
+inverters has MN0 1.5 um, MP0 3.0 um, MN6 0.75 um and MP6 1.5 um, the others the first cell's inverters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 12 12 12
+
+   * - Variant
+     - Pull-downs, W (um) / fingers
+     - MP1 (um)
+     - MP2 (um)
+     - Keepers (um)
+     - Width (sites)
+   * - first cell's latch
+     - 5.5 / 5
+     - 0.8
+     - 0.72
+     - 0.3
+     - 45
+   * - loads 1.2 times
+     - 5.5 / 5
+     - 0.97
+     - 0.87
+     - 0.36
+     - 45
+   * - loads 1.5 times
+     - 5.5 / 5
+     - 1.2
+     - 1.08
+     - 0.3
+     - 45
+   * - chosen, latch 1.4 times
+     - 7.7 / 7
+     - 1.12
+     - 1.0
+     - 0.42
+     - 52
+   * - latch 1.4 times, keepers 0.3 um
+     - 7.7 / 7
+     - 1.12
+     - 1.0
+     - 0.3
+     - 52
+   * - latch 1.4 times, loads 2 times
+     - 7.7 / 7
+     - 1.6
+     - 1.44
+     - 0.42
+     - 52
+   * - latch 1.4 times, inverters 1.5 times
+     - 7.7 / 7
+     - 1.12
+     - 1.0
+     - 0.42
+     - 53
+   * - latch 1.8 times
+     - 9.9 / 9
+     - 1.44
+     - 1.3
+     - 0.54
+     - 59
+
+The toggle rate is given into the bench's 10 fF and into 20 fF. The worst sample and the least VDD that writes
+are taken as in the first cell's table, and no sample of any variant is past 3 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 9 9 7 7 8 11 12 11 8
+
+   * - Variant
+     - Toggle tt / ss (MHz)
+     - Toggle into 20 fF, tt / ss (MHz)
+     - Slower edge at sf (ns)
+     - Worst sample (ns)
+     - Least VDD that writes (V)
+     - X tt / ss / sf (fC)
+     - XB tt / ss / sf (fC)
+     - VDDH current with VDD off, tt / ss / sf (nA)
+     - Input (fF)
+   * - first cell's latch
+     - 696 / 363
+     - 663 / 355
+     - 1.53
+     - 1.63
+     - 0.923
+     - 119 / 90 / 127
+     - above 1000 / 758 / 129
+     - 0.60 / 0.35 / 0.78
+     - 36.7
+   * - loads 1.2 times
+     - 1077 (past a failure) / 405
+     - 1070 (past a failure) / 400
+     - 1.73
+     - 1.85
+     - 0.952
+     - 131 / 98 / 134
+     - 828 / 204 / 129
+     - 0.62 / 0.39 / 0.80
+     - 36.7
+   * - loads 1.5 times
+     - 696 / 332
+     - 679 / 328
+     - 2.20
+     - 2.38
+     - 0.988
+     - 147 / 107 / 132
+     - 224 / 106 / 135
+     - 0.66 / 0.39 / 0.89
+     - 36.7
+   * - chosen, latch 1.4 times
+     - 781 / 410
+     - 744 / 400
+     - 1.33
+     - 1.40
+     - 0.926
+     - 146 / 108 / 154
+     - above 1000 / 571 / 151
+     - 0.77 / 0.44 / 0.94
+     - 41.4
+   * - latch 1.4 times, keepers 0.3 um
+     - 800 / 415
+     - 762 / 403
+     - 1.35
+     - 1.42
+     - 0.923
+     - 144 / 107 / 151
+     - above 1000 / 556 / 145
+     - 0.75 / 0.40 / 0.94
+     - 41.4
+   * - latch 1.4 times, loads 2 times
+     - 1090 (past a failure) / 408
+     - 748 / 403
+     - 1.79
+     - 1.91
+     - 0.976
+     - 175 / 128 / 161
+     - 313 / 128 / 166
+     - 0.80 / 0.48 / 0.96
+     - 41.4
+   * - latch 1.4 times, inverters 1.5 times
+     - 855 / 447
+     - 815 / 433
+     - 1.26
+     - 1.33
+     - 0.929
+     - 146 / 108 / 154
+     - above 1000 / 567 / 151
+     - 0.73 / 0.41 / 0.93
+     - 43.7
+   * - latch 1.8 times
+     - 815 / 431
+     - 776 / 420
+     - 1.24
+     - 1.30
+     - 0.923
+     - 170 / 124 / 180
+     - above 1000 / 575 / 179
+     - 0.90 / 0.52 / 1.02
+     - 46.1
+
+The first cell's latch meets every row with the doubled output stage, but its slower edge at sf grows to
+1.53 ns and its toggle rate at ss falls to 363 MHz. Wider loads on the first cell's pull-downs speed the rise
+of X, but the pull-downs then fight a stronger load. The slower edge grows to 1.73 and 2.20 ns, and the least
+VDD that writes rises to 0.952 and 0.988 V, past its row of 0.97 V at 1.5 times. The latch widened 1.4 times as
+a whole keeps the first cell's slower edge of 1.33 ns, its worst sample of 1.40 ns and its least VDD that
+writes, 0.926 V against 0.923 V, which is within the search's step. It raises the critical charge at ss to
+108 fC on X and 571 fC on XB, and costs seven sites. The first cell's figures here are those of its own study,
+whose wiring was not scaled. With the first cell's keepers of 0.3 um the latch toggles 1 to 3 % faster, and
+its critical charges are 1 to 4 % lower. Loads twice as wide on the 1.4 times pull-downs bring the least VDD
+that writes to 0.976 V, past its row. Input inverters 1.5 times as wide gain 36 MHz at ss and 0.07 ns at sf
+for one site and 2.3 fF of input. A latch 1.8 times as wide gains 20 MHz at ss for seven further sites.
+Neither is taken.
+
+Three toggle figures at tt, marked past a failure, lie above a rate that fails. Well above the rate at which Y
+first misses a level, the latch no longer settles. At 1077 MHz in "loads 1.2 times", X swings between about a
+third and four fifths of VDDH as the pull-downs turn on and off, and the output inverter amplifies that swing to
+both levels of Y in every period. The bench counts that as a pass, and its search, which takes the passing
+rates as one range, can end there. Run at fixed rates on the same variant netlists at the same commit, the
+swing deck of ``wevolt/measure/toggle.py`` passes "loads 1.2 times" at 700 MHz and fails it at 720 MHz into
+10 fF, and passes it at 600 MHz and fails it at 700 MHz into 20 fF. It passes "latch 1.4 times, loads 2 times"
+at 760 MHz and fails it at 780 MHz into 10 fF. Every other toggle figure of the table passed at 0.6, 0.75,
+0.85, 0.92 and 0.97 times its value in the same fixed-rate runs. As in the first cell's study, the figures
+serve to compare the variants with each other.

@@ -7,12 +7,14 @@ import gdstk
 import pytest
 
 from wevolt import build
+from wevolt.library import CELLS as SPECS
 from wevolt.rules import kit_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 UP, TAP, FILL = "wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"
-PORTS = {UP: {"A", "Y", "VDD", "VDDH", "VSS"}, TAP: {"VDD", "VSS"}, FILL: {"VDD", "VSS"}}
+DRAWN = tuple(build.GENERATORS)
+UNDRAWN = "wevolt_nand2_1"
 METALS = ("Metal1", "Metal2", "Metal3")
 LOAD = "MP1 X XB VDDH VDDH sg13_hv_pmos w=0.8u l=0.40u ng=1"
 
@@ -25,7 +27,7 @@ def r():
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("gds")
-    assert build.main(["--cells", str(CELLS), "--out", str(out), UP, TAP, FILL]) == 0
+    assert build.main(["--cells", str(CELLS), "--out", str(out), *DRAWN]) == 0
     return out
 
 
@@ -62,7 +64,7 @@ def polygons(cell, r, name):
 # refused builds
 
 
-@pytest.mark.parametrize("names", [(TAP, "wevolt_inv_1"), ("wevolt_inv_1", TAP), (UP, "wevolt_nosuch_1")],
+@pytest.mark.parametrize("names", [(TAP, UNDRAWN), (UNDRAWN, TAP), (UP, "wevolt_nosuch_1")],
                          ids=["good first", "good last", "made-up name"])
 def test_cell_without_generator_leaves_no_output(capsys, tmp_path, names):
     out = tmp_path / "gds"
@@ -76,9 +78,9 @@ def test_cell_without_generator_leaves_no_output(capsys, tmp_path, names):
 def test_command_line_exit_status(tmp_path):
     out = tmp_path / "gds"
     result = subprocess.run([sys.executable, "-m", "wevolt.build", "--cells", str(CELLS), "--out", str(out),
-                             TAP, "wevolt_inv_1"], cwd=ROOT, capture_output=True, text=True)
+                             TAP, UNDRAWN], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
-    assert "wevolt_inv_1: no generator for this cell" in result.stderr
+    assert f"{UNDRAWN}: no generator for this cell" in result.stderr
     assert not out.exists()
 
 
@@ -152,16 +154,28 @@ def test_hv_pmos_gate_below_gat_a4_refused(capsys, tmp_path, schematics, r, step
 # good build
 
 
+def labels(cell, r):
+    """The text and metal of each port label of the top cell."""
+    found = []
+    for metal in METALS:
+        layer, texttype = r.layer(f"{metal}.text")
+        found += [(label.text, metal) for label in cell.get_labels(depth=0, layer=layer, texttype=texttype)]
+    return sorted(found)
+
+
+def test_undrawn_name_is_no_drawn_cell():
+    assert UNDRAWN not in build.GENERATORS and UNDRAWN not in SPECS
+
+
 def test_good_build_writes_each_cell(built):
-    assert sorted(path.name for path in built.iterdir()) == sorted([f"{UP}.gds", f"{TAP}.gds", f"{FILL}.gds"])
-    for name in PORTS:
+    assert sorted(path.name for path in built.iterdir()) == sorted(f"{name}.gds" for name in DRAWN)
+    for name in DRAWN:
         assert top_cell(built / f"{name}.gds").name == name
 
 
-@pytest.mark.parametrize("name", [UP, TAP, FILL])
+@pytest.mark.parametrize("name", DRAWN)
 def test_port_labels_on_metal_in_the_top_cell(built, r, name):
     cell = top_cell(built / f"{name}.gds")
-    found = set()
     for metal in METALS:
         drawn = polygons(cell, r, f"{metal}.drawing")
         pins = polygons(cell, r, f"{metal}.pin")
@@ -169,15 +183,12 @@ def test_port_labels_on_metal_in_the_top_cell(built, r, name):
         for label in cell.get_labels(depth=0, layer=layer, texttype=texttype):
             assert gdstk.inside([label.origin], drawn)[0], (label.text, metal)
             assert gdstk.inside([label.origin], pins)[0], (label.text, metal)
-            found.add(label.text)
-    assert found == PORTS[name]
+    assert [text for text, _ in labels(cell, r)] == sorted(SPECS[name].port_order)
 
 
-def test_up_shifter_port_metals(built, r):
-    cell = top_cell(built / f"{UP}.gds")
-    by_text = {}
-    for metal in METALS:
-        layer, texttype = r.layer(f"{metal}.text")
-        for label in cell.get_labels(depth=0, layer=layer, texttype=texttype):
-            by_text[label.text] = metal
-    assert by_text == {"A": "Metal1", "Y": "Metal1", "VDD": "Metal1", "VSS": "Metal1", "VDDH": "Metal3"}
+@pytest.mark.parametrize("name", DRAWN)
+def test_port_metals(built, r, name):
+    spec = SPECS[name]
+    expected = [(port.name, "Metal1") for port in spec.signals]
+    expected += [(supply, "Metal3" if supply == "VDDH" else "Metal1") for supply in spec.supplies]
+    assert labels(top_cell(built / f"{name}.gds"), r) == sorted(expected)

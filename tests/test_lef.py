@@ -14,7 +14,7 @@ from wevolt.router import branch_box, bridge_box, dimensions
 from wevolt.rules import kit_rules
 
 TEMPLATE = SimpleNamespace(site_name="wevolt_site", site_width=0.48, row_height=9.24)
-DRAWN = ("wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1")
+DRAWN = tuple(build.GENERATORS)
 WIDTH = 1.44
 HEIGHT = 9.24
 
@@ -395,7 +395,7 @@ def drawn_lef(tmp_path_factory):
     return library_lef({name: folder / f"{name}.gds" for name in DRAWN}, TEMPLATE)
 
 
-@pytest.mark.parametrize("name", ["wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"])
+@pytest.mark.parametrize("name", DRAWN)
 @pytest.mark.parametrize("layer_name", ["Metal1", "Metal2", "Metal3"])
 def test_no_obstruction_covers_a_pin_of_a_drawn_cell(drawn_lef, name, layer_name):
     macro = block(drawn_lef, f"MACRO {name}", f"END {name}")

@@ -19,12 +19,12 @@ SCHEMATICS = ROOT / "cells"
 LIMITS = ROOT / "signoff" / "wevolt.limits.toml"
 CORNERS = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 UP, TAP, FILL = "wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"
-DRAWN = (UP, TAP, FILL)
+DRAWN = tuple(build.GENERATORS)
 SITE_WIDTH = 0.48
 ROW_HEIGHT = 9.24
 GRID = 0.005
 
-# site counts of the drawn cells and the areas they give
+# site counts of three drawn cells and the areas printed for them
 AREAS = {UP: (43, "190.7136"), TAP: (2, "8.8704"), FILL: (1, "4.4352")}
 
 # header fields and the corner value behind each
@@ -229,7 +229,7 @@ def test_up_shifter_is_a_level_shifter(libraries):
         assert (values["is_level_shifter"], values["level_shifter_type"]) == ("true", "LH")
 
 
-@pytest.mark.parametrize("name", [TAP, FILL])
+@pytest.mark.parametrize("name", [name for name in DRAWN if not CELLS[name].signals])
 def test_vdd_only_cells(libraries, name):
     for corner in CORNERS:
         block = cell_block(library(libraries, corner), name)
@@ -282,13 +282,28 @@ def test_related_power_pin_is_a_pg_pin_of_the_cell(name):
 # area
 
 
-@pytest.mark.parametrize("name", DRAWN)
-def test_area_is_the_outline(drawn, libraries, name):
-    sites, printed = AREAS[name]
+def boundary_area(drawn, name):
     layer, datatype = kit_rules().layer("prBoundary.boundary")
     cell = next(cell for cell in gdstk.read_gds(str(drawn / f"{name}.gds")).cells if cell.name == name)
     (boundary,) = cell.get_polygons(layer=layer, datatype=datatype)
-    assert boundary.area() == pytest.approx(sites * SITE_WIDTH * ROW_HEIGHT)
+    return boundary.area()
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_area_is_the_outline(drawn, libraries, name):
+    area = boundary_area(drawn, name)
+    sites = area / (SITE_WIDTH * ROW_HEIGHT)
+    assert sites == pytest.approx(round(sites)) and round(sites) >= 1
+    for corner in CORNERS:
+        printed = attributes(cell_block(library(libraries, corner), name))["area"]
+        assert re.fullmatch(r"\d+(\.\d{1,4})?", printed), printed
+        assert float(printed) == pytest.approx(area, abs=5e-5)
+
+
+@pytest.mark.parametrize("name", sorted(AREAS))
+def test_area_printed(drawn, libraries, name):
+    sites, printed = AREAS[name]
+    assert boundary_area(drawn, name) == pytest.approx(sites * SITE_WIDTH * ROW_HEIGHT)
     for corner in CORNERS:
         assert attributes(cell_block(library(libraries, corner), name))["area"] == printed
 
@@ -388,6 +403,7 @@ def test_unknown_cell_refused(gds, out, name):
 
 
 def test_cell_not_drawn_refused(gds, out):
+    (gds / "wevolt_inv_1.gds").unlink()
     with pytest.raises(SystemExit, match="cannot read the GDS file .*wevolt_inv_1.gds"):
         run(gds, out, TAP, "wevolt_inv_1")
     assert list(out.iterdir()) == []

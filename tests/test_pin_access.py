@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from wevolt import build
+from wevolt.library import CELLS
 from wevolt.rules import RuleError, kit_root
 from wevolt.template import TEMPLATE
 
@@ -167,8 +168,10 @@ GOOD_COUNTS = {(UP, orientation, pin): 13 for orientation in ORIENTATIONS for pi
 def test_every_signal_pin_of_the_built_library_has_access(tmp_path):
     counts = run_pin_access(build_lef(tmp_path), DRAWN, tmp_path)
 
-    assert {(cell, pin) for cell, _, pin in counts} == {(UP, "A"), (UP, "Y")}
-    assert {orientation for cell, orientation, _ in counts if cell == UP} == set(ORIENTATIONS)
+    signals = {(cell, port.name) for cell in DRAWN for port in CELLS[cell].signals}
+    assert {(cell, pin) for cell, _, pin in counts} == signals
+    for cell, pin in signals:
+        assert {orientation for name, orientation, port in counts if (name, port) == (cell, pin)} == set(ORIENTATIONS)
     blocked = [f"u_{cell}_{orientation} {pin}" for (cell, orientation, pin), count in counts.items()
                if count < LEAST_ACCESS]
     assert not blocked, f"fewer than {LEAST_ACCESS} access points on {', '.join(blocked)}"

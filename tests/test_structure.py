@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from wevolt import build, structure
+from wevolt.library import CELLS as SPECS
 from wevolt.rules import kit_rules
 from wevolt.schematic import read
 from wevolt.structure import StructureError
@@ -14,7 +15,11 @@ from wevolt.template import TEMPLATE
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 UP, TAP, FILL = "wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"
+DOWNSHIFT = "wevolt_downshift_1"
 NAMES = (UP, TAP, FILL)
+DRAWN = tuple(build.GENERATORS)
+ON_VDDH = tuple(name for name in DRAWN if "VDDH" in SPECS[name].supplies)
+FILLS = tuple(name for name in DRAWN if SPECS[name].family == "fill")
 SIDE_ORIENTATIONS = ("R0", "MY")
 STEP = kit_rules().grid
 EPS = 1e-9
@@ -37,7 +42,7 @@ def r():
 
 @pytest.fixture(scope="module")
 def cells():
-    return {name: structure.from_gdstk(build.draw(name, CELLS).cell) for name in NAMES}
+    return {name: structure.from_gdstk(build.draw(name, CELLS).cell) for name in DRAWN}
 
 
 @pytest.fixture(scope="module")
@@ -242,21 +247,20 @@ def test_support_cells_hold_no_gate_and_no_island(cells, name):
 # closed rings
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_rings_of_each_drawn_cell(cells, name):
     assert structure.ring_problems(cells[name], gates_of(name)) == []
 
 
-def test_rings_of_every_pair_and_flip(cells):
+@pytest.mark.parametrize("a, b", [pytest.param(a, b, id=f"{a}-{b}") for a, b in itertools.product(DRAWN, repeat=2)])
+def test_rings_of_every_pair_and_flip(cells, a, b):
     found = {}
-    for (a, b), (oa, ob), flipped in itertools.product(itertools.product(NAMES, repeat=2),
-                                                       itertools.product(SIDE_ORIENTATIONS, repeat=2),
-                                                       (False, True)):
+    for (oa, ob), flipped in itertools.product(itertools.product(SIDE_ORIENTATIONS, repeat=2), (False, True)):
         left = oriented(cells, a, oa, flipped)
         right = oriented(cells, b, ob, flipped, left.um(left.box.width()))
         problems = structure.ring_problems(structure.combine(f"{a}|{b}", [left, right]), gates_of(a, b))
         if problems:
-            found[(a, oa, b, ob, flipped)] = problems
+            found[(oa, ob, flipped)] = problems
     assert found == {}
 
 
@@ -411,7 +415,7 @@ def test_fingers_of_the_up_shifter():
 # VDDH island to other NWell
 
 
-def stacked(cells, lower, upper, offset, rail):
+def mirrored(cells, lower, upper, offset, rail):
     """Two cells in rows sharing a rail, the upper one mirrored about it and moved offset um to the right."""
     (a, oa), (b, ob) = lower, upper
     base = structure.place(cells[a], oa, 0.0, 0.0)
@@ -419,11 +423,18 @@ def stacked(cells, lower, upper, offset, rail):
         other = structure.place(cells[b], structure.ROW_FLIP[ob], offset, HEIGHT)
     else:
         other = structure.place(cells[b], structure.ROW_FLIP[ob], offset, -HEIGHT)
-    return structure.combine(f"{a}-{oa}|{b}-{ob}|{rail}|{offset}", [base, other])
+    return base, other
 
 
+def stacked(cells, lower, upper, offset, rail):
+    """The two cells of mirrored() as one layout."""
+    (a, oa), (b, ob) = lower, upper
+    return structure.combine(f"{a}-{oa}|{b}-{ob}|{rail}|{offset}", list(mirrored(cells, lower, upper, offset, rail)))
+
+
+# the cells on VDDH with the tap and one fill, not every cell, to keep this test short
 @pytest.mark.parametrize("rail", ["VDD", "VSS"])
-@pytest.mark.parametrize("lower, upper", list(itertools.product(NAMES, repeat=2)))
+@pytest.mark.parametrize("lower, upper", list(itertools.product(ON_VDDH + (TAP, FILL), repeat=2)))
 def test_islands_keep_nw_b1_in_rows_sharing_a_rail_at_every_offset(cells, rail, lower, upper):
     site = TEMPLATE.site_width
     found = {}
@@ -473,3 +484,183 @@ def test_island_spacing_names_each_well_too_close(up, r, order):
     assert len(found) == 2
     assert any(f"comes {round(r('NW.b1') - 0.4, 3)} um" in problem for problem in found)
     assert any(f"comes {round(r('NW.b1') - 0.1, 3)} um" in problem for problem in found)
+
+
+# fill between VDDH islands
+
+
+def island_cells(cells):
+    return tuple(name for name, shapes in cells.items() if not structure.islands(shapes).is_empty())
+
+
+def test_down_shifter_well_is_no_island(cells):
+    shapes = cells[DOWNSHIFT]
+    pmos, _ = structure.gates(shapes)
+    assert not (pmos & shapes["ThickGateOx.drawing"]).is_empty()
+    assert structure.islands(shapes).is_empty()
+
+
+def test_thin_gate_makes_a_thick_gate_well_a_vdd_well(cells):
+    up = cells[UP]
+    island = structure.islands(up)
+    assert island.count() == 1
+    box = island.bbox()
+    x0, x1 = up.um(box.left) + 0.5, up.um(box.left) + 0.7
+    low, high = TEMPLATE.lv_pmos
+    gate = dbox(up, x0, low, x1, high)
+    planted = with_layer(up, "GatPoly.drawing", up["GatPoly.drawing"] + db.Region(gate))
+    planted = with_layer(planted, "Activ.drawing", planted["Activ.drawing"] + db.Region(gate))
+    planted = with_layer(planted, "pSD.drawing", planted["pSD.drawing"] + db.Region(gate))
+    planted = with_layer(planted, "ThickGateOx.drawing", planted["ThickGateOx.drawing"] - db.Region(gate))
+    assert structure.islands(planted).is_empty()
+
+
+def well_problems(shapes, rules):
+    """NWell outside the VDDH islands that is narrower than NW.a or holds no ntap1 tie."""
+    limit = rules("NW.a")
+    _, ntap = structure.ties(shapes)
+    problems = []
+    for well in shapes["NWell.drawing"].not_interacting(structure.islands(shapes)).each():
+        single = db.Region(well)
+        if not single.width_check(round(limit / shapes.dbu), False, db.Metrics.Euclidian).is_empty():
+            problems.append(f"{shapes.name}: NWell at {shapes.where(well.bbox())} is narrower than NW.a "
+                            f"({limit} um)")
+        if single.interacting(ntap).is_empty():
+            problems.append(f"{shapes.name}: NWell at {shapes.where(well.bbox())} holds no ntap1 tie")
+    return problems
+
+
+def test_cells_on_vddh_are_the_cells_with_an_island(cells):
+    assert island_cells(cells) == ON_VDDH
+    assert UP in ON_VDDH and "wevolt_clamp_1" in ON_VDDH
+
+
+def test_fill_between_island_cells(cells, r):
+    islanded = island_cells(cells)
+    assert UP in islanded and "wevolt_clamp_1" in islanded
+    assert {"wevolt_fill_1", "wevolt_fill_2", "wevolt_fill_4"} <= set(FILLS)
+    found = {}
+    for (a, b), fill, (oa, of, ob), flipped in itertools.product(itertools.product(islanded, repeat=2), FILLS,
+                                                                  itertools.product(SIDE_ORIENTATIONS, repeat=3),
+                                                                  (False, True)):
+        shapes = structure.row([(cells[a], oa), (cells[fill], of), (cells[b], ob)], flipped=flipped,
+                               name=f"{a}|{fill}|{b}")
+        problems = structure.ring_problems(shapes, gates_of(a, fill, b)) + well_problems(shapes, r)
+
+        # the fill's own well is among those judged
+        x0 = cells[a].um(cells[a].box.width())
+        x1 = x0 + cells[fill].um(cells[fill].box.width())
+        span = db.Region(dbox(shapes, x0, 0.0, x1, HEIGHT))
+        if shapes["NWell.drawing"].not_interacting(structure.islands(shapes)).interacting(span).is_empty():
+            problems.append(f"{shapes.name}: no VDD well over the fill")
+
+        if problems:
+            found[(a, oa, fill, of, b, ob, flipped)] = problems
+    assert found == {}
+
+
+def tied_well(width, tie=True):
+    boxes = [("Activ.drawing", 0.2, 0.2, 0.6, 0.6), ("NWell.drawing", 3.0, 5.0, 3.0 + width, 8.0)]
+    if tie:
+        boxes.append(("Activ.drawing", 3.1, 5.5, 3.1 + width - 0.2, 6.0))
+    return synthetic("well", boxes)
+
+
+@pytest.mark.parametrize("narrower, reported", [(0.0, False), (STEP, True)])
+def test_well_at_nw_a(r, narrower, reported):
+    problems = well_problems(tied_well(round(r("NW.a") - narrower, 3)), r)
+    assert bool(problems) == reported
+    if reported:
+        assert problems == [f"well: NWell at (3.0, 5.0; {round(3.0 + r('NW.a') - STEP, 3)}, 8.0) is narrower than "
+                            f"NW.a ({r('NW.a')} um)"]
+
+
+def test_untied_well_reported(r):
+    assert well_problems(tied_well(r("NW.a"), tie=False), r) == [
+        f"well: NWell at (3.0, 5.0; {round(3.0 + r('NW.a'), 3)}, 8.0) holds no ntap1 tie"]
+
+
+# thick oxide
+
+
+def oxide_inset_problems(shapes, inset):
+    """Each cell edge that the ThickGateOx comes closer to than the inset."""
+    oxide = shapes["ThickGateOx.drawing"]
+    if oxide.is_empty():
+        return []
+    box, edge = oxide.bbox(), shapes.box
+    distances = {"left": box.left - edge.left, "right": edge.right - box.right,
+                 "bottom": box.bottom - edge.bottom, "top": edge.top - box.top}
+    return [f"{shapes.name}: ThickGateOx comes {shapes.um(distance)} um from the {side} edge, under {inset} um"
+            for side, distance in distances.items() if shapes.um(distance) < inset - EPS]
+
+
+def oxide_gaps(first, second, limit):
+    """Distances under the limit between the ThickGateOx of two placed cells, 0 where they touch or overlap."""
+    one, other = first["ThickGateOx.drawing"], second["ThickGateOx.drawing"]
+    if not one.interacting(other).is_empty():
+        return [0.0]
+    pairs = one.separation_check(other, round(limit / first.dbu), False, db.Metrics.Euclidian)
+    return sorted(first.um(pair.distance()) for pair in pairs.each())
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_thick_oxide_inset_from_each_edge(cells, name):
+    assert oxide_inset_problems(cells[name], TEMPLATE.tgo_inset) == []
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+@pytest.mark.parametrize("closer, reported", [(0.0, False), (STEP, True)])
+def test_thick_oxide_planted_near_an_edge(cells, side, closer, reported):
+    shapes = cells["wevolt_clamp_1"]
+    width, inset, size = shapes.um(shapes.box.width()), round(TEMPLATE.tgo_inset - closer, 3), 0.5
+    middle_x, middle_y = round(width / 2, 3), round(HEIGHT / 2, 3)
+    x0, y0 = {"left": (inset, middle_y), "right": (round(width - inset - size, 3), middle_y),
+              "bottom": (middle_x, inset), "top": (middle_x, round(HEIGHT - inset - size, 3))}[side]
+    planted = with_layer(shapes, "ThickGateOx.drawing",
+                         shapes["ThickGateOx.drawing"] + db.Region(dbox(shapes, x0, y0, x0 + size, y0 + size)))
+    problems = oxide_inset_problems(planted, TEMPLATE.tgo_inset)
+    if reported:
+        assert problems == [f"wevolt_clamp_1: ThickGateOx comes {inset} um from the {side} edge, "
+                            f"under {TEMPLATE.tgo_inset} um"]
+    else:
+        assert problems == []
+
+
+def oxide_pair(gap):
+    """Two synthetic cells whose ThickGateOx boxes stand gap um apart, one above the other."""
+    lower = synthetic("lower", [("Activ.drawing", 1.0, 1.0, 2.0, 2.0), ("ThickGateOx.drawing", 0.5, 0.5, 2.5, 2.5)])
+    upper = synthetic("upper", [("Activ.drawing", 1.0, 1.0, 2.0, 2.0),
+                                ("ThickGateOx.drawing", 0.5, round(-1.5 - gap, 3), 2.5, round(0.5 - gap, 3))])
+    return lower, upper
+
+
+@pytest.mark.parametrize("shortfall, reported", [(0.0, False), (STEP, True)], ids=["at TGO.e", "one step short"])
+def test_oxide_gap_at_tgo_e(r, shortfall, reported):
+    gap = round(r("TGO.e") - shortfall, 3)
+    lower, upper = oxide_pair(gap)
+    expected = [gap] if reported else []
+    assert oxide_gaps(lower, upper, r("TGO.e")) == expected
+    assert oxide_gaps(upper, lower, r("TGO.e")) == expected
+
+
+def test_overlapping_oxide_reported(r):
+    lower, upper = oxide_pair(-0.1)
+    assert oxide_gaps(lower, upper, r("TGO.e")) == [0.0]
+
+
+def test_thick_oxide_keeps_tgo_e_in_rows_sharing_the_vss_rail_at_every_offset(cells, r):
+    oxide = [name for name in DRAWN if not cells[name]["ThickGateOx.drawing"].is_empty()]
+    assert UP in oxide and "wevolt_clamp_1" in oxide
+    site = TEMPLATE.site_width
+    found = {}
+    for (lower, upper), (oa, ob) in itertools.product(itertools.product(oxide, repeat=2),
+                                                      itertools.product(SIDE_ORIENTATIONS, repeat=2)):
+        first = -round(cells[upper].um(cells[upper].box.width()) / site)
+        last = round(cells[lower].um(cells[lower].box.width()) / site)
+        for step in range(first, last + 1):
+            base, other = mirrored(cells, (lower, oa), (upper, ob), round(step * site, 3), "VSS")
+            gaps = oxide_gaps(base, other, r("TGO.e"))
+            if gaps:
+                found[(lower, oa, upper, ob, step)] = gaps
+    assert found == {}

@@ -1,4 +1,3 @@
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -73,41 +72,3 @@ def test_metal_reach_is_that_of_a_gate_pad_over_the_first_column():
     left = min(polygon.bounding_box()[0][0] for polygon in metal)
     assert metal_reach(r) > 0
     assert x0 - left == pytest.approx(metal_reach(r), abs=1e-9)
-
-
-# inner ptap1 straps
-
-
-def test_ptap_straps_close_every_gap_within_lu_d(tmp_path):
-    r = kit_rules()
-    canvas = island.build(schematic(tmp_path))
-    chosen = island._ptap_straps(canvas.placed["nmos"], canvas.plan, r)
-    contacts = [canvas.plan.strap_x, *chosen, canvas.plan.guard_right + TEMPLATE.guard_column / 2]
-    assert chosen
-    assert max(b - a for a, b in zip(contacts, contacts[1:])) <= 2 * r("LU.d")
-
-
-def test_ptap_straps_keep_m1_b_from_every_gate_pad(tmp_path):
-    r = kit_rules()
-    canvas = island.build(schematic(tmp_path))
-    half = r("Cnt.a") / 2 + r("M1.c1")
-    for x in island._ptap_straps(canvas.placed["nmos"], canvas.plan, r):
-        for item in canvas.placed["nmos"]:
-            left, _, right, _ = item.gate_pad
-            assert x + half + r("M1.b") <= left + 1e-9 or x - half - r("M1.b") >= right - 1e-9
-
-
-def test_ptap_strap_out_of_reach_refused(tmp_path):
-    r = kit_rules()
-    canvas = island.build(schematic(tmp_path))
-    far = replace(canvas.plan, guard_right=canvas.plan.guard_right + 4 * r("LU.d"))
-    with pytest.raises(CellError, match="no free source column within"):
-        island._ptap_straps(canvas.placed["nmos"], far, r)
-
-
-def test_vddh_stack_stands_over_a_source_column(tmp_path):
-    canvas = island.build(schematic(tmp_path))
-    x, _ = island._stack(canvas.plan, kit_rules())
-    last = canvas.placed["nmos"][-1]
-    column, net = min(last.columns, key=lambda pair: abs(pair[0] - x))
-    assert net == last.device.source

@@ -12,6 +12,7 @@ from .schematic import SchematicError
 
 GENERATORS = {
     "wevolt_upshift_1": lambda path: island.build(path),
+    "wevolt_upshift_2": lambda path: island.build(path),
     "wevolt_downshift_1": lambda path: gate.build(path),
     "wevolt_clamp_1": lambda path: island.build(path),
     "wevolt_inv_1": lambda path: gate.build(path),

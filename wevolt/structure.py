@@ -157,10 +157,16 @@ def classified_gates(shapes, expected):
 
 
 def islands(shapes):
-    """NWell polygons that hold a thick-oxide PMOS gate: the VDDH islands."""
+    """NWell polygons whose PMOS gates are all thick oxide: the VDDH islands.
+
+    The down-shifter's thick-oxide input PMOS stands in the VDD well beside thin-oxide PMOS, so a well
+    that holds any thin-oxide gate is a VDD well. A VDD well of thick-oxide PMOS alone would be taken for
+    an island and reported for its missing guard ring, never passed over.
+    """
     pmos, _ = gates(shapes)
     thick = pmos & shapes["ThickGateOx.drawing"]
-    return shapes["NWell.drawing"].interacting(thick)
+    thin = pmos - shapes["ThickGateOx.drawing"]
+    return shapes["NWell.drawing"].interacting(thick).not_interacting(thin)
 
 
 def ring_problems(shapes, expected, rules=None):

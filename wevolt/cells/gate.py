@@ -77,20 +77,23 @@ def build(schematic_path, rules=None):
 
 
 def _landable(routing, floorplan, r):
-    """True when each branch of a port centres on a Metal2 track or stands off every track by more than
-    half a branch width and Vn.c.
+    """True when each port has a branch that centres on a Metal2 track or stands off every track by more
+    than half a branch width and Vn.c.
 
-    OpenROAD's pin access found no access pattern for wevolt_tiehi in flipped rows with its output branch
-    0.06 to 0.105 um off a track, and found one from 0.11 um.
+    OpenROAD's pin access found no access pattern for wevolt_tiehi in flipped rows with its only output
+    branch 0.06 to 0.105 um off a track, and found one from 0.11 um.
     """
     t = TEMPLATE
     clear = dimensions(r).branch_width / 2 + r("Vn.c")
-    for branch in routing.branches:
-        if branch.net not in floorplan.ports:
-            continue
-        offset = (branch.x - t.m2_offset) % t.site_width
+
+    def clean(x):
+        offset = (x - t.m2_offset) % t.site_width
         off_track = min(offset, t.site_width - offset)
-        if 1e-6 < off_track < clear + 1e-6:
+        return off_track < 1e-6 or off_track > clear + 1e-6
+
+    for port in floorplan.ports:
+        xs = [branch.x for branch in routing.branches if branch.net == port]
+        if xs and not any(clean(x) for x in xs):
             return False
     return True
 

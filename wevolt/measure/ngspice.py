@@ -43,6 +43,8 @@ class Part:
 PARTS = {
     "wevolt_upshift_1": Part("wevolt_upshift_1", {"in": "A", "out": "Y", "low": "VDD", "high": "VDDH", "vss": "VSS"},
                              ("x", "xb"), ("x", "xb", "out", "a_n", "a_b")),
+    "wevolt_upshift_2": Part("wevolt_upshift_2", {"in": "A", "out": "Y", "low": "VDD", "high": "VDDH", "vss": "VSS"},
+                             ("x", "xb"), ("x", "xb", "out", "a_n", "a_b")),
     "sg13g2_LevelUp": Part("sg13g2_LevelUp", {"in": "i", "out": "o", "low": "vdd", "high": "iovdd", "vss": "vss"},
                            ("net4", "net3"), ("net4", "net3", "out", "net2")),
     "sg13g2_buf_1": Part("sg13g2_buf_1", {"in": "A", "out": "X", "low": "VDD", "vss": "VSS"}, output_supply="vdd"),
