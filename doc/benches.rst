@@ -4,7 +4,8 @@ Benches
 The library's own benches measure what the kit's checks do not. They find how fast an up-shifter toggles,
 how much charge it takes to upset it, how much margin its pull-down has at the worst supply ratio, how low VDD may fall
 before the input can no longer write it, what it draws from VDDH while VDD is off, and how far apart the
-diffusions of its two storage nodes lie. Each is a ``[[bench]]``
+diffusions of its two storage nodes lie. They also find how fast the down-shifter toggles, and how high the
+clamp's output rises and what the clamp draws from VDDH while VDD is off. Each is a ``[[bench]]``
 entry of ``signoff/wevolt.toml`` that the sign-off runs at the corners of the rows that name its figures, on
 the netlist that the sign-off extracts from the drawn cell. Every run uses one ngspice thread and a folder
 of its own.
@@ -12,8 +13,11 @@ of its own.
 The simulating benches are Python commands in ``wevolt/measure/`` around SPICE fixtures in ``benches/``. A
 fixture holds the supplies, the input source and the load, and places the cell as ``Xdut in out low high 0
 dut``. The command writes a ``dut`` subcircuit that puts the cell's ports on these nodes, adds the stimulus
-and the measures, and reads the figures that ngspice prints. Any ngspice error line, a missing or repeated
-figure, a measure that found nothing where one is needed, or a netlist without the cell fails the bench.
+and the measures, and reads the figures that ngspice prints. A port that has no node of its own is tied to one,
+as the clamp's ISO is tied to ``high``. A supply that the cell has no port for is still the fixture's source,
+so the down-shifter's input swings to ``high`` although the cell has no VDDH. Any ngspice error line, a missing
+or repeated figure, a measure that found nothing where one is needed, a netlist without the cell, or a port that
+is neither placed nor tied fails the bench.
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +29,13 @@ figure, a measure that found nothing where one is needed, or a netlist without t
      - Figures
    * - toggle
      - ``benches/toggle.sp``, ``wevolt.measure.toggle``
-     - A square wave with 20 ps edges drives the input and 10 fF loads the output. The frequency is bisected
+     - A square wave with 20 ps edges drives the input from 0 V to the input's own supply, VDDH for the
+       down-shifter and VDD for the other cells, and 10 fF loads the output. The frequency is bisected
        on a log scale between 10 MHz and 5 GHz to within 1 %. A frequency passes when, in each of the four
        periods after sixteen periods of settling, the output rises to 90 % and falls to 10 % of its own
        supply.
      - ``CELL_mhz``, the highest passing frequency, and ``CELL_input_ff``, the charge that the input source
-       gives over one rising edge divided by VDD.
+       gives over one rising edge divided by the input's swing.
    * - qcrit
      - ``benches/qcrit.sp``, ``wevolt.measure.qcrit``
      - With the input held low and then high, a double-exponential current with a rise constant of 10 ps and
@@ -54,12 +59,14 @@ figure, a measure that found nothing where one is needed, or a netlist without t
      - ``CELL_vdd_v``, the least VDD at which both edges write.
    * - sequence
      - ``benches/sequence.sp``, ``wevolt.measure.sequence``
-     - Three cases: VDD and the input fall together after the input was high, the same after it was low, and
-       VDDH rises while VDD stays off. The supplies step over 10 us, the cell settles for 1 us, and the second
-       levels are then held for 1 s, starting from the node levels that the ramp ended at. Each case runs at
-       the corner's temperature and at 125 C.
+     - Three cases for an up-shifter: VDD and the input fall together after the input was high, the same after
+       it was low, and VDDH rises while VDD stays off. The clamp has ISO tied to VDDH, and so asserted, in four
+       cases. VDD falls while A stays at VDDH, and while A stays at 0 V, and VDDH rises while VDD stays off,
+       with A rising with it and with A at 0 V. The supplies step over 10 us, the cell settles for 1 us, and the
+       second levels are then held for 1 s, starting from the node levels that the ramp ended at. Each case
+       runs at the corner's temperature and at 125 C.
      - ``CELL_vddh_na``, the greatest VDDH current at the end of a ramp or a hold, over every case and
-       temperature.
+       temperature. For the clamp also ``clamp_1_y_v``, the highest Y at the same instants.
    * - spacing
      - ``benches/spacing.py``
      - The layout's own connectivity names the Activ of X and XB, and KLayout measures the least distance
@@ -77,6 +84,12 @@ and tries the lower bound first. A search that holds at its first bound reports 
 proven bound of the figure, and prints a ``bound:`` line in the bench's log. A search that fails at its
 second bound reports that bound and prints a ``bound:`` line too. Otherwise it reports a value at which the
 test held, within the search's resolution of one at which it failed.
+
+The searches take the values at which the test holds as one range. A latch whose storage node no longer settles
+at high rates breaks this in the toggle search. The output inverter can still amplify the storage node's partial
+swing to both levels of Y, so the test holds again above a rate at which it failed, and the search may end
+there. ``tests/test_benches.py`` holds such a case, the variant "loads 1.2 times" of ``doc/upshift.rst``,
+section Second drive, as a test that is expected to fail.
 
 Special cases
 -------------
@@ -121,15 +134,23 @@ Second routes
        high node and upward into a low one.
      - within 5 %
    * - toggle rate
-     - The output's extremes at the found frequency reach 10 % and 90 % of VDDH, and at 1.02 times that
-       frequency they do not.
+     - The output's extremes at the found frequency reach 10 % and 90 % of the output's supply, and at 1.02
+       times that frequency they do not, for the up-shifter against VDDH and for the down-shifter against VDD.
+       The down-shifter's input reaches VDDH.
      - as stated
+   * - input capacitance
+     - A 10 fF capacitor on the input of a cell with a VDD input and of one with a VDDH input.
+     - within 2 %
    * - delay
      - Both delays recomputed by linear interpolation from the waveform that the bench writes.
      - within 2 %
    * - VDDH current with VDD off
      - An operating point from the node levels at the end of the hold.
      - within 10 %
+   * - clamp output and VDDH current
+     - A divider of 9 kohm from VDDH to Y and 1 kohm from Y to VSS in the clamp's place gives Y at a tenth of
+       VDDH and draws VDDH over 10 kohm.
+     - within 0.1 %
    * - least VDD that writes
      - VDD and the held input rise together from 0.6 V over 20 us with the latch preset the other way, in
        each direction, and the later of the two flips is taken.

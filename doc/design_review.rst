@@ -18,6 +18,14 @@ cell, on schematic variants with its wiring and through the project's benches. R
 reviewer's findings. The keeper sources of row 39 follow the reviewer's proposal, and the cell drawn with
 them, with rows 44 and 45, was not read by that reviewer.
 
+The cells of the first release beyond the first up-shifter, the generator of cells on VDD and the island
+generator's clamp floorplan, as of commit 40e8de1, were read by a fourth reviewer with no part in them. The
+reviewer ran ngspice on the extracted cells with decks of its own, outside the project, OpenROAD's pin access
+on the built LEF, and the package tests, and read the generators and the fault patch. Rows 48 to 57 hold that
+reviewer's findings, row 47 came from the pin access test and rows 58 to 60 from the work on the second
+up-shifter and the clamp's fault. The figures after each fix in rows 49, 50, 54 and 56 come from the same
+decks run again on the extraction of commit 382a7cf.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 9 30 27
@@ -36,29 +44,34 @@ them, with rows 44 and 45, was not read by that reviewer.
        VDDH islands 2.04 um inside each side edge with their ring closed inside, and a fill with a contacted
        VDD well segment.
      - The kit's deck holds NW.e, NW.a, NW.b1 and pSD.c1, so sign-off drc (each cell between taps) and
-       abutment (every pair and flip side by side) judge them. ``tests/test_template.py`` on well_overhang,
-       psd_overhang and island_inset. The VDD cells beside a VDDH cell come with the inverter and buffer
-       cells.
+       abutment (every pair of the fourteen cells in every flip side by side, a VDD cell beside each VDDH
+       cell among them) judge them. ``tests/test_template.py`` on well_overhang, psd_overhang and
+       island_inset. ``tests/test_structure.py`` places each fill between every ordered pair of cells with a
+       VDDH island in every flip, and finds closed rings and every other well NW.a wide and tied.
    * - 2
      - Two HV cells mirrored about a shared VSS rail put their ThickGateOx under TGO.e apart.
      - serious
      - ThickGateOx at least 0.43 um from every cell edge, HV NMOS Activ from 0.70.
      - The kit's deck holds TGO.e, so sign-off abutment judges it in rows sharing each rail.
-       ``tests/test_template.py`` on tgo_inset and hv_nmos.
+       ``tests/test_template.py`` on tgo_inset and hv_nmos. ``tests/test_structure.py`` finds the ThickGateOx
+       of every drawn cell 0.43 um or more inside each edge, and that of every pair of the up-shifters, the
+       down-shifter and the clamp, mirrored about a shared VSS rail, TGO.e apart at every site offset.
    * - 3
      - LV NMOS Activ from 0.40 um is under pSD.j from the lower ring's pSD.
      - moderate
      - LV NMOS Activ from 0.48, PMOS by pSD.i and pSD.d1 from its ring.
-     - The kit's deck holds pSD.j and pSD.i, so sign-off drc (each cell between taps) judges them on the
-       up-shifter's input inverter. ``tests/test_template.py`` on lv_nmos and lv_pmos. The LV cells come with
-       the inverter, buffer and tie cells.
+     - The kit's deck holds pSD.j and pSD.i, so sign-off drc (each cell between taps) judges them on every
+       LV cell, the up-shifters' input inverters, the down-shifter, the inverters, the buffers and the tie
+       cells. ``tests/test_template.py`` on lv_nmos and lv_pmos.
    * - 4
      - Ring Activ more than 6 um from a contact breaks LU.d and LU.d1 in cells wider than about 6 um.
      - serious
      - Ring contacts strapped to their supply at columns the router keeps free.
      - The kit's deck holds LU.d and LU.d1, so sign-off drc (each cell between taps) and abutment (every
-       pair and flip) judge them on every drawn cell. The clamp and the second up-shifter are judged when
-       they are drawn. The deck walks the tie in steps and lets a reach of up to about 6.09 um pass (row 32).
+       pair and flip) judge them on every drawn cell, the clamp and the second up-shifter included. The deck
+       walks the tie in steps and lets a reach of up to about 6.09 um pass (row 32). ``tests/test_island.py``
+       measures the largest distance from the inner ``ptap1`` segment to a contact in each up-shifter and the
+       clamp.
    * - 5
      - A channel of four trunk tracks cannot hold the up-shifter's five crossing nets.
      - serious
@@ -392,3 +405,115 @@ them, with rows 44 and 45, was not read by that reviewer.
      - minor
      - The report names such a net as having no track left below the nets above it.
      - ``tests/test_router.py`` on a chain of three nets over two tracks.
+   * - 47
+     - The pin access test found no access pattern for ``wevolt_tiehi`` in flipped rows (DRT-0085 after
+       DRT-0087 on the MX and R180 instances), while its output branch stood 0.06 um off a Metal2 track. A
+       scan of the PMOS offset found the same from 0.06 to 0.105 um off the track, and access from 0.11 um.
+     - moderate
+     - The generator of cells on VDD takes the first placement at the least width in which each port has a
+       branch that centres on a track or stands off every track by more than half a branch width and Vn.c.
+     - ``tests/test_pin_access.py`` on every signal pin of every drawn cell in four orientations.
+       ``tests/test_gate.py`` on the rule at and past its limit.
+   * - 48
+     - At commit 40e8de1 the package tests failed, 4 of 700. Three build tests took ``wevolt_inv_1`` for a
+       cell with no generator, and the pin access test expected the up-shifter's pins alone.
+     - serious
+     - The build tests take a made-up cell, and the pin access test expects the signal pins of every drawn
+       cell.
+     - ``.ci/run``.
+   * - 49
+     - The clamp's input inverter was not gated by ISO. With VDD off, ISO asserted and A swept from 0 to
+       VDDH, Y stayed under 1 uV, but VDDH drew up to 62, 33 and 66 uA at tt, ss and sf.
+     - moderate
+     - The input stage is a NOR2 of A and ISO, with MP3 in series from VDDH and MN3 in parallel. The same
+       sweep, run again on the extraction of commit 382a7cf, gives at most 0.26 pA, 82 pA and 0.35 nA.
+     - Sign-off logic on ``wevolt_clamp_1`` at tt, ss and sf, and the fault ``clamp_iso_inverted``. The
+       sweep is a deck outside the project.
+   * - 50
+     - The clamp's series pull-up of two 0.95 um HV PMOS left Y high with a critical charge of 55, 41 and
+       59 fC at tt, ss and sf, against the 50 fC that the up-shifters' Y meets.
+     - moderate
+     - MP1 and MP2 are 1.9 um in two fingers. The same search on the extraction of commit 382a7cf gives 83,
+       59 and 90 fC for Y high at tt, ss and sf, and 99 fC or more for Y low.
+     - No sign-off row. The critical-charge bench has no clamp case, and the search is a deck outside the
+       project.
+   * - 51
+     - ``structure.islands`` took every NWell that holds a thick-oxide PMOS for a VDDH island, so the
+       down-shifter's VDD well, which holds its input PMOS MP0, was reported as lying in no guard ring.
+     - moderate
+     - An island is an NWell whose PMOS gates are all thick oxide. A VDD well of thick-oxide PMOS alone would
+       be reported, never passed over.
+     - ``tests/test_structure.py`` on the down-shifter, on a planted thin gate in an island, and on the
+       rings of every drawn cell and every pair in every flip.
+   * - 52
+     - The landing rule of row 47 refused a whole placement for one port branch off a track even where the
+       port had another branch on a track. None of the 1067 placements that route in the down-shifter's nine
+       sites met it, and the generator took the first one without a word.
+     - minor
+     - A port needs one landable branch. The down-shifter now meets the rule at nine sites. A cell with no
+       landable placement is still drawn at its least width, and the pin access test judges it.
+     - ``tests/test_gate.py`` on every cell on VDD and on ports with one and with no landable branch, in
+       both orders.
+   * - 53
+     - The clamp's MP0 and MP2 are 0.45 um long because their sources are signals, and a gate contact over
+       the gate of a 0.40 um device comes closer than a branch pitch to its columns. This costs about 7 % of
+       the rise delay of Y.
+     - minor
+     - No change. A two-gate stack on one Activ would need no branch for A_S and Y_S, and the device
+       primitives draw no stack yet. ``doc/cells.rst`` gives the reason.
+     - Sign-off lvs on ``wevolt_clamp_1``.
+   * - 54
+     - The down-shifter's output fell about four times slower than it rose, 305 against 77 ps at tt and 509
+       against 118 ps at ss with 20 ps input edges into 10 fF, since its thick-oxide PMOS MP0 has only VDD
+       of gate drive.
+     - minor
+     - MP0 is 3.8 um in four fingers. The same deck on the extraction of commit 382a7cf gives 204 against
+       84 ps at tt, 338 against 128 ps at ss and 251 against 96 ps at sf. The input stage switches at 0.60 to
+       0.64 V.
+     - The sign-off row ``downshift_1_toggle``.
+   * - 55
+     - In the Liberty files pin A of ``wevolt_downshift_1`` has ``related_power_pin : VDDH``, a supply that
+       the cell has no pg_pin for. OpenSTA reads it with no warning.
+     - minor
+     - No change in this step. The characterisation writes the input's pg data with its tables.
+     - The strict expected failure ``DOWNSHIFT_INPUT`` in ``tests/test_liberty.py``.
+   * - 56
+     - ``wevolt_buf_1`` was 23 to 28 % slower than the kit's ``sg13g2_buf_1`` into 10 fF, with 2.53 fF of
+       wiring on A_N against 0.95 fF on the kit's net1.
+     - minor
+     - The first stage is 0.6 and 1.0 um, as in ``wevolt_buf_2``. The same deck on the extraction of commit
+       382a7cf gives 81 and 83 ps at tt against the kit's 70 and 70 ps. The rest of the gap is wiring, which
+       the ring and channel of the row template lengthen.
+     - No sign-off row. The arcs come with the characterisation.
+   * - 57
+     - Commit 40e8de1 carried the generator of cells on VDD with no test and the new cells with no
+       description.
+     - minor
+     - ``tests/test_gate.py`` and ``tests/test_island.py`` test the generators, and ``doc/cells.rst``
+       describes every cell.
+     - ``.ci/run``.
+   * - 58
+     - The toggle search can report a rate above one at which the cell fails. Well above the true limit a
+       latch may stop settling while its output inverter still gives Y full swing, so the bench counts a pass
+       and the search, which takes the passing rates as one range, can end there. In the variant study of
+       ``wevolt_upshift_2`` a latch with loads 1.2 times as wide reported 1077 MHz at tt and failed at 720 MHz.
+     - moderate
+     - No change in this step. The sign-off's toggle figures of both up-shifters pass at fixed rates below
+       them, as ``doc/upshift.rst`` states.
+     - A strict expected failure in ``tests/test_benches.py`` holds the case.
+   * - 59
+     - The plan's finding 9 expected a doubled output stage on the first cell's latch to fail the 320 MHz
+       row at ss. With the first cell's latch and the doubled stage the variant study gives 363 MHz at ss,
+       and a slower edge at sf of 1.53 ns against the first cell's 1.33 ns.
+     - minor
+     - The latch is still scaled 1.4 times with the output stage, which keeps the slower edge of the first
+       cell and raises the critical charges.
+     - Sign-off rows of ``wevolt_upshift_2``.
+   * - 60
+     - The island generator straps the inner ``ptap1`` segment only over free NMOS source columns, and a
+       single-finger device carries its gate pad over its only source column. A clamp 14.4 um wide with one
+       more single-finger NMOS found no free column within 2 LU.d and was refused.
+     - minor
+     - No change. The refusal names the contact it cannot reach. The planted fault ``clamp_iso_inverted``
+       draws its added NMOS in two fingers, whose second source column is free.
+     - ``tests/test_island.py`` on a strap out of reach.

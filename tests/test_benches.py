@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 from wevolt.measure import margin, qcrit, sequence, toggle, write
-from wevolt.measure.ngspice import Setup, SimulationError, bench, kit_header, probe, read_values
+from wevolt.measure.ngspice import Part, Setup, SimulationError, bench, kit_header, probe, read_values, wrapper
 from wevolt.measure.search import Found, SearchError, highest_passing, lowest_passing, worst
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,6 +24,18 @@ SHIFTER = CASES / "upshift.spice"
 KEEPER = CASES / "keeper.spice"
 # the same ports and inner nets, with Y held at VSS by a source so that no strike or edge moves it
 HELD = CASES / "held.spice"
+# cells/wevolt_downshift_1.cdl and cells/wevolt_clamp_1.cdl of commit 382a7cf, rewritten in the same way. The
+# down-shifter's MP0 is split into its four fingers, as the extraction gives it. As one device with ng=4 it stops
+# the swing deck with "Timestep too small" at an input edge at 50 and 100 MHz.
+DOWNSHIFTER = CASES / "downshift.spice"
+CLAMP = CASES / "clamp.spice"
+# the clamp's ports with Y a tenth of VDDH through 10 kohm, and 10 fF on the input of a cell of each input supply
+DIVIDER = CASES / "divider.spice"
+INPUT = CASES / "input.spice"
+# "loads 1.2 times" of the second drive, whose X no longer settles well above the rate at which Y first misses a
+# level; doc/upshift.rst, section Second drive, gives its fixed-rate runs
+UNSETTLED = CASES / "unsettled.spice"
+UNSETTLED_FAILS_MHZ = 720.0
 
 PORTS = "A Y VDD VDDH VSS"
 
@@ -168,6 +180,21 @@ def test_garbled_output_refused(text, message):
         read_values(text, ["supply", "top2"], "deck.log")
 
 
+HOLD_FIGURES = ("current             =  -1.570041e-10 at=  1.000000e+00\n"
+                "output              =  2.664902e-07 at=  1.000000e+00\n")
+
+
+@pytest.mark.parametrize("text", [
+    HOLD_FIGURES.replace("2.664902e-07", "2.664902e-07V"),
+    HOLD_FIGURES.replace("e-07", "e-0?7"),
+    HOLD_FIGURES.replace("output ", "outpt "),
+    HOLD_FIGURES.replace("output              =  2.664902e-07", "output              =  nan"),
+])
+def test_garbled_output_level_refused(text):
+    with pytest.raises(SimulationError, match="printed no output"):
+        read_values(text, ["current", "output"], "hold.log")
+
+
 def test_optional_measure_that_found_nothing_is_none():
     text = FIGURES + RISE_FAILED + "fall                =  4.339364e-10\n"
     values = read_values(text, ["supply"], "deck.log", ["rise", "fall"])
@@ -198,6 +225,38 @@ def test_cell_with_other_ports_refused(tmp_path, ports):
         kit_setup(tmp_path, path).run("ports", CELL, ".op", [])
 
 
+def test_tied_port_placed_on_its_bench_node(tmp_path):
+    path = netlist(tmp_path, ".subckt wevolt_clamp_1 VSS Y ISO A VDDH VDD\nRy Y VSS 1k\n.ends\n")
+    assert "xcell vss out high in high low wevolt_clamp_1\n" in wrapper(path, "wevolt_clamp_1")
+
+
+def test_supply_without_a_port_is_the_bench_source(tmp_path):
+    path = netlist(tmp_path, ".subckt wevolt_downshift_1 A Y VDD VSS\nRy Y VSS 1k\n.ends\n")
+    assert "xcell in out low vss wevolt_downshift_1\n" in wrapper(path, "wevolt_downshift_1")
+
+
+@pytest.mark.parametrize("cell, ports, message", [
+    ("wevolt_clamp_1", "A ISO Y VDD VDDH VSS EN", "EN of wevolt_clamp_1 is neither on a bench node nor tied"),
+    ("wevolt_downshift_1", "A Y VDD VDDH VSS", "VDDH of wevolt_downshift_1 is neither on a bench node nor tied"),
+    ("wevolt_clamp_1", "A Y VDD VDDH VSS", "wevolt_clamp_1 has no port ISO"),
+    ("wevolt_downshift_1", "A Y VSS", "wevolt_downshift_1 has no port VDD"),
+])
+def test_port_neither_placed_nor_tied_refused(tmp_path, cell, ports, message):
+    path = netlist(tmp_path, f".subckt {cell} {ports}\nRy Y VSS 1k\n.ends\n")
+    with pytest.raises(SimulationError, match=message):
+        wrapper(path, cell)
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({"tied": {"ISO": "vddh"}}, "ties ISO to 'vddh', which is no bench node"),
+    ({"input_supply": "high"}, "a supply is vdd or vddh, not 'high'"),
+    ({"output_supply": "VDDH"}, "a supply is vdd or vddh, not 'VDDH'"),
+])
+def test_part_with_an_unknown_node_or_supply_refused(settings, message):
+    with pytest.raises(SimulationError, match=message):
+        Part("wevolt_clamp_1", {"in": "A", "out": "Y"}, **settings)
+
+
 @pytest.mark.parametrize("body", [
     "Vlow low\n.tran 1p 10p\n.meas tran level find v(low) at=5p",
     "Vlow low 0 1\nXfoo low 0 nosuchcell\n.tran 1p 10p\n.meas tran level find v(low) at=5p",
@@ -211,23 +270,26 @@ def test_deck_ngspice_cannot_parse_refused(tmp_path, body):
 
 # toggle
 
-def swing_values(tops=(VDDH,) * 4, bottoms=(0.0,) * 4):
+def swing_values(tops=(VDDH,) * 4, bottoms=(0.0,) * 4, supply=VDDH):
     periods = range(toggle.SETTLING_PERIODS, toggle.SETTLING_PERIODS + toggle.JUDGED_PERIODS)
     assert len(periods) == len(tops) == len(bottoms)
-    return ({"supply": VDDH} | {f"top{k}": top for k, top in zip(periods, tops)}
+    return ({"supply": supply} | {f"top{k}": top for k, top in zip(periods, tops)}
             | {f"bottom{k}": bottom for k, bottom in zip(periods, bottoms)})
 
 
-def test_full_swing_at_each_limit_passes():
-    assert toggle.full_swing(swing_values((0.9 * VDDH,) * 4, (0.1 * VDDH,) * 4))
+@pytest.mark.parametrize("supply", [VDDH, VDD])
+def test_full_swing_at_each_limit_passes(supply):
+    assert toggle.full_swing(swing_values((0.9 * supply,) * 4, (0.1 * supply,) * 4, supply))
 
 
-def test_top_just_below_ninety_percent_fails():
-    assert not toggle.full_swing(swing_values(tops=(0.9 * VDDH - LITTLE,) * 4))
+@pytest.mark.parametrize("supply", [VDDH, VDD])
+def test_top_just_below_ninety_percent_fails(supply):
+    assert not toggle.full_swing(swing_values((0.9 * supply - LITTLE,) * 4, (0.0,) * 4, supply))
 
 
-def test_bottom_just_above_ten_percent_fails():
-    assert not toggle.full_swing(swing_values(bottoms=(0.1 * VDDH + LITTLE,) * 4))
+@pytest.mark.parametrize("supply", [VDDH, VDD])
+def test_bottom_just_above_ten_percent_fails(supply):
+    assert not toggle.full_swing(swing_values((supply,) * 4, (0.1 * supply + LITTLE,) * 4, supply))
 
 
 @pytest.mark.parametrize("judged", [0, 3])
@@ -253,6 +315,55 @@ def test_swing_reaches_both_levels_at_the_rate_and_not_above(tmp_path):
         top = min(value for name, value in values.items() if name.startswith("top"))
         bottom = max(value for name, value in values.items() if name.startswith("bottom"))
         assert (top >= 0.9 * values["supply"] and bottom <= 0.1 * values["supply"]) is reaches
+
+
+@pytest.mark.parametrize("cell, level", [(CELL, "vdd"), ("wevolt_downshift_1", "vddh")])
+def test_square_wave_swings_to_the_input_supply(cell, level):
+    assert f" in_high={level}\n" in toggle.swing_deck(bench(BENCHES / "toggle.sp"), cell, 100.0)
+
+
+def test_downshifter_driven_to_vddh_and_judged_against_vdd(tmp_path):
+    setup = kit_setup(tmp_path, DOWNSHIFTER)
+    deck = toggle.swing_deck(bench(BENCHES / "toggle.sp"), "wevolt_downshift_1", 100.0)
+    deck += "\n.meas tran input max v(in) from=0 to=200n"
+    values = setup.run("levels", "wevolt_downshift_1", deck, ["supply", "input", "top16", "bottom16"])
+    assert values["input"] == pytest.approx(VDDH, abs=1e-3)
+    assert values["supply"] == pytest.approx(VDD, abs=1e-3)
+    assert values["top16"] == pytest.approx(VDD, abs=0.1)
+    assert values["bottom16"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_downshifter_swings_at_its_rate_and_not_above(tmp_path):
+    setup = kit_setup(tmp_path, DOWNSHIFTER)
+    fixture = bench(BENCHES / "toggle.sp")
+    found = toggle.toggle_rate(setup, fixture, "wevolt_downshift_1")
+    assert found.bound == ""
+
+    for frequency, reaches in ((found.value, True), (found.value * 1.02, False)):
+        values = toggle.swing(setup, fixture, "wevolt_downshift_1", frequency)
+        top, bottom = toggle.extremes(values)
+        assert values["supply"] == pytest.approx(VDD, abs=1e-3)
+        assert (top >= 0.9 * VDD and bottom <= 0.1 * VDD) is reaches
+
+
+@pytest.mark.parametrize("cell", [CELL, "wevolt_downshift_1"])
+def test_input_capacitance_is_the_charge_over_the_input_swing(tmp_path, cell):
+    capacitance = toggle.input_capacitance(kit_setup(tmp_path, INPUT), bench(BENCHES / "toggle.sp"), cell)
+    assert capacitance == pytest.approx(10.0, rel=0.02)
+
+
+def test_swing_deck_fails_the_unsettled_latch_at_its_failing_rate(tmp_path):
+    setup = kit_setup(tmp_path, UNSETTLED)
+    fixture = bench(BENCHES / "toggle.sp")
+    assert toggle.full_swing(toggle.swing(setup, fixture, "wevolt_upshift_2", 700.0))
+    assert not toggle.full_swing(toggle.swing(setup, fixture, "wevolt_upshift_2", UNSETTLED_FAILS_MHZ))
+
+
+@pytest.mark.xfail(strict=True, reason="the bisection takes the passing rates as one range, and this latch passes "
+                                       "again well above the rate at which it first fails")
+def test_toggle_search_ends_at_or_below_a_failing_rate(tmp_path):
+    found = toggle.toggle_rate(kit_setup(tmp_path, UNSETTLED), bench(BENCHES / "toggle.sp"), "wevolt_upshift_2")
+    assert found.value <= UNSETTLED_FAILS_MHZ
 
 
 # qcrit
@@ -418,35 +529,113 @@ def test_least_vdd_agrees_with_a_slow_supply_ramp(tmp_path):
 
 # sequence
 
-def currents_by_case(peak):
-    keys = [(case, temperature) for case in sequence.CASES for temperature in (None, sequence.HOT)]
-    return {key: 100.0 if key == keys[peak] else 1.0 + index for index, key in enumerate(keys)}
+CLAMP_CELL = "wevolt_clamp_1"
 
 
+def states_by_case(cell, peak, field):
+    """Held states with 100 in the field at the peak's case and unequal lesser values elsewhere, 0.5 in the other."""
+    keys = [(case, temperature) for case in sequence.cases(cell) for temperature in (None, sequence.HOT)]
+    states = {}
+    for index, key in enumerate(keys):
+        value = 100.0 if key == keys[peak] else 1.0 + index
+        states[key] = sequence.Held(value, 0.5) if field == "current" else sequence.Held(0.5, value)
+    return states, keys[peak]
+
+
+def answer(states):
+    return lambda setup, fixture, cell, case, temperature=None: states[case, temperature]
+
+
+@pytest.mark.parametrize("cell", [CELL, CLAMP_CELL])
 @pytest.mark.parametrize("peak", [0, -1])
-def test_worst_current_in_either_order(monkeypatch, peak):
-    currents = currents_by_case(peak)
-    monkeypatch.setattr(sequence, "held_current",
-                        lambda setup, fixture, cell, case, temperature=None: currents[(case, temperature)])
-    key = list(currents)[peak]
-    assert sequence.worst_current(None, "", CELL, 25.0) == (key, 100.0)
+def test_worst_current_in_either_order(monkeypatch, cell, peak):
+    states, key = states_by_case(cell, peak, "current")
+    monkeypatch.setattr(sequence, "held_state", answer(states))
+    assert sequence.worst_current(None, "", cell, 25.0) == (key, 100.0)
 
 
+@pytest.mark.parametrize("field", ["current", "output"])
+@pytest.mark.parametrize("peak", [0, -1])
+def test_clamp_reports_the_greatest_current_and_highest_output_in_either_order(monkeypatch, capsys, field, peak):
+    states, (case, temperature) = states_by_case(CLAMP_CELL, peak, field)
+    monkeypatch.setattr(sequence, "held_state", answer(states))
+    sequence.report(None, "", CLAMP_CELL, 25.0)
+    lines = capsys.readouterr().out.splitlines()
+    figure, other = ("clamp_1_vddh_na", "clamp_1_y_v") if field == "current" else ("clamp_1_y_v", "clamp_1_vddh_na")
+    assert f"{figure} = 100" in lines
+    assert f"{other} = 0.5" in lines
+    assert any(line.startswith(f"worst: {figure} in {case.replace('_', ' ')} at ") for line in lines)
+
+
+def test_output_reported_only_for_an_isolating_cell(monkeypatch, capsys):
+    monkeypatch.setattr(sequence, "held_state",
+                        lambda setup, fixture, cell, case, temperature=None: sequence.Held(1.0, 3.3))
+    sequence.report(None, "", CELL, 25.0)
+    figures = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert figures == ["upshift_1_vddh_na"]
+
+
+@pytest.mark.parametrize("cell", [CELL, CLAMP_CELL])
 @pytest.mark.parametrize("corner, temperatures", [(25.0, [None, sequence.HOT]), (125.0, [None])])
-def test_hot_case_added_only_away_from_125_c(monkeypatch, corner, temperatures):
+def test_hot_case_added_only_away_from_125_c(monkeypatch, cell, corner, temperatures):
     asked = []
-    monkeypatch.setattr(sequence, "held_current",
-                        lambda setup, fixture, cell, case, temperature=None: asked.append((case, temperature)) or 1.0)
-    sequence.worst_current(None, "", CELL, corner)
+    monkeypatch.setattr(sequence, "held_state", lambda setup, fixture, cell, case, temperature=None:
+                        asked.append((case, temperature)) or sequence.Held(1.0, 0.0))
+    sequence.worst_current(None, "", cell, corner)
     assert len(asked) == len(set(asked))
-    assert set(asked) == {(case, temperature) for case in sequence.CASES for temperature in temperatures}
+    assert set(asked) == {(case, temperature) for case in sequence.cases(cell) for temperature in temperatures}
+
+
+class Recorded:
+    """A Setup that answers the ramp and the hold with given figures."""
+
+    def __init__(self, ramp, hold):
+        self.answers = {"ramp": ramp, "hold": hold}
+
+    def run(self, name, cell, body, wanted, optional=()):
+        return self.answers[name.split("_")[0]]
+
+
+@pytest.mark.parametrize("ramp, hold", [((-2e-9, 0.2), (-1e-9, 0.1)), ((-1e-9, 0.1), (-2e-9, 0.2))])
+def test_held_state_takes_the_greater_of_ramp_and_hold_in_either_order(ramp, hold):
+    recorded = Recorded({"current": ramp[0], "level_out": ramp[1]}, {"current": hold[0], "output": hold[1]})
+    held = sequence.held_state(recorded, "", CLAMP_CELL, "vdd_off_after_high")
+    assert held.current == pytest.approx(2.0)
+    assert held.output == 0.2
+
+
+@pytest.mark.parametrize("case, levels", [
+    ("vdd_off_after_high", "low_first=vdd low_second=0 high_first=vddh high_second=vddh in_first=vddh in_second=vddh"),
+    ("vdd_off_after_low", "low_first=vdd low_second=0 high_first=vddh high_second=vddh in_first=0 in_second=0"),
+    ("vddh_on_with_input_high", "low_first=0 low_second=0 high_first=0 high_second=vddh in_first=0 in_second=vddh"),
+    ("vddh_on_with_input_low", "low_first=0 low_second=0 high_first=0 high_second=vddh in_first=0 in_second=0"),
+])
+def test_clamp_input_keeps_its_vddh_level_or_rises_with_vddh(case, levels):
+    body, _ = sequence.ramp_deck(bench(BENCHES / "sequence.sp"), CLAMP_CELL, case)
+    assert f" {levels}\n" in body
+
+
+@pytest.mark.parametrize("case", ["vdd_off_after_high", "vddh_on_with_input_high"])
+def test_divider_gives_its_output_and_current(tmp_path, case):
+    held = sequence.held_state(kit_setup(tmp_path, DIVIDER), bench(BENCHES / "sequence.sp"), CLAMP_CELL, case)
+    assert held.output == pytest.approx(VDDH / 10, rel=1e-3)
+    assert held.current == pytest.approx(VDDH / 10e3 * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", list(sequence.VDDH_INPUT_CASES))
+def test_clamp_holds_its_output_low_in_every_case(tmp_path, case):
+    held = sequence.held_state(kit_setup(tmp_path, CLAMP), bench(BENCHES / "sequence.sp"), CLAMP_CELL, case)
+    assert 0 <= held.output < 1e-3
+    assert held.current < 10.0
+    deck = (tmp_path / "runs" / f"hold_clamp_1_{case}_corner.sp").read_text()
+    assert "xcell in high out low high vss wevolt_clamp_1\n" in deck
 
 
 def test_hot_case_runs_at_125_c(tmp_path):
     setup = kit_setup(tmp_path)
     fixture = bench(BENCHES / "sequence.sp")
-    corner = sequence.held_current(setup, fixture, CELL, "vdd_off_after_low")
-    hot = sequence.held_current(setup, fixture, CELL, "vdd_off_after_low", sequence.HOT)
+    corner = sequence.held_state(setup, fixture, CELL, "vdd_off_after_low").current
+    hot = sequence.held_state(setup, fixture, CELL, "vdd_off_after_low", sequence.HOT).current
     assert hot > 10 * corner
     for phase in ("ramp", "hold"):
         assert "TEMP = 125.0" in (tmp_path / "runs" / f"{phase}_upshift_1_vdd_off_after_low_125C.log").read_text()
@@ -456,7 +645,7 @@ def test_hot_case_runs_at_125_c(tmp_path):
 def test_held_current_agrees_with_an_operating_point(tmp_path, case):
     setup = kit_setup(tmp_path)
     fixture = bench(BENCHES / "sequence.sp")
-    current = sequence.held_current(setup, fixture, CELL, case)
+    current = sequence.held_state(setup, fixture, CELL, case).current
 
     body, wanted = sequence.ramp_deck(fixture, CELL, case)
     ramp = setup.run(f"levels_ramp_{case}", CELL, body, wanted)
@@ -475,49 +664,70 @@ def test_held_current_agrees_with_an_operating_point(tmp_path, case):
 
 
 def test_latch_powered_without_vdd_settles(tmp_path):
-    current = sequence.held_current(kit_setup(tmp_path, KEEPER), bench(BENCHES / "sequence.sp"), CELL,
-                                    "vddh_on_without_vdd")
+    current = sequence.held_state(kit_setup(tmp_path, KEEPER), bench(BENCHES / "sequence.sp"), CELL,
+                                  "vddh_on_without_vdd").current
     assert current < 1.0
 
 
 def test_long_ramp_steps_would_hold_the_latch_balanced(tmp_path, monkeypatch):
     monkeypatch.setattr(sequence, "RAMP_STEP", sequence.RAMP / 2)
-    current = sequence.held_current(kit_setup(tmp_path, KEEPER), bench(BENCHES / "sequence.sp"), CELL,
-                                    "vddh_on_without_vdd")
+    current = sequence.held_state(kit_setup(tmp_path, KEEPER), bench(BENCHES / "sequence.sp"), CELL,
+                                  "vddh_on_without_vdd").current
     assert current > 1000.0
 
 
 # commands
 
+SEQUENCE = (sequence.main, "sequence.sp", ["--temperature", "25"])
 COMMANDS = [
-    (toggle.main, "toggle.sp", []),
-    (qcrit.main, "qcrit.sp", []),
-    (margin.main, "margin.sp", []),
-    (sequence.main, "sequence.sp", ["--temperature", "25"]),
+    (toggle.main, "toggle.sp", [], CELL, PORTS),
+    (qcrit.main, "qcrit.sp", [], CELL, PORTS),
+    (margin.main, "margin.sp", [], CELL, PORTS),
+    (*SEQUENCE, CELL, PORTS),
+    (toggle.main, "toggle.sp", [], "wevolt_downshift_1", "A Y VDD VSS"),
+    (*SEQUENCE, CLAMP_CELL, "A ISO Y VDD VDDH VSS"),
 ]
 
 
-def command(tmp_path, fixture, extra, header, path):
+def command(tmp_path, fixture, extra, header, path, cell=CELL):
     return ["--header", str(header), "--netlist", str(path), "--folder", str(tmp_path / "runs"),
-            "--bench", str(BENCHES / fixture), *extra, CELL]
+            "--bench", str(BENCHES / fixture), *extra, cell]
 
 
-@pytest.mark.parametrize("main, fixture, extra", COMMANDS)
-def test_command_without_its_header_fails(tmp_path, capsys, main, fixture, extra):
-    assert main(command(tmp_path, fixture, extra, tmp_path / "absent.spice", SHIFTER)) != 0
+@pytest.mark.parametrize("main, fixture, extra, cell, ports", COMMANDS)
+def test_command_without_its_header_fails(tmp_path, capsys, main, fixture, extra, cell, ports):
+    assert main(command(tmp_path, fixture, extra, tmp_path / "absent.spice", SHIFTER, cell)) != 0
     assert "error:" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("main, fixture, extra", COMMANDS)
-def test_command_without_its_netlist_fails(tmp_path, capsys, main, fixture, extra):
+@pytest.mark.parametrize("main, fixture, extra, cell, ports", COMMANDS)
+def test_command_without_its_netlist_fails(tmp_path, capsys, main, fixture, extra, cell, ports):
     header = kit_header(tmp_path, "tt", 25, VDD, {"vddh": VDDH})
-    assert main(command(tmp_path, fixture, extra, header, tmp_path / "absent.spice")) != 0
-    assert "error:" in capsys.readouterr().err
+    assert main(command(tmp_path, fixture, extra, header, tmp_path / "absent.spice", cell)) != 0
+    assert "does not exist" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("text", ["x#!\x07", f".subckt {CELL} {PORTS}\nXn0 a_n A VSS"])
-@pytest.mark.parametrize("main, fixture, extra", COMMANDS)
-def test_command_with_a_garbled_netlist_fails(tmp_path, capsys, main, fixture, extra, text):
+@pytest.mark.parametrize("text", ["x#!\x07", ".subckt {cell} {ports}\nXn0 a_n A VSS"])
+@pytest.mark.parametrize("main, fixture, extra, cell, ports", COMMANDS)
+def test_command_with_a_garbled_netlist_fails(tmp_path, capsys, main, fixture, extra, cell, ports, text):
     header = kit_header(tmp_path, "tt", 25, VDD, {"vddh": VDDH})
-    assert main(command(tmp_path, fixture, extra, header, netlist(tmp_path, text))) != 0
+    path = netlist(tmp_path, text.format(cell=cell, ports=ports))
+    assert main(command(tmp_path, fixture, extra, header, path, cell)) != 0
     assert "error:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("main, fixture, extra, cell, ports", COMMANDS)
+def test_command_with_an_unknown_port_fails(tmp_path, capsys, main, fixture, extra, cell, ports):
+    header = kit_header(tmp_path, "tt", 25, VDD, {"vddh": VDDH})
+    path = netlist(tmp_path, f".subckt {cell} {ports} EN\nRy Y VSS 1k\n.ends\n")
+    assert main(command(tmp_path, fixture, extra, header, path, cell)) != 0
+    assert f"EN of {cell} is neither on a bench node nor tied to one" in capsys.readouterr().err
+
+
+def test_sequence_command_prints_the_clamp_figures(tmp_path, capsys):
+    header = kit_header(tmp_path, "tt", 25, VDD, {"vddh": VDDH})
+    main, fixture, extra = SEQUENCE
+    assert main(command(tmp_path, fixture, extra, header, DIVIDER, CLAMP_CELL)) == 0
+    figures = read_values(capsys.readouterr().out, ["clamp_1_vddh_na", "clamp_1_y_v"], "stdout")
+    assert figures["clamp_1_y_v"] == pytest.approx(VDDH / 10, rel=1e-3)
+    assert figures["clamp_1_vddh_na"] == pytest.approx(VDDH / 10e3 * 1e9, rel=1e-3)

@@ -64,7 +64,7 @@ def polygons(cell, r, name):
 # refused builds
 
 
-@pytest.mark.parametrize("names", [(TAP, UNDRAWN), (UNDRAWN, TAP), (UP, "wevolt_nosuch_1")],
+@pytest.mark.parametrize("names", [(TAP, UNDRAWN), (UNDRAWN, TAP), ("wevolt_inv_1", "wevolt_nosuch_1")],
                          ids=["good first", "good last", "made-up name"])
 def test_cell_without_generator_leaves_no_output(capsys, tmp_path, names):
     out = tmp_path / "gds"

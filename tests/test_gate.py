@@ -150,8 +150,7 @@ def test_size_at_a_limit_builds(tmp_path, schematics, old, new):
 def test_net_the_router_cannot_place_refused(capsys, tmp_path, schematics):
     replace_line(schematics, INVERTER, INPUT_NMOS, INPUT_NMOS.replace(" A VSS", " B VSS"))
     error = refused(capsys, tmp_path, schematics, INVERTER)
-    assert "the channel does not route" in error
-    assert "net B has a single pin and is not a port" in error
+    assert "wevolt_inv_1: the channel cannot route its nets: net B has a single pin and is not a port" in error
 
 
 @pytest.mark.parametrize("ports", ["A Y VDD VSS B", "A VDD VSS", "A Z VDD VSS"],

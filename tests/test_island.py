@@ -20,8 +20,8 @@ def r():
 
 
 @pytest.fixture(scope="module")
-def drawn():
-    return {name: island.build(CELLS / f"{name}.cdl") for name in ISLANDS}
+def drawn(canvases):
+    return {name: canvases[name] for name in ISLANDS}
 
 
 def contacts_on_inner_ptap(canvas, r):
@@ -158,4 +158,10 @@ def test_island_cell_without_floorplan_refused(tmp_path):
     path = tmp_path / "wevolt_upshift_9.cdl"
     path.write_text(".SUBCKT wevolt_upshift_9 A Y VDD VDDH VSS\n.ENDS\n")
     with pytest.raises(CellError, match="wevolt_upshift_9: no floorplan for this cell"):
+        island.build(path)
+
+
+def test_net_no_placement_routes_refused_at_once(tmp_path):
+    path = clamp_schematic(tmp_path, "MN2 Y ISO VSS VSS", "MN2 Y ISO_B VSS VSS")
+    with pytest.raises(CellError, match="wevolt_clamp_1: the channel cannot route its nets: net ISO_B has a single pin"):
         island.build(path)

@@ -388,11 +388,8 @@ def rects(text, layer_name):
 
 
 @pytest.fixture(scope="module")
-def drawn_lef(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("drawn")
-    root = Path(__file__).resolve().parents[1]
-    assert build.main(["--cells", str(root / "cells"), "--out", str(folder), *DRAWN]) == 0
-    return library_lef({name: folder / f"{name}.gds" for name in DRAWN}, TEMPLATE)
+def drawn_lef(library_gds):
+    return library_lef({name: library_gds / f"{name}.gds" for name in DRAWN}, TEMPLATE)
 
 
 @pytest.mark.parametrize("name", DRAWN)
@@ -410,10 +407,10 @@ def test_no_obstruction_covers_a_pin_of_a_drawn_cell(drawn_lef, name, layer_name
                 assert not (overlap[0] > 0 and overlap[1] > 0), (pin, first, second)
 
 
-def test_up_shifter_pins_hold_their_metal2_branches(drawn_lef):
+def test_up_shifter_pins_hold_their_metal2_branches(drawn_lef, canvases):
     macro = block(drawn_lef, "MACRO wevolt_upshift_1", "END wevolt_upshift_1")
     found = rects(macro, "Metal2")
-    canvas = build.draw("wevolt_upshift_1", Path(__file__).resolve().parents[1] / "cells")
+    canvas = canvases["wevolt_upshift_1"]
     size = dimensions(kit_rules())
     for net in ("A", "Y"):
         drawn = [branch_box(branch, size) for branch in canvas.routing.branches if branch.net == net]

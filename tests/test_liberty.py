@@ -15,7 +15,6 @@ from wevolt.library import CELLS
 from wevolt.rules import kit_rules
 
 ROOT = Path(__file__).resolve().parents[1]
-SCHEMATICS = ROOT / "cells"
 LIMITS = ROOT / "signoff" / "wevolt.limits.toml"
 CORNERS = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 UP, TAP, FILL = "wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"
@@ -39,23 +38,16 @@ FIELDS = {
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    assert build.main(["--cells", str(SCHEMATICS), "--out", str(folder), *DRAWN]) == 0
-    return folder
-
-
-@pytest.fixture(scope="module")
-def libraries(drawn, tmp_path_factory):
+def libraries(library_gds, tmp_path_factory):
     out = tmp_path_factory.mktemp("lib")
-    assert main(["--gds", str(drawn), "--out", str(out), "--limits", str(LIMITS), *DRAWN]) == 0
+    assert main(["--gds", str(library_gds), "--out", str(out), "--limits", str(LIMITS), *DRAWN]) == 0
     return {path.name: path.read_text() for path in out.iterdir()}
 
 
 @pytest.fixture
-def gds(drawn, tmp_path):
+def gds(library_gds, tmp_path):
     folder = tmp_path / "gds"
-    shutil.copytree(drawn, folder)
+    shutil.copytree(library_gds, folder)
     return folder
 
 
@@ -282,16 +274,16 @@ def test_related_power_pin_is_a_pg_pin_of_the_cell(name):
 # area
 
 
-def boundary_area(drawn, name):
+def boundary_area(library_gds, name):
     layer, datatype = kit_rules().layer("prBoundary.boundary")
-    cell = next(cell for cell in gdstk.read_gds(str(drawn / f"{name}.gds")).cells if cell.name == name)
+    cell = next(cell for cell in gdstk.read_gds(str(library_gds / f"{name}.gds")).cells if cell.name == name)
     (boundary,) = cell.get_polygons(layer=layer, datatype=datatype)
     return boundary.area()
 
 
 @pytest.mark.parametrize("name", DRAWN)
-def test_area_is_the_outline(drawn, libraries, name):
-    area = boundary_area(drawn, name)
+def test_area_is_the_outline(library_gds, libraries, name):
+    area = boundary_area(library_gds, name)
     sites = area / (SITE_WIDTH * ROW_HEIGHT)
     assert sites == pytest.approx(round(sites)) and round(sites) >= 1
     for corner in CORNERS:
@@ -301,9 +293,9 @@ def test_area_is_the_outline(drawn, libraries, name):
 
 
 @pytest.mark.parametrize("name", sorted(AREAS))
-def test_area_printed(drawn, libraries, name):
+def test_area_printed(library_gds, libraries, name):
     sites, printed = AREAS[name]
-    assert boundary_area(drawn, name) == pytest.approx(sites * SITE_WIDTH * ROW_HEIGHT)
+    assert boundary_area(library_gds, name) == pytest.approx(sites * SITE_WIDTH * ROW_HEIGHT)
     for corner in CORNERS:
         assert attributes(cell_block(library(libraries, corner), name))["area"] == printed
 
@@ -412,16 +404,16 @@ def test_cell_not_drawn_refused(gds, out):
 # command line
 
 
-def test_command_line_reads_the_project_limits(drawn, libraries, tmp_path):
+def test_command_line_reads_the_project_limits(library_gds, libraries, tmp_path):
     out = tmp_path / "lib"
-    result = subprocess.run([sys.executable, "-m", "wevolt.liberty", "--gds", str(drawn), "--out", str(out), *DRAWN],
+    result = subprocess.run([sys.executable, "-m", "wevolt.liberty", "--gds", str(library_gds), "--out", str(out), *DRAWN],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert {path.name: path.read_text() for path in out.iterdir()} == libraries
 
 
-def test_command_line_failure(drawn, out):
-    result = subprocess.run([sys.executable, "-m", "wevolt.liberty", "--gds", str(drawn), "--out", str(out),
+def test_command_line_failure(library_gds, out):
+    result = subprocess.run([sys.executable, "-m", "wevolt.liberty", "--gds", str(library_gds), "--out", str(out),
                              TAP, "wevolt_nosuch_1"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "wevolt.liberty: wevolt_nosuch_1 is not a wevolt cell" in result.stderr

@@ -7,8 +7,8 @@ import gdstk
 import pytest
 
 from wevolt import build
-from wevolt.router import (Branch, Channel, Pin, RouteError, Routing, Trunk, bridge_box, dimensions, net_shapes,
-                           port_extent, read_channel, route, shared_conflict)
+from wevolt.router import (Branch, Channel, NetError, Pin, RouteError, Routing, Trunk, bridge_box, dimensions,
+                           net_shapes, port_extent, read_channel, route, shared_conflict)
 from wevolt.rules import kit_rules
 from wevolt.schematic import read
 from wevolt.template import TEMPLATE
@@ -149,6 +149,21 @@ def test_channel_overflow(rules):
 def test_garbled_input(rules, pins, route_channel, ports, message):
     with pytest.raises(RouteError, match=message):
         route(pins, route_channel, rules, ports)
+
+
+@pytest.mark.parametrize("pins, ports", [([bottom("a", 1.0)], ()), ([bottom("a", 1.0), top("a", 1.0)], ("b",))],
+                         ids=["single pin", "port with no pin"])
+def test_net_list_that_no_placement_routes_is_a_net_error(rules, pins, ports):
+    with pytest.raises(NetError):
+        route(pins, channel(), rules, ports)
+
+
+def test_overflow_is_no_net_error(rules):
+    pins = [bottom(net, 1.0 + 0.6 * index) for index, net in enumerate("abcdefg")]
+    pins += [top(net, 11.0 - 0.6 * index) for index, net in enumerate("abcdefg")]
+    with pytest.raises(RouteError) as raised:
+        route(pins, channel(), rules)
+    assert not isinstance(raised.value, NetError)
 
 
 def test_port_net_with_one_pin_covers_two_routing_tracks(rules):

@@ -41,8 +41,8 @@ def r():
 
 
 @pytest.fixture(scope="module")
-def cells():
-    return {name: structure.from_gdstk(build.draw(name, CELLS).cell) for name in DRAWN}
+def cells(canvases):
+    return {name: structure.from_gdstk(canvases[name].cell) for name in DRAWN}
 
 
 @pytest.fixture(scope="module")
@@ -105,10 +105,9 @@ def test_from_gdstk_reads_every_layer_and_the_boundary(cells):
     assert cells[FILL].um(cells[FILL].box.width()) == pytest.approx(TEMPLATE.site_width)
 
 
-def test_read_cell_matches_from_gdstk(tmp_path, up):
-    canvas = build.draw(UP, CELLS)
+def test_read_cell_matches_from_gdstk(tmp_path, up, canvases):
     path = tmp_path / f"{UP}.gds"
-    build.write(canvas, path)
+    build.write(canvases[UP], path)
     read = structure.read_cell(path, UP)
     assert read.box == up.box
     for name in structure.LAYERS:

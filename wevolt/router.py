@@ -15,6 +15,10 @@ class RouteError(Exception):
     pass
 
 
+class NetError(RouteError):
+    """A net list that no placement can route: a port with no pin, or a net with a single pin."""
+
+
 @dataclass(frozen=True)
 class Pin:
     net: str
@@ -308,10 +312,10 @@ def group_nets(pins, ports):
         nets.setdefault(pin.net, []).append(pin)
     missing = sorted(ports - set(nets))
     if missing:
-        raise RouteError(f"port net {', '.join(missing)} has no pin")
+        raise NetError(f"port net {', '.join(missing)} has no pin")
     for net, net_pins in nets.items():
         if len(net_pins) < 2 and net not in ports:
-            raise RouteError(f"net {net} has a single pin and is not a port")
+            raise NetError(f"net {net} has a single pin and is not a port")
     return {net: tuple(nets[net]) for net in sorted(nets)}
 
 

@@ -64,6 +64,8 @@ def build(schematic_path, rules=None):
                     continue
                 try:
                     _, _, routing = _routing(_devices(Sketch(schematic.name, r), spots), floorplan, width, r)
+                except router.NetError as error:
+                    raise CellError(f"{schematic.name}: the channel cannot route its nets: {error}") from None
                 except router.RouteError as error:
                     last = error
                     continue

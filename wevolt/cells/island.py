@@ -5,7 +5,7 @@ from ..devices import metal_reach, ring, snap
 from ..rules import kit_rules
 from ..schematic import read
 from ..template import TEMPLATE
-from .frame import (CellError, Sketch, Slot, band, check_slots, draw_row, inner_ptap, nmos_side_column, open_cell,
+from .frame import (CellError, Sketch, Slot, check_slots, draw_row, inner_ptap, nmos_side_column, open_cell,
                     pmos_implant, port_trunk, rail_sources, row_length, sites_for, thick_oxide, vdd_well, vss_strap)
 
 SUPPLIES = ("VDD", "VDDH", "VSS")
@@ -99,6 +99,8 @@ def build(schematic_path, rules=None):
             plan = _plan(schematic, floorplan, r, snap(pmos_step * r.grid), nmos_shift)
             try:
                 _routing(_devices(Sketch(schematic.name, r), schematic, plan, r), plan, r)
+            except router.NetError as error:
+                raise CellError(f"{schematic.name}: the channel cannot route its nets: {error}") from None
             except router.RouteError as error:
                 last = error
                 continue

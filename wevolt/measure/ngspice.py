@@ -19,20 +19,42 @@ class SimulationError(Exception):
     pass
 
 
+BENCH_NODES = ("in", "out", "low", "high", "vss")
+SUPPLY_NODES = {"vdd": "low", "vddh": "high"}
+
+
 @dataclass(frozen=True)
 class Part:
-    """A cell as the benches see it, with its ports on the bench nodes in, out, low, high and vss."""
+    """A cell as the benches see it, with its ports on the bench nodes in, out, low, high and vss, and any
+    further port tied to one of them. Each supply is a bench source, so an input may swing to VDDH on a cell
+    that has no VDDH port. The sequence bench also reports the output of an isolating cell."""
 
     cell: str
     pins: dict
     storage: tuple = ()
     struck: tuple = ()
     output_supply: str = "vddh"
+    input_supply: str = "vdd"
+    tied: dict = field(default_factory=dict)
+    isolating: bool = False
+
+    def __post_init__(self):
+        for supply in (self.output_supply, self.input_supply):
+            if supply not in SUPPLY_NODES:
+                raise SimulationError(f"{self.cell}: a supply is vdd or vddh, not {supply!r}")
+        for port, node in self.tied.items():
+            if node not in BENCH_NODES:
+                raise SimulationError(f"{self.cell} ties {port} to {node!r}, which is no bench node")
 
     @property
     def supply_node(self):
         """The bench node of the output's own supply."""
-        return "high" if self.output_supply == "vddh" else "low"
+        return SUPPLY_NODES[self.output_supply]
+
+    @property
+    def input_node(self):
+        """The bench node of the input's own supply."""
+        return SUPPLY_NODES[self.input_supply]
 
     @property
     def nodes(self):
@@ -45,6 +67,10 @@ PARTS = {
                              ("x", "xb"), ("x", "xb", "out", "a_n", "a_b")),
     "wevolt_upshift_2": Part("wevolt_upshift_2", {"in": "A", "out": "Y", "low": "VDD", "high": "VDDH", "vss": "VSS"},
                              ("x", "xb"), ("x", "xb", "out", "a_n", "a_b")),
+    "wevolt_downshift_1": Part("wevolt_downshift_1", {"in": "A", "out": "Y", "low": "VDD", "vss": "VSS"},
+                               output_supply="vdd", input_supply="vddh"),
+    "wevolt_clamp_1": Part("wevolt_clamp_1", {"in": "A", "out": "Y", "low": "VDD", "high": "VDDH", "vss": "VSS"},
+                           input_supply="vddh", tied={"ISO": "high"}, isolating=True),
     "sg13g2_LevelUp": Part("sg13g2_LevelUp", {"in": "i", "out": "o", "low": "vdd", "high": "iovdd", "vss": "vss"},
                            ("net4", "net3"), ("net4", "net3", "out", "net2")),
     "sg13g2_buf_1": Part("sg13g2_buf_1", {"in": "A", "out": "X", "low": "VDD", "vss": "VSS"}, output_supply="vdd"),
@@ -82,11 +108,13 @@ def wrapper(netlist, cell):
     known = part(cell)
     ports = subcircuit_ports(netlist, cell)
     by_port = {port.lower(): node for node, port in known.pins.items()}
-    missing = [port for port in known.pins.values() if port.lower() not in [one.lower() for one in ports]]
-    unknown = [port for port in ports if port.lower() not in by_port]
-    if missing or unknown:
-        raise SimulationError(f"{netlist}: the ports of {cell} are {' '.join(ports)}, "
-                              f"but the benches place it on {' '.join(known.pins.values())}")
+    by_port |= {port.lower(): node for port, node in known.tied.items()}
+    placed = [*known.pins.values(), *known.tied]
+    if missing := [port for port in placed if port.lower() not in [one.lower() for one in ports]]:
+        raise SimulationError(f"{netlist}: {cell} has no port {' '.join(missing)}, which the benches place; "
+                              f"its ports are {' '.join(ports)}")
+    if unknown := [port for port in ports if port.lower() not in by_port]:
+        raise SimulationError(f"{netlist}: {' '.join(unknown)} of {cell} is neither on a bench node nor tied to one")
     nodes = " ".join(by_port[port.lower()] for port in ports)
     return f".subckt dut in out low high vss\nxcell {nodes} {cell}\n.ends dut\n"
 

@@ -11,11 +11,16 @@ SETTLING_PERIODS = 16
 JUDGED_PERIODS = 4
 
 
+def stimulus(cell, period):
+    """The parameters of the square wave, which swings to the input's own supply."""
+    return f".param tperiod={period:.6e} tedge={EDGE:.3e} in_high={part(cell).input_supply}"
+
+
 def swing_deck(fixture, cell, frequency_mhz):
     period = 1e-6 / frequency_mhz
     supply = part(cell).supply_node
     stop = (SETTLING_PERIODS + JUDGED_PERIODS) * period
-    lines = [f".param tperiod={period:.6e} tedge={EDGE:.3e}", fixture,
+    lines = [stimulus(cell, period), fixture,
              f".tran {period / 200:.4e} {stop:.6e} 0 {period / 50:.4e}",
              f".meas tran supply avg v({supply}) from=0 to={stop:.6e}"]
     for k in range(SETTLING_PERIODS, SETTLING_PERIODS + JUDGED_PERIODS):
@@ -48,11 +53,11 @@ def toggle_rate(setup, fixture, cell):
 
 
 def input_capacitance(setup, fixture, cell):
-    """The charge that the input source gives over one rising edge and its settling, over VDD."""
+    """The charge that the input source gives over one rising edge and its settling, over the input's swing."""
     period = 4e-9
-    body = "\n".join([f".param tperiod={period:.3e} tedge={EDGE:.3e}", fixture, f".tran 1p {period / 2:.3e} 0 5p",
+    body = "\n".join([stimulus(cell, period), fixture, f".tran 1p {period / 2:.3e} 0 5p",
                       f".meas tran charge integ i(vin) from=0 to={period / 2:.3e}",
-                      ".meas tran level avg v(low) from=0 to=1n"])
+                      f".meas tran level avg v({part(cell).input_node}) from=0 to=1n"])
     values = setup.run(f"input_{figure_name(cell)}", cell, body, ["charge", "level"])
     return -values["charge"] / values["level"] * 1e15
 

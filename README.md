@@ -2,15 +2,22 @@
 
 Wevolt is a library of radiation-hardened cells for IHP SG13G2 that cross between the 1.2 V core supply (VDD) and the 3.3 V slow-control and bias supply (VDDH). The Python package `wevolt` draws every cell with gdstk from its own device primitives and channel router on the library's row template, and writes the LEF, Liberty and Verilog views. The schematics in `cells/` are kept as source, and the generators read their devices and nets.
 
-## Cells drawn so far
+## Cells
+
+Every cell of the first release is drawn. `doc/cells.rst` gives each cell's ports, circuit, size and area.
 
 | cell | function | supplies |
 | --- | --- | --- |
-| `wevolt_upshift_1` | Y = A, A at VDD, Y at VDDH | VDD, VDDH, VSS |
+| `wevolt_upshift_1`, `wevolt_upshift_2` | Y = A, A at VDD, Y at VDDH, the second with twice the output drive | VDD, VDDH, VSS |
+| `wevolt_downshift_1` | Y = A, A at VDDH, Y at VDD | VDD, VSS |
+| `wevolt_clamp_1` | Y = A & !ISO, all at VDDH, held low while ISO is asserted even with VDD off | VDDH, VSS |
+| `wevolt_inv_1`, `wevolt_inv_2` | Y = !A | VDD, VSS |
+| `wevolt_buf_1`, `wevolt_buf_2` | X = A | VDD, VSS |
+| `wevolt_tiehi`, `wevolt_tielo` | L_HI = 1, L_LO = 0 | VDD, VSS |
 | `wevolt_tap` | ties both wells, row end cap | VDD, VSS |
-| `wevolt_fill_1` | fill of one site | VDD, VSS |
+| `wevolt_fill_1`, `wevolt_fill_2`, `wevolt_fill_4` | fill of one, two and four sites | VDD, VSS |
 
-The other cells of the first release are listed in `signoff/wevolt.toml` and stand in `signoff/pending` until they are drawn.
+The Liberty files carry each cell's function, pins and area, and the timing tables come with the characterisation runs, which stand in `signoff/pending` until they are built.
 
 ## Install
 
@@ -40,4 +47,4 @@ The project needs the IHP SG13G2 kit, GNU make, OpenROAD, Icarus Verilog, and th
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `benches/` | the SPICE fixtures of the toggle, critical-charge, margin, write and sequence benches, and the storage node spacing script, all run by the sign-off as its `[[bench]]` entries, and `variants.py`, which runs the up-shifter's benches on schematic variants with the drawn cell's wiring |
 | `tests/` | package tests, with project inputs in `tests/cases/`, fault patches in `tests/faults/`, and the OpenROAD pin access script `tests/pin_access.tcl` |
-| `doc/` | the row template, the up-shifter, the benches and the table of design review findings |
+| `doc/` | the row template, the cells, the up-shifters, the benches and the table of design review findings |
