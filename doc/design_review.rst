@@ -26,6 +26,12 @@ reviewer's findings, row 47 came from the pin access test and rows 58 to 60 from
 up-shifter and the clamp's fault. The figures after each fix in rows 49, 50, 54 and 56 come from the same
 decks run again on the extraction of commit 382a7cf.
 
+The changes from commit 40e8de1 to commit 5091f16, which answer that review and add the second up-shifter, the
+landing rule of row 52, the island rule of row 51 and the benches' down-shifter and clamp cases, were read by a
+fifth reviewer with no part in them. The reviewer ran ngspice on the extracted cells with decks of its own,
+the project's bench commands on older schematics, the kit's DRC deck on a planted layout and the pin access
+test. Rows 61 to 65 hold that reviewer's findings. The clamp of row 61 was not read by that reviewer.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 9 30 27
@@ -425,8 +431,8 @@ decks run again on the extraction of commit 382a7cf.
      - The clamp's input inverter was not gated by ISO. With VDD off, ISO asserted and A swept from 0 to
        VDDH, Y stayed under 1 uV, but VDDH drew up to 62, 33 and 66 uA at tt, ss and sf.
      - moderate
-     - The input stage is a NOR2 of A and ISO, with MP3 in series from VDDH and MN3 in parallel. The same
-       sweep, run again on the extraction of commit 382a7cf, gives at most 0.26 pA, 82 pA and 0.35 nA.
+     - The input stage became a NOR2 of A and ISO at commit 382a7cf, and the same sweep on its extraction gave
+       at most 0.26 pA, 82 pA and 0.35 nA. Row 61 replaced it by a NAND2 of A and ISO_N.
      - Sign-off logic on ``wevolt_clamp_1`` at tt, ss and sf, and the fault ``clamp_iso_inverted``. The
        sweep is a deck outside the project.
    * - 50
@@ -450,17 +456,17 @@ decks run again on the extraction of commit 382a7cf.
        port had another branch on a track. None of the 1067 placements that route in the down-shifter's nine
        sites met it, and the generator took the first one without a word.
      - minor
-     - A port needs one landable branch. The down-shifter now meets the rule at nine sites. A cell with no
-       landable placement is still drawn at its least width, and the pin access test judges it.
+     - A port needs one landable branch. The down-shifter, 13 sites wide since row 54, meets the rule. A
+       cell with no landable placement is still drawn at its least width, and the pin access test judges it.
      - ``tests/test_gate.py`` on every cell on VDD and on ports with one and with no landable branch, in
        both orders.
    * - 53
-     - The clamp's MP0 and MP2 are 0.45 um long because their sources are signals, and a gate contact over
-       the gate of a 0.40 um device comes closer than a branch pitch to its columns. This costs about 7 % of
-       the rise delay of Y.
+     - The clamp's MP2 is 0.45 um long because its source is a signal, and a gate contact over the gate of
+       a 0.40 um device comes closer than a branch pitch to its columns. This costs about 7 % of the rise
+       delay of Y.
      - minor
-     - No change. A two-gate stack on one Activ would need no branch for A_S and Y_S, and the device
-       primitives draw no stack yet. ``doc/cells.rst`` gives the reason.
+     - No change. A two-gate stack on one Activ would need no branch for Y_S, and the device primitives
+       draw no stack yet. ``doc/cells.rst`` gives the reason.
      - Sign-off lvs on ``wevolt_clamp_1``.
    * - 54
      - The down-shifter's output fell about four times slower than it rose, 305 against 77 ps at tt and 509
@@ -514,6 +520,49 @@ decks run again on the extraction of commit 382a7cf.
        single-finger device carries its gate pad over its only source column. A clamp 14.4 um wide with one
        more single-finger NMOS found no free column within 2 LU.d and was refused.
      - minor
-     - No change. The refusal names the contact it cannot reach. The planted fault ``clamp_iso_inverted``
-       draws its added NMOS in two fingers, whose second source column is free.
+     - No change. The refusal names the contact it cannot reach. The clamp of row 61, 14.4 um wide, draws
+       its ISO inverter's NMOS MN4 in two fingers, whose second source column is free for the strap.
      - ``tests/test_island.py`` on a strap out of reach.
+   * - 61
+     - The clamp of commit 5091f16 glitched when ISO was released with A low. MP1 turned on at once while
+       A_N rose only later through MP3 and MP0, so Y rose to 1.14, 1.12 and 1.29 V at tt, ss and sf with a
+       20 ps ISO edge into 10 fF. With ISO released over 500 ns, Y stayed above 10 % of VDDH for 27 to 39 ns,
+       and a ``wevolt_downshift_1`` driven from Y gave a full pulse of 3.9 to 11.4 ns.
+     - serious
+     - An inverter makes ISO_N, and the first stage is a NAND2 of A and ISO_N, so that A_N is held high while
+       ISO is asserted and needs no change when ISO is released with A low. The same decks on the extraction
+       of the commit that brings this row give a peak of Y of 12 mV at most and no crossing of 0.33 V, and
+       the sweep of row 49 gives at most 0.40 pA, 50 pA and 0.23 nA.
+     - The own sign-off row ``clamp_1_release``. Sign-off logic and the fault ``clamp_iso_inverted``, which
+       now swaps ISO and ISO_N at both stages.
+   * - 62
+     - The clamp's sequence cases held A only at 0 or VDDH, so the clamp of commit 40e8de1, which drew 33
+       to 66 uA with ISO asserted and A at a middle level, passed the rows ``clamp_1_off`` and
+       ``clamp_1_off_current``.
+     - moderate
+     - A sequence case holds A at half of VDDH with ISO asserted and VDD off.
+     - ``tests/test_benches.py`` on the schematic of the clamp of commit 40e8de1, which must read above
+       100 nA.
+   * - 63
+     - A VDDH island bridged to the VDD well holds thin-oxide PMOS, so the island rule of row 51 takes it for
+       a VDD well and no island check judges it. A bridge planted between the wells of ``wevolt_upshift_1``
+       gave no problem from ``structure.ring_problems``, and the match behind ``signoff extract`` still
+       matched. The kit's deck flagged it under NW.c, NW.f, pSD.c and NW.a.
+     - minor
+     - No change. Finding islands by their connection to the VDDH track would need the layout's
+       connectivity, which the structure checks do not read.
+     - The strict expected failure ``test_island_bridged_to_the_vdd_well_reported`` in
+       ``tests/test_structure.py``. Sign-off drc on every cell.
+   * - 64
+     - ``clamp_1_y_v`` was read at the end of the ramp and after the hold, while its row names the highest
+       output, so a peak during the ramp was missed.
+     - minor
+     - The bench takes the highest Y over the ramp window and the hold.
+     - ``tests/test_benches.py`` on the clamp cases.
+   * - 65
+     - ``doc/cells.rst`` gave MP0 of the down-shifter as four times MN0, against 4.75 times in the
+       schematic, row 52 gave the down-shifter nine sites, against 13, and the sizes of ``doc/cells.rst`` were
+       a draft.
+     - minor
+     - The texts are corrected.
+     - Reading.

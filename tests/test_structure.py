@@ -514,6 +514,15 @@ def test_thin_gate_makes_a_thick_gate_well_a_vdd_well(cells):
     assert structure.islands(planted).is_empty()
 
 
+@pytest.mark.xfail(strict=True, reason="an island bridged to the VDD well holds thin-oxide PMOS, so it is taken for a "
+                                       "VDD well and no island check judges it; the kit's deck flags such a bridge "
+                                       "under NW.c, NW.f, pSD.c and NW.a")
+def test_island_bridged_to_the_vdd_well_reported(up):
+    bridge = db.Region(dbox(up, 3.5, 6.6, 5.4, 7.2))
+    bridged = with_layer(up, "NWell.drawing", up["NWell.drawing"] + bridge)
+    assert structure.ring_problems(bridged, gates_of(UP)) != []
+
+
 def well_problems(shapes, rules):
     """NWell outside the VDDH islands that is narrower than NW.a or holds no ntap1 tie."""
     limit = rules("NW.a")

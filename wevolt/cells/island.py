@@ -49,13 +49,14 @@ UPSHIFT = Floorplan(
 )
 
 # The last NMOS starts with its drain, so that the row ends on a source column under the VDDH stack.
-# MP0 and MP2 have the series nodes A_S and Y_S as sources, so their gates are contacted over the gate itself.
+# MN0 and MP2 have the series nodes N_S and Y_S as sources, so their gates are contacted over the gate
+# itself. MN4 has two fingers, whose second source column is free for a strap to the inner ptap1 segment.
 CLAMP = Floorplan(
     "a clamp", ("A", "ISO", "Y"),
     nmos_lv=(),
-    nmos_hv=(Slot("MN0"), Slot("MN1"), Slot("MN3"), Slot("MN2", "drain")),
+    nmos_hv=(Slot("MN0", gate_column="gate"), Slot("MN3"), Slot("MN1"), Slot("MN4"), Slot("MN2", "drain")),
     pmos_lv=(),
-    pmos_hv=(Slot("MP3"), Slot("MP0", gate_column="gate"), Slot("MP1"), Slot("MP2", gate_column="gate")),
+    pmos_hv=(Slot("MP0"), Slot("MP3"), Slot("MP4"), Slot("MP1"), Slot("MP2", gate_column="gate")),
 )
 
 FLOORPLANS = {"wevolt_upshift_1": UPSHIFT, "wevolt_upshift_2": UPSHIFT, "wevolt_clamp_1": CLAMP}
