@@ -4,20 +4,21 @@ Benches
 The library's own benches measure what the kit's checks do not. They find how fast an up-shifter toggles,
 how much charge it takes to upset it, how much margin its pull-down has at the worst supply ratio, how low VDD may fall
 before the input can no longer write it, what it draws from VDDH while VDD is off, and how far apart the
-diffusions of its two storage nodes lie. They also find how fast the down-shifter toggles, and how high the
-clamp's output rises and what the clamp draws from VDDH while VDD is off. Each is a ``[[bench]]``
-entry of ``signoff/wevolt.toml`` that the sign-off runs at the corners of the rows that name its figures, on
-the netlist that the sign-off extracts from the drawn cell. Every run uses one ngspice thread and a folder
-of its own.
+diffusions of its two storage nodes lie. They also find how fast the down-shifter toggles, how high the
+clamp's output rises and what the clamp draws from VDDH while VDD is off, and how high Y rises when ISO is
+released with A low. Each is a ``[[bench]]`` entry of ``signoff/wevolt.toml`` that the sign-off runs at the
+corners of the rows that name its figures, on the netlist that the sign-off extracts from the drawn cell. Every
+run uses one ngspice thread and a folder of its own.
 
 The simulating benches are Python commands in ``wevolt/measure/`` around SPICE fixtures in ``benches/``. A
 fixture holds the supplies, the input source and the load, and places the cell as ``Xdut in out low high 0
 dut``. The command writes a ``dut`` subcircuit that puts the cell's ports on these nodes, adds the stimulus
 and the measures, and reads the figures that ngspice prints. A port that has no node of its own is tied to one,
-as the clamp's ISO is tied to ``high``. A supply that the cell has no port for is still the fixture's source,
-so the down-shifter's input swings to ``high`` although the cell has no VDDH. Any ngspice error line, a missing
-or repeated figure, a measure that found nothing where one is needed, a netlist without the cell, or a port that
-is neither placed nor tied fails the bench.
+as the clamp's ISO is tied to ``high``. The release bench drives ISO instead, from a further ``dut`` port
+``iso``, and its fixture places the cell as ``Xdut in out low high 0 iso dut``. A supply that the cell has no
+port for is still the fixture's source, so the down-shifter's input swings to ``high`` although the cell has no
+VDDH. Any ngspice error line, a missing or repeated figure, a measure that found nothing where one is needed, a
+netlist without the cell, or a port that is neither placed nor tied fails the bench.
 
 .. list-table::
    :header-rows: 1
@@ -60,13 +61,21 @@ is neither placed nor tied fails the bench.
    * - sequence
      - ``benches/sequence.sp``, ``wevolt.measure.sequence``
      - Three cases for an up-shifter: VDD and the input fall together after the input was high, the same after
-       it was low, and VDDH rises while VDD stays off. The clamp has ISO tied to VDDH, and so asserted, in four
-       cases. VDD falls while A stays at VDDH, and while A stays at 0 V, and VDDH rises while VDD stays off,
+       it was low, and VDDH rises while VDD stays off. The clamp has ISO tied to VDDH, and so asserted, in five
+       cases. VDD falls while A stays at VDDH, at half of VDDH and at 0 V, and VDDH rises while VDD stays off,
        with A rising with it and with A at 0 V. The supplies step over 10 us, the cell settles for 1 us, and the
        second levels are then held for 1 s, starting from the node levels that the ramp ended at. Each case
        runs at the corner's temperature and at 125 C.
      - ``CELL_vddh_na``, the greatest VDDH current at the end of a ramp or a hold, over every case and
-       temperature. For the clamp also ``clamp_1_y_v``, the highest Y at the same instants.
+       temperature. For the clamp also ``clamp_1_y_v``, the highest Y over the ramp, its settling and the
+       hold.
+   * - release
+     - ``benches/release.sp``, ``wevolt.measure.release``
+     - VDD and VDDH are at the corner's levels and A is at 0 V. ISO is asserted at VDDH and falls to 0 V,
+       over 20 ps in one case and over 500 ns in the other, and the cell then settles for 200 ns. Y carries
+       10 fF. The run is at the corner's temperature.
+     - ``clamp_1_release_y_v``, the highest Y from the start of the edge to the end of the settling, the
+       higher of the two cases. A ``worst:`` line names that case.
    * - spacing
      - ``benches/spacing.py``
      - The layout's own connectivity names the Activ of X and XB, and KLayout measures the least distance
@@ -99,6 +108,10 @@ through the ramp, the implicit integration damps the latch's own unstable mode, 
 VDDH alone stays balanced between its states and draws about 100 uA, which no real cell does, since the latch
 resolves within nanoseconds. ``tests/test_benches.py`` shows both sides of this on a latch without wiring
 capacitance.
+
+The release bench takes time steps of at most 5 ps with the 20 ps edge and 100 ps with the 500 ns edge.
+With steps of 20 ps and 10 ns, the highest Y of the clamp of commit 5091f16 in
+``tests/cases/benches/clamp.spice`` reads 0.5 % and 18 % low at tt, 25 C.
 
 A mismatch sample draws its parameters once, from ``.option seed=N`` in the model header that the sign-off
 writes for the sample.
@@ -150,6 +163,19 @@ Second routes
    * - clamp output and VDDH current
      - A divider of 9 kohm from VDDH to Y and 1 kohm from Y to VSS in the clamp's place gives Y at a tenth of
        VDDH and draws VDDH over 10 kohm.
+     - within 0.1 %
+   * - highest clamp output over a ramp or a release
+     - In the clamp's place, a behavioural Y of 4 P s (1 - s) peaks at P halfway through the ramp or the edge
+       and is 0 V at both ends. Here s is VDD's share of 1.2 V in the sequence bench and ISO's share of VDDH in the
+       release bench. P is 1.001 times the row's limit in one run and the limit over 1.001 in the other.
+     - within 0.1 %, and on the side of the limit that P is on
+   * - VDDH current with A at half of VDDH
+     - A behavioural VDDH current of the same form in A's share of VDDH, which reaches its peak only in the
+       case with A at half of VDDH, at 1.001 times the row's limit and at the limit over 1.001.
+     - within 0.1 %, and on the side of the limit that the peak is on
+   * - release stimulus
+     - ISO measured in the release deck falls from VDDH to 0 V with its 90 % to 10 % time at 0.8 times the
+       edge, while A stays at 0 V.
      - within 0.1 %
    * - least VDD that writes
      - VDD and the held input rise together from 0.6 V over 20 us with the latch preset the other way, in

@@ -637,3 +637,72 @@ swing deck of ``wevolt/measure/toggle.py`` passes "loads 1.2 times" at 700 MHz a
 at 760 MHz and fails it at 780 MHz into 10 fF. Every other toggle figure of the table passed at 0.6, 0.75,
 0.85, 0.92 and 0.97 times its value in the same fixed-rate runs. As in the first cell's study, the figures
 serve to compare the variants with each other.
+
+The sign-off run of commit 5091f16, made by ``.ci/run`` on a clean clone, gave these figures for the drawn
+``wevolt_upshift_2`` on the netlist that the sign-off extracts, beside those of ``wevolt_upshift_1`` in the
+same run. Every row of the specification that names ``wevolt_upshift_2`` passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 20 20
+
+   * - Figure
+     - Corner
+     - ``wevolt_upshift_2``
+     - ``wevolt_upshift_1``
+   * - highest toggle rate into 10 fF (MHz)
+     - tt / ss
+     - 903 / 477.5
+     - 892 / 480
+   * - delay rise / fall at 1.08 V, 3.60 V, 125 C (ns)
+     - sf
+     - 1.00 / 1.15
+     - 1.06 / 1.18
+   * - slower edge at 1.08 V, 3.60 V, -40 and 125 C (ns)
+     - tt / ss / sf
+     - 0.98 / 1.26 / 1.15
+     - 1.00 / 1.28 / 1.18
+   * - slower edge, worst of 30 mismatch samples at each of -40 and 125 C (ns)
+     - sf
+     - 1.19
+     - 1.22
+   * - least VDD that writes at -40, 27 and 125 C (V)
+     - sf
+     - 0.93 / 0.92 / 0.89
+     - 0.92 / 0.92 / 0.89
+   * - critical charge of X (fC)
+     - tt / ss / sf
+     - 135.8 / 99.6 / 143.3
+     - 97.6 / 73.0 / 103.7
+   * - critical charge of XB (fC)
+     - tt / ss / sf
+     - above 1000 / 619.4 / 136.7
+     - above 1000 / 563.6 / 103.7
+   * - critical charge of Y into 10 fF (fC)
+     - tt / ss / sf
+     - 203.5 / 133.1 / 223.7
+     - 118.6 / 80.2 / 129.5
+   * - critical charge of A_N (fC)
+     - tt / ss / sf
+     - above 1000 / above 1000 / 388.9
+     - above 1000 / above 1000 / 469.8
+   * - critical charge of A_B (fC)
+     - tt / ss / sf
+     - above 1000 at each
+     - above 1000 at each
+   * - VDDH current with VDD off, worst case held 1 s (nA)
+     - tt / ss / sf
+     - 0.73 / 0.38 / 0.90
+     - 0.45 / 0.26 / 0.49
+   * - input capacitance (fF)
+     - tt
+     - 37.5
+     - 30.4
+   * - least distance between the Activ of X and XB (um)
+     -
+     - 4.22
+     - 3.02
+
+The search weakness described above does not touch the toggle figures of ``wevolt_upshift_2``. The swing deck
+of ``wevolt/measure/toggle.py``, run at fixed rates on the cell's extraction with the sign-off's model headers,
+passes it at 0.6, 0.75, 0.85, 0.92 and 0.97 times each figure at its corner.

@@ -1,16 +1,18 @@
 import math
+import tomllib
 from pathlib import Path
 
 import numpy
 import pytest
 
-from wevolt.measure import margin, qcrit, sequence, toggle, write
+from wevolt.measure import margin, qcrit, release, sequence, toggle, write
 from wevolt.measure.ngspice import Part, Setup, SimulationError, bench, kit_header, probe, read_values, wrapper
 from wevolt.measure.search import Found, SearchError, highest_passing, lowest_passing, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
+SIGNOFF = ROOT / "signoff"
 CELL = "wevolt_upshift_1"
 VDD = 1.2
 VDDH = 3.3
@@ -26,9 +28,14 @@ KEEPER = CASES / "keeper.spice"
 HELD = CASES / "held.spice"
 # cells/wevolt_downshift_1.cdl and cells/wevolt_clamp_1.cdl of commit 382a7cf, rewritten in the same way. The
 # down-shifter's MP0 is split into its four fingers, as the extraction gives it. As one device with ng=4 it stops
-# the swing deck with "Timestep too small" at an input edge at 50 and 100 MHz.
+# the swing deck with "Timestep too small" at an input edge at 50 and 100 MHz. The clamp is unchanged at 5091f16.
+# It pulls A_N low while isolated, so Y rises until A_N follows when ISO is released with A low.
 DOWNSHIFTER = CASES / "downshift.spice"
 CLAMP = CASES / "clamp.spice"
+# the clamp of commit 40e8de1, whose input inverter ISO does not gate
+UNGATED = CASES / "ungated.spice"
+# the clamp of commit c68a626, whose ISO inverter and NAND first stage hold A_N high while isolated
+NAND_CLAMP = CASES / "nand_clamp.spice"
 # the clamp's ports with Y a tenth of VDDH through 10 kohm, and 10 fF on the input of a cell of each input supply
 DIVIDER = CASES / "divider.spice"
 INPUT = CASES / "input.spice"
@@ -38,6 +45,10 @@ UNSETTLED = CASES / "unsettled.spice"
 UNSETTLED_FAILS_MHZ = 720.0
 
 PORTS = "A Y VDD VDDH VSS"
+CLAMP_PORTS = "A ISO Y VDD VDDH VSS"
+
+# one step of a printed figure's fourth digit past a limit
+JUST = 1.001
 
 
 def kit_setup(folder, netlist=SHIFTER):
@@ -49,6 +60,14 @@ def netlist(folder, text, name="cell.spice"):
     path = folder / name
     path.write_text(text)
     return path
+
+
+def row_max(name):
+    """The max of a [[spec]] row of the sign-off's configuration or of its locked limits."""
+    rows = [row for path in ("wevolt.toml", "wevolt.limits.toml")
+            for row in tomllib.loads((SIGNOFF / path).read_text()).get("spec", []) if row["name"] == name]
+    assert len(rows) == 1, f"{len(rows)} rows are named {name}"
+    return rows[0]["max"]
 
 
 def crossing(time, voltage, level, rising):
@@ -230,6 +249,20 @@ def test_tied_port_placed_on_its_bench_node(tmp_path):
     assert "xcell vss out high in high low wevolt_clamp_1\n" in wrapper(path, "wevolt_clamp_1")
 
 
+def test_driven_port_placed_on_a_dut_port_of_its_own(tmp_path):
+    path = netlist(tmp_path, ".subckt wevolt_clamp_1 VSS Y ISO A VDDH VDD\nRy Y VSS 1k\n.ends\n")
+    text = wrapper(path, "wevolt_clamp_1", ("ISO",))
+    assert text.startswith(".subckt dut in out low high vss iso\n")
+    assert "xcell vss out iso in high low wevolt_clamp_1\n" in text
+
+
+@pytest.mark.parametrize("cell, port", [("wevolt_clamp_1", "A"), ("wevolt_clamp_1", "EN"), (CELL, "ISO")])
+def test_driving_a_port_that_is_not_tied_refused(tmp_path, cell, port):
+    path = netlist(tmp_path, f".subckt {cell} A ISO Y VDD VDDH VSS\nRy Y VSS 1k\n.ends\n")
+    with pytest.raises(SimulationError, match=f"{cell} has no tied port {port}"):
+        wrapper(path, cell, (port,))
+
+
 def test_supply_without_a_port_is_the_bench_source(tmp_path):
     path = netlist(tmp_path, ".subckt wevolt_downshift_1 A Y VDD VSS\nRy Y VSS 1k\n.ends\n")
     assert "xcell in out low vss wevolt_downshift_1\n" in wrapper(path, "wevolt_downshift_1")
@@ -251,6 +284,7 @@ def test_port_neither_placed_nor_tied_refused(tmp_path, cell, ports, message):
     ({"tied": {"ISO": "vddh"}}, "ties ISO to 'vddh', which is no bench node"),
     ({"input_supply": "high"}, "a supply is vdd or vddh, not 'high'"),
     ({"output_supply": "VDDH"}, "a supply is vdd or vddh, not 'VDDH'"),
+    ({"tied": {"ISO": "high"}, "isolation": "EN"}, "isolates with EN, which is not a tied port"),
 ])
 def test_part_with_an_unknown_node_or_supply_refused(settings, message):
     with pytest.raises(SimulationError, match=message):
@@ -598,15 +632,54 @@ class Recorded:
 
 @pytest.mark.parametrize("ramp, hold", [((-2e-9, 0.2), (-1e-9, 0.1)), ((-1e-9, 0.1), (-2e-9, 0.2))])
 def test_held_state_takes_the_greater_of_ramp_and_hold_in_either_order(ramp, hold):
-    recorded = Recorded({"current": ramp[0], "level_out": ramp[1]}, {"current": hold[0], "output": hold[1]})
+    recorded = Recorded({"current": ramp[0], "output": ramp[1], "level_out": 0.0},
+                        {"current": hold[0], "output": hold[1]})
     held = sequence.held_state(recorded, "", CLAMP_CELL, "vdd_off_after_high")
     assert held.current == pytest.approx(2.0)
     assert held.output == 0.2
 
 
+def test_output_read_as_the_highest_over_the_ramp_and_the_hold():
+    fixture = bench(BENCHES / "sequence.sp")
+    ramp, wanted = sequence.ramp_deck(fixture, CLAMP_CELL, "vdd_off_after_low")
+    hold = sequence.hold_deck(fixture, CLAMP_CELL, "vdd_off_after_low", {"out": 0.0})
+    end = sequence.SWITCH + sequence.RAMP + sequence.SETTLE
+    assert f"meas tran output max v(out) from=0 to={end:.6e}" in ramp.splitlines()
+    assert f"meas tran output max v(out) from=0 to={sequence.HOLD:.6e}" in hold.splitlines()
+    assert "output" in wanted
+
+
+# what a deck prints in place of its output measure: nothing, a unit, a misspelt name, not a number
+LOST_OUTPUT = pytest.mark.parametrize("line", ["", "echo output = 0.1V", "echo outpt = 0.1", "echo output = nan"],
+                                      ids=["missing", "unit", "name", "nan"])
+
+
+def replacing_output(setup, monkeypatch, prefix, line):
+    """The setup, with the output measure of the decks whose names start with the prefix replaced by a line."""
+    run = setup.run
+
+    def replacing(name, cell, body, *rest, **options):
+        if name.startswith(prefix):
+            body = "\n".join(line if text.startswith("meas tran output ") else text for text in body.splitlines())
+        return run(name, cell, body, *rest, **options)
+
+    monkeypatch.setattr(setup, "run", replacing)
+    return setup
+
+
+@LOST_OUTPUT
+@pytest.mark.parametrize("phase", ["ramp", "hold"])
+def test_sequence_log_with_a_missing_or_garbled_output_fails(tmp_path, monkeypatch, phase, line):
+    setup = replacing_output(kit_setup(tmp_path, DIVIDER), monkeypatch, phase, line)
+    with pytest.raises(SimulationError, match="printed no output"):
+        sequence.held_state(setup, bench(BENCHES / "sequence.sp"), CLAMP_CELL, "vdd_off_after_low")
+
+
 @pytest.mark.parametrize("case, levels", [
     ("vdd_off_after_high", "low_first=vdd low_second=0 high_first=vddh high_second=vddh in_first=vddh in_second=vddh"),
     ("vdd_off_after_low", "low_first=vdd low_second=0 high_first=vddh high_second=vddh in_first=0 in_second=0"),
+    ("vdd_off_with_input_half",
+     "low_first=vdd low_second=0 high_first=vddh high_second=vddh in_first=vddh/2 in_second=vddh/2"),
     ("vddh_on_with_input_high", "low_first=0 low_second=0 high_first=0 high_second=vddh in_first=0 in_second=vddh"),
     ("vddh_on_with_input_low", "low_first=0 low_second=0 high_first=0 high_second=vddh in_first=0 in_second=0"),
 ])
@@ -622,13 +695,59 @@ def test_divider_gives_its_output_and_current(tmp_path, case):
     assert held.current == pytest.approx(VDDH / 10e3 * 1e9, rel=1e-3)
 
 
+@pytest.mark.parametrize("path", [CLAMP, NAND_CLAMP], ids=["5091f16", "nand"])
 @pytest.mark.parametrize("case", list(sequence.VDDH_INPUT_CASES))
-def test_clamp_holds_its_output_low_in_every_case(tmp_path, case):
-    held = sequence.held_state(kit_setup(tmp_path, CLAMP), bench(BENCHES / "sequence.sp"), CLAMP_CELL, case)
-    assert 0 <= held.output < 1e-3
+def test_clamp_holds_its_output_low_in_every_case(tmp_path, case, path):
+    held = sequence.held_state(kit_setup(tmp_path, path), bench(BENCHES / "sequence.sp"), CLAMP_CELL, case)
+    assert 0 <= held.output <= row_max("clamp_1_off")
     assert held.current < 10.0
     deck = (tmp_path / "runs" / f"hold_clamp_1_{case}_corner.sp").read_text()
     assert "xcell in high out low high vss wevolt_clamp_1\n" in deck
+
+
+def test_ungated_clamp_draws_from_vddh_with_its_input_at_half(tmp_path):
+    held = sequence.held_state(kit_setup(tmp_path, UNGATED), bench(BENCHES / "sequence.sp"), CLAMP_CELL,
+                               "vdd_off_with_input_half")
+    assert held.current > row_max("clamp_1_off_current")
+
+
+def hump(node, full, peak):
+    """The peak times four times a node's share s of its full level times 1 - s, so the peak with the node halfway
+    and nothing at either end."""
+    share = f"(v({node}, VSS) / {full:g})"
+    return f"{peak:.6e} * 4 * {share} * (1 - {share})"
+
+
+def humped(folder, output, draw="0"):
+    """A clamp whose Y and whose VDDH current are given expressions."""
+    return netlist(folder, "\n".join([f".subckt {CLAMP_CELL} {CLAMP_PORTS}", f"Bout Y VSS v = {output}",
+                                      f"Bdraw VDDH VSS i = {draw}", f".ends {CLAMP_CELL}", ""]))
+
+
+def sequence_figures(folder, capsys, path):
+    header = kit_header(folder, "tt", 25, VDD, {"vddh": VDDH})
+    main, fixture, extra = SEQUENCE
+    assert main(command(folder, fixture, extra, header, path, CLAMP_CELL)) == 0
+    printed = capsys.readouterr().out
+    return read_values(printed, ["clamp_1_vddh_na", "clamp_1_y_v"], "stdout"), printed.splitlines()
+
+
+@pytest.mark.parametrize("share", [1 / JUST, JUST], ids=["inside", "past"])
+def test_output_peak_inside_the_ramp_judged_against_its_limit(tmp_path, capsys, share):
+    limit = row_max("clamp_1_off")
+    figures, lines = sequence_figures(tmp_path, capsys, humped(tmp_path, hump("VDD", VDD, limit * share)))
+    assert figures["clamp_1_y_v"] == pytest.approx(limit * share, rel=1e-3)
+    assert (figures["clamp_1_y_v"] > limit) is (share > 1)
+    assert any(line.startswith("worst: clamp_1_y_v in vdd off ") for line in lines)
+
+
+@pytest.mark.parametrize("share", [1 / JUST, JUST], ids=["inside", "past"])
+def test_current_at_an_input_at_half_judged_against_its_limit(tmp_path, capsys, share):
+    limit = row_max("clamp_1_off_current")
+    figures, lines = sequence_figures(tmp_path, capsys, humped(tmp_path, "0", hump("A", VDDH, limit * share * 1e-9)))
+    assert figures["clamp_1_vddh_na"] == pytest.approx(limit * share, rel=1e-3)
+    assert (figures["clamp_1_vddh_na"] > limit) is (share > 1)
+    assert any(line.startswith("worst: clamp_1_vddh_na in vdd off with input half at ") for line in lines)
 
 
 def test_hot_case_runs_at_125_c(tmp_path):
@@ -676,6 +795,77 @@ def test_long_ramp_steps_would_hold_the_latch_balanced(tmp_path, monkeypatch):
     assert current > 1000.0
 
 
+# release
+
+RELEASE = BENCHES / "release.sp"
+
+
+def release_figure(folder, capsys, path):
+    header = kit_header(folder, "tt", 25, VDD, {"vddh": VDDH})
+    assert release.main(command(folder, "release.sp", [], header, path, CLAMP_CELL)) == 0
+    printed = capsys.readouterr().out
+    return read_values(printed, ["clamp_1_release_y_v"], "stdout")["clamp_1_release_y_v"], printed.splitlines()
+
+
+@pytest.mark.parametrize("case", list(release.CASES))
+def test_release_drives_iso_from_vddh_to_0_with_the_input_low(tmp_path, case):
+    edge, _ = release.CASES[case]
+    end = release.START + edge + release.SETTLE
+    checks = [f"meas tran iso_before find v(iso) at={release.START:.6e}",
+              f"meas tran iso_after find v(iso) at={end:.6e}",
+              f"meas tran input max v(in) from=0 to={end:.6e}",
+              f"meas tran edge trig v(iso) val={0.9 * VDDH} fall=1 targ v(iso) val={0.1 * VDDH} fall=1"]
+    body = release.release_deck(bench(RELEASE), case).replace(".endc", "\n".join([*checks, ".endc"]))
+    values = kit_setup(tmp_path, DIVIDER).run(f"iso_{case}", CLAMP_CELL, body,
+                                              ["iso_before", "iso_after", "input", "edge"], driven=("ISO",))
+    assert values["iso_before"] == pytest.approx(VDDH, abs=1e-6)
+    assert values["iso_after"] == pytest.approx(0.0, abs=1e-6)
+    assert values["input"] == pytest.approx(0.0, abs=1e-6)
+    assert values["edge"] == pytest.approx(0.8 * edge, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", list(release.CASES))
+def test_clamp_of_5091f16_glitches_past_the_limit_on_release(tmp_path, case):
+    output = release.highest_output(kit_setup(tmp_path, CLAMP), bench(RELEASE), CLAMP_CELL, case)
+    assert output > row_max("clamp_1_release")
+
+
+def test_nand_clamp_holds_its_output_low_on_release(tmp_path, capsys):
+    figure, _ = release_figure(tmp_path, capsys, NAND_CLAMP)
+    assert 0 <= figure <= row_max("clamp_1_release")
+
+
+@pytest.mark.parametrize("share", [1 / JUST, JUST], ids=["inside", "past"])
+def test_output_peak_inside_the_release_judged_against_its_limit(tmp_path, capsys, share):
+    limit = row_max("clamp_1_release")
+    figure, lines = release_figure(tmp_path, capsys, humped(tmp_path, hump("ISO", VDDH, limit * share)))
+    assert figure == pytest.approx(limit * share, rel=1e-3)
+    assert (figure > limit) is (share > 1)
+    assert lines[1].startswith("worst: clamp_1_release_y_v in the ")
+
+
+@pytest.mark.parametrize("outputs", [{"fast": 0.2, "slow": 0.1}, {"fast": 0.1, "slow": 0.2}])
+def test_release_reports_the_higher_case_in_either_order(monkeypatch, capsys, outputs):
+    monkeypatch.setattr(release, "highest_output", lambda setup, fixture, cell, case: outputs[case])
+    release.report(None, "", CLAMP_CELL)
+    lines = capsys.readouterr().out.splitlines()
+    case = max(outputs, key=outputs.get)
+    assert lines[0] == "clamp_1_release_y_v = 0.2"
+    assert lines[1].startswith(f"worst: clamp_1_release_y_v in the {case} release, ISO falling over ")
+
+
+@LOST_OUTPUT
+def test_release_log_with_a_missing_or_garbled_output_fails(tmp_path, monkeypatch, line):
+    setup = replacing_output(kit_setup(tmp_path, DIVIDER), monkeypatch, "release", line)
+    with pytest.raises(SimulationError, match="printed no output"):
+        release.highest_output(setup, bench(RELEASE), CLAMP_CELL, "fast")
+
+
+def test_release_of_a_cell_that_does_not_isolate_refused():
+    with pytest.raises(SimulationError, match=f"{CELL} has no isolating port"):
+        release.highest_output(None, "", CELL, "fast")
+
+
 # commands
 
 SEQUENCE = (sequence.main, "sequence.sp", ["--temperature", "25"])
@@ -685,7 +875,8 @@ COMMANDS = [
     (margin.main, "margin.sp", [], CELL, PORTS),
     (*SEQUENCE, CELL, PORTS),
     (toggle.main, "toggle.sp", [], "wevolt_downshift_1", "A Y VDD VSS"),
-    (*SEQUENCE, CLAMP_CELL, "A ISO Y VDD VDDH VSS"),
+    (*SEQUENCE, CLAMP_CELL, CLAMP_PORTS),
+    (release.main, "release.sp", [], CLAMP_CELL, CLAMP_PORTS),
 ]
 
 

@@ -27,7 +27,8 @@ SUPPLY_NODES = {"vdd": "low", "vddh": "high"}
 class Part:
     """A cell as the benches see it, with its ports on the bench nodes in, out, low, high and vss, and any
     further port tied to one of them. Each supply is a bench source, so an input may swing to VDDH on a cell
-    that has no VDDH port. The sequence bench also reports the output of an isolating cell."""
+    that has no VDDH port. An isolating cell names the port that isolates it, tied asserted but where a bench
+    drives it."""
 
     cell: str
     pins: dict
@@ -36,7 +37,7 @@ class Part:
     output_supply: str = "vddh"
     input_supply: str = "vdd"
     tied: dict = field(default_factory=dict)
-    isolating: bool = False
+    isolation: str = ""
 
     def __post_init__(self):
         for supply in (self.output_supply, self.input_supply):
@@ -45,6 +46,8 @@ class Part:
         for port, node in self.tied.items():
             if node not in BENCH_NODES:
                 raise SimulationError(f"{self.cell} ties {port} to {node!r}, which is no bench node")
+        if self.isolation and self.isolation not in self.tied:
+            raise SimulationError(f"{self.cell} isolates with {self.isolation}, which is not a tied port")
 
     @property
     def supply_node(self):
@@ -70,7 +73,7 @@ PARTS = {
     "wevolt_downshift_1": Part("wevolt_downshift_1", {"in": "A", "out": "Y", "low": "VDD", "vss": "VSS"},
                                output_supply="vdd", input_supply="vddh"),
     "wevolt_clamp_1": Part("wevolt_clamp_1", {"in": "A", "out": "Y", "low": "VDD", "high": "VDDH", "vss": "VSS"},
-                           input_supply="vddh", tied={"ISO": "high"}, isolating=True),
+                           input_supply="vddh", tied={"ISO": "high"}, isolation="ISO"),
     "sg13g2_LevelUp": Part("sg13g2_LevelUp", {"in": "i", "out": "o", "low": "vdd", "high": "iovdd", "vss": "vss"},
                            ("net4", "net3"), ("net4", "net3", "out", "net2")),
     "sg13g2_buf_1": Part("sg13g2_buf_1", {"in": "A", "out": "X", "low": "VDD", "vss": "VSS"}, output_supply="vdd"),
@@ -103,12 +106,16 @@ def subcircuit_ports(netlist, cell):
     return ports
 
 
-def wrapper(netlist, cell):
-    """A .subckt dut in out low high vss that places the cell, so that one bench serves every cell."""
+def wrapper(netlist, cell, driven=()):
+    """A .subckt dut in out low high vss that places the cell, so that one bench serves every cell. Each driven
+    port is a tied port that the deck drives instead, from a further dut port named as the port in lower case."""
     known = part(cell)
     ports = subcircuit_ports(netlist, cell)
+    if untied := [port for port in driven if port not in known.tied]:
+        raise SimulationError(f"{cell} has no tied port {' '.join(untied)} for the bench to drive")
     by_port = {port.lower(): node for node, port in known.pins.items()}
     by_port |= {port.lower(): node for port, node in known.tied.items()}
+    by_port |= {port.lower(): port.lower() for port in driven}
     placed = [*known.pins.values(), *known.tied]
     if missing := [port for port in placed if port.lower() not in [one.lower() for one in ports]]:
         raise SimulationError(f"{netlist}: {cell} has no port {' '.join(missing)}, which the benches place; "
@@ -116,7 +123,8 @@ def wrapper(netlist, cell):
     if unknown := [port for port in ports if port.lower() not in by_port]:
         raise SimulationError(f"{netlist}: {' '.join(unknown)} of {cell} is neither on a bench node nor tied to one")
     nodes = " ".join(by_port[port.lower()] for port in ports)
-    return f".subckt dut in out low high vss\nxcell {nodes} {cell}\n.ends dut\n"
+    outer = " ".join([*BENCH_NODES, *(port.lower() for port in driven)])
+    return f".subckt dut {outer}\nxcell {nodes} {cell}\n.ends dut\n"
 
 
 def probe(cell, node):
@@ -185,7 +193,7 @@ class Setup:
             raise SimulationError(f"{len(holding)} of the netlists {', '.join(map(str, self.netlists))} define {cell}, not one")
         return holding[0]
 
-    def run(self, name, cell, body, wanted, optional=()):
+    def run(self, name, cell, body, wanted, optional=(), driven=()):
         for path in (self.header, *self.netlists):
             if not Path(path).is_file():
                 raise SimulationError(f"{path} does not exist")
@@ -193,7 +201,7 @@ class Setup:
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{name}.sp"
         includes = "".join(f".include \"{Path(path).resolve()}\"\n" for path in (self.header, *self.netlists))
-        deck.write_text(f"* {name}\n{includes}{wrapper(self.holder(cell), cell)}{body}\n.end\n")
+        deck.write_text(f"* {name}\n{includes}{wrapper(self.holder(cell), cell, driven)}{body}\n.end\n")
         log = deck.with_suffix(".log")
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=_environment(folder),

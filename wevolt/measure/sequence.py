@@ -22,10 +22,12 @@ CASES = {
     "vddh_on_without_vdd": {"low": (0, 0), "high": (0, "vddh"), "in": (0, 0)},
 }
 
-# An input of the VDDH domain keeps its level while VDD goes off, and may rise with VDDH.
+# An input of the VDDH domain keeps its level while VDD goes off, and may rise with VDDH. An input
+# held at half of VDDH finds a stage whose pull-up and pull-down conduct at once.
 VDDH_INPUT_CASES = {
     "vdd_off_after_high": {"low": ("vdd", 0), "high": ("vddh", "vddh"), "in": ("vddh", "vddh")},
     "vdd_off_after_low": {"low": ("vdd", 0), "high": ("vddh", "vddh"), "in": (0, 0)},
+    "vdd_off_with_input_half": {"low": ("vdd", 0), "high": ("vddh", "vddh"), "in": ("vddh/2", "vddh/2")},
     "vddh_on_with_input_high": {"low": (0, 0), "high": (0, "vddh"), "in": (0, "vddh")},
     "vddh_on_with_input_low": {"low": (0, 0), "high": (0, "vddh"), "in": (0, 0)},
 }
@@ -33,7 +35,8 @@ VDDH_INPUT_CASES = {
 
 @dataclass(frozen=True)
 class Held:
-    """The VDDH current in nA and the output in V, each the greater at the end of the ramp and after the hold."""
+    """The VDDH current in nA, the greater at the end of the ramp and after the hold, and the highest output in V
+    over the ramp, its settling and the hold."""
 
     current: float
     output: float
@@ -58,9 +61,9 @@ def ramp_deck(fixture, cell, case, temperature=None):
     end = SWITCH + RAMP + SETTLE
     lines = [f".param tswitch={SWITCH:.3e} tramp={RAMP:.3e} {_levels(cell, case, False)}", fixture, ".control",
              *_temperature(temperature), f"tran {RAMP_STEP:.3e} {end + 10 * RAMP_STEP:.6e} 0 {RAMP_STEP:.3e}",
-             f"meas tran current find i(vhigh) at={end:.6e}"]
+             f"meas tran current find i(vhigh) at={end:.6e}", f"meas tran output max v(out) from=0 to={end:.6e}"]
     lines += [f"meas tran level_{node} find v({probe(cell, node)}) at={end:.6e}" for node in part(cell).nodes]
-    return "\n".join([*lines, ".endc"]), ["current", *(f"level_{node}" for node in part(cell).nodes)]
+    return "\n".join([*lines, ".endc"]), ["current", "output", *(f"level_{node}" for node in part(cell).nodes)]
 
 
 def hold_deck(fixture, cell, case, levels, temperature=None):
@@ -69,7 +72,7 @@ def hold_deck(fixture, cell, case, levels, temperature=None):
     lines += [f".ic v({probe(cell, node)})={levels[node]:.6e}" for node in part(cell).nodes]
     lines += [".control", *_temperature(temperature), f"tran {HOLD / 1000:.3e} {HOLD * 1.001:.6e} 0 {HOLD / 100:.3e}",
               f"meas tran current find i(vhigh) at={HOLD:.6e}",
-              f"meas tran output find v(out) at={HOLD:.6e}", ".endc"]
+              f"meas tran output max v(out) from=0 to={HOLD:.6e}", ".endc"]
     return "\n".join(lines)
 
 
@@ -79,7 +82,7 @@ def held_state(setup, fixture, cell, case, temperature=None):
     ramp = setup.run(f"ramp_{label}", cell, body, wanted)
     levels = {node: ramp[f"level_{node}"] for node in part(cell).nodes}
     held = setup.run(f"hold_{label}", cell, hold_deck(fixture, cell, case, levels, temperature), ["current", "output"])
-    return Held(max(abs(ramp["current"]), abs(held["current"])) * 1e9, max(ramp["level_out"], held["output"]))
+    return Held(max(abs(ramp["current"]), abs(held["current"])) * 1e9, max(ramp["output"], held["output"]))
 
 
 def held_states(setup, fixture, cell, corner_temperature):
@@ -110,7 +113,7 @@ def report(setup, fixture, cell, corner_temperature):
     key, current = greatest(states, "current")
     print(f"{name}_vddh_na = {current:.4g}")
     print(f"worst: {name}_vddh_na in {_place(key)}")
-    if part(cell).isolating:
+    if part(cell).isolation:
         key, output = greatest(states, "output")
         print(f"{name}_y_v = {output:.4g}")
         print(f"worst: {name}_y_v in {_place(key)}")
