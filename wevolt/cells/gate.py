@@ -47,7 +47,8 @@ class Spot:
 
 
 def build(schematic_path, rules=None):
-    """Draw the cell at the narrowest width, and then the least offsets of its rows, at which the channel routes."""
+    """Draw the cell at the narrowest width at which the channel routes, at the least offsets of its rows whose
+    ports are landable, or else at the least offsets that route."""
     schematic = read(schematic_path)
     r = rules or kit_rules()
     floorplan = _check(schematic, r)
