@@ -30,7 +30,11 @@ The changes from commit 40e8de1 to commit 5091f16, which answer that review and 
 landing rule of row 52, the island rule of row 51 and the benches' down-shifter and clamp cases, were read by a
 fifth reviewer with no part in them. The reviewer ran ngspice on the extracted cells with decks of its own,
 the project's bench commands on older schematics, the kit's DRC deck on a planted layout and the pin access
-test. Rows 61 to 65 hold that reviewer's findings. The clamp of row 61 was not read by that reviewer.
+test. Rows 61 to 65 hold that reviewer's findings. The clamp of row 61, as of commit 2bd58dd with its release
+bench, was read by a sixth reviewer with no part in it, who ran ngspice on its extraction with decks of its own
+for every edge of ISO and A, VDDH ramps, a sweep of A and the critical charge of Y, A_N and ISO_N, and built
+the planted fault in a copy. That reviewer found no glitch near half of VDDH and every critical charge at
+61 fC or more. Rows 66 to 68 hold its findings.
 
 .. list-table::
    :header-rows: 1
@@ -565,4 +569,25 @@ test. Rows 61 to 65 hold that reviewer's findings. The clamp of row 61 was not r
        a draft.
      - minor
      - The texts are corrected.
+     - Reading.
+   * - 66
+     - ISO asserted over 20 ps with A low lifts Y to 0.254, 0.283 and 0.318 V at tt, ss and sf for about
+       30 ps, through 1.21 fF of wiring between ISO and Y and the overlap of MN2. The release bench runs only
+       the release edge.
+     - minor
+     - No change in this step. The pulse stays far from half of VDDH. Moving the ISO trunk away from Y would
+       need the router to weigh coupling, as row 45 notes.
+     - No bench row. The figures come from the reviewer's decks outside the project.
+   * - 67
+     - On a 20 ps ISO edge Y dips to about 0.3 V below VSS on release and overshoots VDDH by about 0.25 V on
+       assertion with A high, for about 40 ps, by the same coupling. The release bench reads only the highest
+       Y.
+     - minor
+     - No change in this step. The excursions come from the coupling of ISO to Y and last about 40 ps.
+     - No bench row. The figures come from the reviewer's decks outside the project.
+   * - 68
+     - *Wevolt cross-supply cell library for SG13G2*, section Cells of the first release, still gives the clamp
+       as an HV inverter on A and an HV NOR2 of A_N and ISO.
+     - minor
+     - The cell follows row 61, and ``doc/cells.rst`` describes it. The plan is not the project's to change.
      - Reading.
