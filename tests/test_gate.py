@@ -8,6 +8,7 @@ from wevolt.cells import gate
 from wevolt.cells.frame import CellError
 from wevolt.devices import mos_length
 from wevolt.rules import kit_rules
+from wevolt.schematic import read
 from wevolt.template import TEMPLATE
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
@@ -180,7 +181,6 @@ def test_cell_without_floorplan_refused(tmp_path):
 
 
 def test_row_extent_counts_the_right_inset(r):
-    from wevolt.schematic import read
     schematic = read(CELLS / f"{INVERTER}.cdl")
     device = schematic.device("MN0")
     extent = gate._row_extent(schematic, gate.FLOORPLANS[INVERTER].nmos, r, 0)
