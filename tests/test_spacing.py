@@ -330,6 +330,18 @@ def test_diagonal_pair_is_the_least(tmp_path, capsys, reverse):
 
 
 @pytest.mark.parametrize("order", [("X", "XB"), ("XB", "X")])
+def test_short_piece_facing_the_middle_of_a_tall_one(tmp_path, capsys, order):
+    tall, short = order
+    write_case(tmp_path, [((0, 0, 1, 10), tall, tall), ((2, 4, 3, 5), short, short)])
+    assert float(figure(run_case(capsys, tmp_path), CASE)) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_tall_narrow_piece_below_a_wide_short_one(tmp_path, capsys):
+    write_pieces(tmp_path, [(0, 2, 4, 3)], [(0.5, -1, 1.1, 1.4)])
+    assert float(figure(run_case(capsys, tmp_path), CASE)) == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [("X", "XB"), ("XB", "X")])
 def test_gate_between_the_nodes(tmp_path, capsys, order):
     write_case(tmp_path, [((0, 0, 1, 1), *order)])
     assert float(figure(run_case(capsys, tmp_path), CASE)) == pytest.approx(GATE, abs=1e-6)
@@ -388,8 +400,11 @@ def test_netlist_with_control_characters_fails(tmp_path):
     (f"* {CELL}, extracted by Magic", ".include models.lib", "cannot read '.include' outside a subcircuit"),
     (f"* {CELL}, extracted by Magic", "+ A Y", "continuation with nothing before it"),
     (f".ends {CELL}\n", f".ends {CELL}\n.subckt {CELL} A\n.ends\n", f"a second .subckt {CELL}"),
+    (f".ends {CELL}\n", ".subckt wevolt_other A\n.ends\n", f".subckt inside .subckt {CELL}, which has no .ends"),
+    ("Cw26 x xb 1.30327e-15", ".end\nCw26 x xb 1.30327e-15", "cannot read '.end' here"),
+    (f".ends {CELL}\n", f".ends {CELL}\n.end of the netlist\n", "cannot read '.end of the netlist' here"),
 ], ids=["source", "no value", "value suffix", "parameter", "three nets", "model", "ends name", "include",
-        "continuation", "twice"])
+        "continuation", "twice", "nested", "end inside", "end with words"])
 def test_unreadable_netlist_line_fails(tmp_path, old, new, message):
     assert MAGIC.count(old) == 1
     path = write_netlist(tmp_path / "extracted.spice", MAGIC.replace(old, new))
