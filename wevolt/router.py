@@ -468,6 +468,9 @@ def net_shapes(net, net_pins, extent, y, size):
 
 
 def spacing_conflict(layer, rule, space, first, second, names, same_net=False):
+    # most pairs stand far apart, and rounding cannot bring them under the space
+    if max(first[0] - second[2], second[0] - first[2], first[1] - second[3], second[1] - first[3]) > space + 0.01:
+        return None
     distance = gap(first, second)
     if distance >= space - TOLERANCE or (same_net and distance <= TOLERANCE):
         return None
@@ -499,24 +502,36 @@ def own_conflict(shapes, size):
 
 def shared_conflict(shapes, other, size):
     names = (shapes.net, other.net)
-    trunk = trunk_box(shapes.trunk, size)
-    other_trunk = trunk_box(other.trunk, size)
-    pairs = [("Metal1", "M1.b", size.trunk_space, trunk, other_trunk)]
-    pairs += [("Metal1", "M1.b", size.trunk_space, trunk, landing_box(pin, size)) for pin in other.pins]
-    pairs += [("Metal1", "M1.b", size.trunk_space, landing_box(pin, size), other_trunk) for pin in shapes.pins]
-    metal2 = [branch_box(branch, size) for branch in shapes.branches] + [bridge_box(bridge, size) for bridge in shapes.bridges]
-    other_metal2 = [branch_box(branch, size) for branch in other.branches] + [bridge_box(bridge, size) for bridge in other.bridges]
-    pairs += [("Metal2", "Mn.b", size.branch_space, first, second) for first in metal2 for second in other_metal2]
-    pairs += [
-        ("Via1", "V1.b", size.via_space, via_box(*first, size), via_box(*second, size))
-        for first in shapes.vias
-        for second in other.vias
-    ]
-    for layer, rule, space, first, second in pairs:
+    for layer, rule, space, first, second in shared_pairs(shapes, other, size):
         conflict = spacing_conflict(layer, rule, space, first, second, names)
         if conflict:
             return conflict
     return None
+
+
+def shared_pairs(shapes, other, size):
+    """The shapes of two nets to hold apart, in the order in which a conflict is reported.
+
+    The pairs are made one at a time, since the router asks this for every pair of nets on every
+    track it tries and most calls end at the first pair.
+    """
+    trunk = trunk_box(shapes.trunk, size)
+    other_trunk = trunk_box(other.trunk, size)
+    yield ("Metal1", "M1.b", size.trunk_space, trunk, other_trunk)
+    for pin in other.pins:
+        yield ("Metal1", "M1.b", size.trunk_space, trunk, landing_box(pin, size))
+    for pin in shapes.pins:
+        yield ("Metal1", "M1.b", size.trunk_space, landing_box(pin, size), other_trunk)
+    metal2 = [branch_box(branch, size) for branch in shapes.branches] + [bridge_box(bridge, size) for bridge in shapes.bridges]
+    other_metal2 = [branch_box(branch, size) for branch in other.branches] + [bridge_box(bridge, size) for bridge in other.bridges]
+    for first in metal2:
+        for second in other_metal2:
+            yield ("Metal2", "Mn.b", size.branch_space, first, second)
+    other_vias = [via_box(*second, size) for second in other.vias]
+    for first in shapes.vias:
+        box = via_box(*first, size)
+        for second in other_vias:
+            yield ("Via1", "V1.b", size.via_space, box, second)
 
 
 def find_conflict(shapes, placed, size):
