@@ -5,10 +5,10 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from wevolt.library import CELLS
 from wevolt.measure import margin, qcrit, sequence, toggle, write
 from wevolt.measure.ngspice import Setup, SimulationError, bench, kit_header
 
-PORTS = "A Y VDD VDDH VSS"
 CORNERS = {"tt": ("tt", 25, 1.2, 3.3), "ss": ("ss", 125, 1.08, 3.0), "sf": ("sf", 125, 1.08, 3.6)}
 SAMPLES = 30
 GRID = 0.005
@@ -105,9 +105,10 @@ def netlist(folder, name, cell, devices, capacitors):
     path = folder / "cell.spice"
     folder.mkdir(parents=True, exist_ok=True)
     body = [f"X{line}" for line in devices]
-    nets = {net for line in devices for net in line.split()[1:5]} | set(PORTS.split())
+    ports = CELLS[cell].port_order
+    nets = {net for line in devices for net in line.split()[1:5]} | set(ports)
     capacitors = [line for line in capacitors if set(line.split()[1:3]) <= nets]
-    path.write_text("\n".join([f"* {name}", f".subckt {cell} {PORTS}", *body, *capacitors, f".ends {cell}"]) + "\n")
+    path.write_text("\n".join([f"* {name}", f".subckt {cell} {' '.join(ports)}", *body, *capacitors, f".ends {cell}"]) + "\n")
     return path
 
 

@@ -13,7 +13,7 @@ from wevolt.rules import kit_rules
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 UP, TAP, FILL = "wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"
-DRAWN = tuple(build.GENERATORS)
+DRAWN = tuple(SPECS)
 UNDRAWN = "wevolt_nand2_1"
 METALS = ("Metal1", "Metal2", "Metal3")
 LOAD = "MP1 X XB VDDH VDDH sg13_hv_pmos w=0.8u l=0.40u ng=1"
@@ -25,10 +25,8 @@ def r():
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    assert build.main(["--cells", str(CELLS), "--out", str(out), *DRAWN]) == 0
-    return out
+def built(library_gds):
+    return library_gds
 
 
 @pytest.fixture
@@ -164,7 +162,7 @@ def labels(cell, r):
 
 
 def test_undrawn_name_is_no_drawn_cell():
-    assert UNDRAWN not in build.GENERATORS and UNDRAWN not in SPECS
+    assert UNDRAWN not in SPECS
 
 
 def test_good_build_writes_each_cell(built):

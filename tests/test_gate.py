@@ -7,15 +7,17 @@ from wevolt import build, router
 from wevolt.cells import gate
 from wevolt.cells.frame import CellError
 from wevolt.devices import mos_length
+from wevolt.library import CELLS as LIBRARY
 from wevolt.rules import kit_rules
 from wevolt.schematic import read
 from wevolt.template import TEMPLATE
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
-GATES = tuple(gate.FLOORPLANS)
+GATES = tuple(name for name, cell in LIBRARY.items() if isinstance(cell.plan, gate.Gate))
 INVERTER = "wevolt_inv_1"
 INPUT_NMOS = "MN0 Y A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1"
 DOWN = "wevolt_downshift_1"
+PORTS = ("A", "Y")
 
 
 @pytest.fixture(scope="module")
@@ -52,7 +54,7 @@ def refused(capsys, tmp_path, folder, name):
 
 @pytest.mark.parametrize("name", GATES)
 def test_shipped_schematic_builds_on_whole_sites(name, r):
-    canvas = gate.build(CELLS / f"{name}.cdl")
+    canvas = build.draw(name, CELLS)
     assert canvas.cell.name == name
     sites = canvas.width / TEMPLATE.site_width
     assert sites == pytest.approx(round(sites), abs=1e-9)
@@ -60,7 +62,7 @@ def test_shipped_schematic_builds_on_whole_sites(name, r):
 
 @pytest.mark.parametrize("name", GATES)
 def test_devices_keep_their_side_insets(name, r):
-    canvas = gate.build(CELLS / f"{name}.cdl")
+    canvas = build.draw(name, CELLS)
     for item in canvas.placed["nmos"] + canvas.placed["pmos"]:
         if item.device.thick:
             inset = TEMPLATE.tgo_inset + r("TGO.a")
@@ -71,7 +73,7 @@ def test_devices_keep_their_side_insets(name, r):
 
 
 def test_thick_and_thin_neighbours_keep_the_thick_oxide_gap(r):
-    canvas = gate.build(CELLS / f"{DOWN}.cdl")
+    canvas = build.draw(DOWN, CELLS)
     for kind in ("nmos", "pmos"):
         thick, thin = canvas.placed[kind]
         assert thick.device.thick and not thin.device.thick
@@ -80,8 +82,8 @@ def test_thick_and_thin_neighbours_keep_the_thick_oxide_gap(r):
 
 @pytest.mark.parametrize("name", GATES)
 def test_port_branches_are_landable(name, r):
-    canvas = gate.build(CELLS / f"{name}.cdl")
-    assert gate._landable(canvas.routing, gate.FLOORPLANS[name], r)
+    canvas = build.draw(name, CELLS)
+    assert gate.landable(canvas.routing.branches, [port.name for port in LIBRARY[name].signals], r)
 
 
 # landing rule
@@ -98,19 +100,19 @@ def routing_with(net, x):
 @pytest.mark.parametrize("side", [1, -1], ids=["right of a track", "left of a track"])
 def test_landable_limit(r, offset, landable, side):
     x = round(TEMPLATE.m2_track_x(2) + side * offset, 3)
-    assert gate._landable(routing_with("Y", x), gate.FLOORPLANS[INVERTER], r) is landable
+    assert gate.landable(routing_with("Y", x).branches, PORTS, r) is landable
 
 
 def test_landable_ignores_inner_nets(r):
     x = round(TEMPLATE.m2_track_x(2) + 0.06, 3)
-    assert gate._landable(routing_with("A_N", x), gate.FLOORPLANS["wevolt_buf_1"], r)
+    assert gate.landable(routing_with("A_N", x).branches, ("A", "X"), r)
 
 
 def test_landable_judges_every_port(r):
     on_track = router.Branch("Y", TEMPLATE.m2_track_x(2), 1.0, 5.0)
     off_track = router.Branch("A", round(TEMPLATE.m2_track_x(3) + 0.06, 3), 1.0, 5.0)
     for branches in ((on_track, off_track), (off_track, on_track)):
-        assert not gate._landable(router.Routing((), branches, (), {}), gate.FLOORPLANS[INVERTER], r)
+        assert not gate.landable(branches, PORTS, r)
 
 
 def test_one_landable_branch_serves_its_port(r):
@@ -118,9 +120,9 @@ def test_one_landable_branch_serves_its_port(r):
     near = router.Branch("Y", round(TEMPLATE.m2_track_x(3) + 0.06, 3), 1.0, 5.0)
     nearer = router.Branch("Y", round(TEMPLATE.m2_track_x(4) + 0.1, 3), 1.0, 5.0)
     for branches in ((clean, near), (near, clean)):
-        assert gate._landable(router.Routing((), branches, (), {}), gate.FLOORPLANS[INVERTER], r)
+        assert gate.landable(branches, PORTS, r)
     for branches in ((near, nearer), (nearer, near)):
-        assert not gate._landable(router.Routing((), branches, (), {}), gate.FLOORPLANS[INVERTER], r)
+        assert not gate.landable(branches, PORTS, r)
 
 
 # refused schematics
@@ -154,11 +156,15 @@ def test_net_the_router_cannot_place_refused(capsys, tmp_path, schematics):
     assert "wevolt_inv_1: the channel cannot route its nets: net B has a single pin and is not a port" in error
 
 
-@pytest.mark.parametrize("ports", ["A Y VDD VSS B", "A VDD VSS", "A Z VDD VSS"],
-                         ids=["extra port", "missing port", "renamed port"])
-def test_ports_of_another_cell_refused(capsys, tmp_path, schematics, ports):
+@pytest.mark.parametrize("ports, pins", [
+    ("A Y VDD VSS B", "A:I Y:O VDD:B VSS:B B:I"), ("A VDD VSS", "A:I VDD:B VSS:B"), ("A Z VDD VSS", "A:I Z:O VDD:B VSS:B"),
+    ("A Y VDD VSS", "A:I Y:I VDD:B VSS:B"), ("Y A VDD VSS", "Y:O A:I VDD:B VSS:B"),
+], ids=["extra port", "missing port", "renamed port", "output made an input", "ports reordered"])
+def test_ports_of_another_cell_refused(capsys, tmp_path, schematics, ports, pins):
     replace_line(schematics, INVERTER, ".SUBCKT wevolt_inv_1 A Y VDD VSS", f".SUBCKT wevolt_inv_1 {ports}")
-    assert "are not ('A', 'Y', 'VDD', 'VSS')" in refused(capsys, tmp_path, schematics, INVERTER)
+    replace_line(schematics, INVERTER, "*.PININFO A:I Y:O VDD:B VSS:B", f"*.PININFO {pins}")
+    expected = "which are not the cell's (('A', 'input'), ('Y', 'output'), ('VDD', 'inout'), ('VSS', 'inout'))"
+    assert expected in refused(capsys, tmp_path, schematics, INVERTER)
 
 
 def test_device_the_floorplan_does_not_place_refused(capsys, tmp_path, schematics):
@@ -173,15 +179,15 @@ def test_thin_input_in_the_down_shifter_refused(capsys, tmp_path, schematics):
     assert "MN0 is a sg13_lv_nmos, but its slot takes sg13_hv_nmos" in refused(capsys, tmp_path, schematics, DOWN)
 
 
-def test_cell_without_floorplan_refused(tmp_path):
+def test_cell_without_record_refused(tmp_path):
     path = tmp_path / "wevolt_nand2_1.cdl"
     path.write_text(".SUBCKT wevolt_nand2_1 A B Y VDD VSS\n.ENDS\n")
-    with pytest.raises(CellError, match="wevolt_nand2_1: no floorplan for this cell"):
-        gate.build(path)
+    with pytest.raises(CellError, match="wevolt_nand2_1: no generator for this cell"):
+        build.draw("wevolt_nand2_1", tmp_path)
 
 
 def test_row_extent_counts_the_right_inset(r):
     schematic = read(CELLS / f"{INVERTER}.cdl")
     device = schematic.device("MN0")
-    extent = gate._row_extent(schematic, gate.FLOORPLANS[INVERTER].nmos, r, 0)
+    extent = gate.row_extent(schematic, gate.INVERTER.nmos, r, 0)
     assert extent == pytest.approx(2 * TEMPLATE.nmos_inset + mos_length(device, r), abs=1e-9)

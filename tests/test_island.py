@@ -6,11 +6,12 @@ import pytest
 from wevolt import build, structure
 from wevolt.cells import island
 from wevolt.cells.frame import CellError
+from wevolt.library import CELLS as LIBRARY
 from wevolt.rules import kit_rules
 from wevolt.template import TEMPLATE
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
-ISLANDS = tuple(name for name in island.FLOORPLANS if name in build.GENERATORS)
+ISLANDS = tuple(name for name, cell in LIBRARY.items() if isinstance(cell.plan, island.Island))
 CLAMP = "wevolt_clamp_1"
 
 
@@ -51,7 +52,7 @@ def largest_distance_to_a_contact(xs, width):
 def test_inner_ptap_segment_within_lu_d_of_a_contact(drawn, r, name):
     canvas = drawn[name]
     xs = contacts_on_inner_ptap(canvas, r)
-    assert largest_distance_to_a_contact(xs, canvas.plan.width) <= r("LU.d") + 1e-9
+    assert largest_distance_to_a_contact(xs, canvas.placement.width) <= r("LU.d") + 1e-9
 
 
 @pytest.mark.parametrize("xs, width, expected", [
@@ -70,21 +71,21 @@ def test_largest_distance_of_a_segment_without_contact_refused():
 @pytest.mark.parametrize("name", ISLANDS)
 def test_ptap_straps_close_every_gap_within_lu_d(drawn, r, name):
     canvas = drawn[name]
-    chosen = island._ptap_straps(canvas.placed["nmos"], canvas.plan, r)
-    contacts = [canvas.plan.strap_x, *chosen, canvas.plan.guard_right + TEMPLATE.guard_column / 2]
+    chosen = island.ptap_straps(canvas.placed["nmos"], canvas.placement, r)
+    contacts = [canvas.placement.strap_x, *chosen, canvas.placement.guard_right + TEMPLATE.guard_column / 2]
     assert max(b - a for a, b in zip(contacts, contacts[1:])) <= 2 * r("LU.d")
 
 
 def test_up_shifter_needs_straps(drawn, r):
     canvas = drawn["wevolt_upshift_1"]
-    assert island._ptap_straps(canvas.placed["nmos"], canvas.plan, r)
+    assert island.ptap_straps(canvas.placed["nmos"], canvas.placement, r)
 
 
 @pytest.mark.parametrize("name", ISLANDS)
 def test_ptap_straps_keep_m1_b_from_every_gate_pad(drawn, r, name):
     canvas = drawn[name]
     half = r("Cnt.a") / 2 + r("M1.c1")
-    for x in island._ptap_straps(canvas.placed["nmos"], canvas.plan, r):
+    for x in island.ptap_straps(canvas.placed["nmos"], canvas.placement, r):
         for item in canvas.placed["nmos"]:
             left, _, right, _ = item.gate_pad
             assert x + half + r("M1.b") <= left + 1e-9 or x - half - r("M1.b") >= right - 1e-9
@@ -93,15 +94,15 @@ def test_ptap_straps_keep_m1_b_from_every_gate_pad(drawn, r, name):
 @pytest.mark.parametrize("name", ISLANDS)
 def test_ptap_strap_out_of_reach_refused(drawn, r, name):
     canvas = drawn[name]
-    far = replace(canvas.plan, guard_right=canvas.plan.guard_right + 4 * r("LU.d"))
+    far = replace(canvas.placement, guard_right=canvas.placement.guard_right + 4 * r("LU.d"))
     with pytest.raises(CellError, match="no free source column within"):
-        island._ptap_straps(canvas.placed["nmos"], far, r)
+        island.ptap_straps(canvas.placed["nmos"], far, r)
 
 
 @pytest.mark.parametrize("name", ISLANDS)
 def test_vddh_stack_stands_over_a_source_column(drawn, r, name):
     canvas = drawn[name]
-    x, _ = island._stack(canvas.plan, r)
+    x, _ = island.stack(canvas.placement, r)
     last = canvas.placed["nmos"][-1]
     column, net = min(last.columns, key=lambda pair: abs(pair[0] - x))
     assert net == last.device.source
@@ -117,7 +118,7 @@ def test_clamp_has_no_vdd_well(drawn):
 
 
 def test_clamp_guard_closes_on_both_sides(drawn, r):
-    plan = drawn[CLAMP].plan
+    plan = drawn[CLAMP].placement
     assert plan.guard_left == pytest.approx(TEMPLATE.guard_inset)
     assert plan.width - plan.guard_right - TEMPLATE.guard_column == pytest.approx(TEMPLATE.guard_inset)
     assert plan.island_edge >= TEMPLATE.island_inset - 1e-9
@@ -127,7 +128,7 @@ def test_clamp_guard_closes_on_both_sides(drawn, r):
 def test_clamp_channel_starts_clear_of_the_left_guard_strap(drawn, r):
     canvas = drawn[CLAMP]
     strap_half = r("Cnt.a") / 2 + r("M1.c1")
-    assert canvas.channel.x_min >= canvas.plan.strap_x + strap_half + r("M1.b") - 1e-9
+    assert canvas.channel.x_min >= canvas.placement.strap_x + strap_half + r("M1.b") - 1e-9
     assert min(trunk.x0 for trunk in canvas.routing.trunks) >= canvas.channel.x_min - 1e-9
 
 
@@ -139,29 +140,32 @@ def clamp_schematic(tmp_path, old, new):
     return path
 
 
-@pytest.mark.parametrize("ports", ["A ISO Y VDD VDDH VSS B", "A Y VDD VDDH VSS", "A EN Y VDD VDDH VSS"],
-                         ids=["extra port", "missing port", "renamed port"])
-def test_clamp_ports_of_another_cell_refused(tmp_path, ports):
+@pytest.mark.parametrize("ports, pins", [
+    ("A ISO Y VDD VDDH VSS B", "A:I ISO:I Y:O VDD:B VDDH:B VSS:B B:I"), ("A Y VDD VDDH VSS", "A:I Y:O VDD:B VDDH:B VSS:B"),
+    ("A EN Y VDD VDDH VSS", "A:I EN:I Y:O VDD:B VDDH:B VSS:B"), ("A ISO Y VDD VDDH VSS", "A:I ISO:O Y:O VDD:B VDDH:B VSS:B"),
+], ids=["extra port", "missing port", "renamed port", "enable made an output"])
+def test_clamp_ports_of_another_cell_refused(tmp_path, ports, pins):
     path = clamp_schematic(tmp_path, ".SUBCKT wevolt_clamp_1 A ISO Y VDD VDDH VSS", f".SUBCKT wevolt_clamp_1 {ports}")
-    with pytest.raises(CellError, match="are not those of a clamp"):
-        island.build(path)
+    path.write_text(path.read_text().replace("*.PININFO A:I ISO:I Y:O VDD:B VDDH:B VSS:B", f"*.PININFO {pins}"))
+    with pytest.raises(CellError, match="which are not the cell's"):
+        build.draw(CLAMP, tmp_path)
 
 
 def test_clamp_thin_device_refused(tmp_path):
     old = "MN2 Y ISO VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1"
     path = clamp_schematic(tmp_path, old, old.replace("sg13_hv_nmos", "sg13_lv_nmos").replace("0.45u", "0.13u"))
     with pytest.raises(CellError, match="MN2 is a sg13_lv_nmos, but its slot takes sg13_hv_nmos"):
-        island.build(path)
+        build.draw(CLAMP, path.parent)
 
 
-def test_island_cell_without_floorplan_refused(tmp_path):
+def test_island_cell_without_record_refused(tmp_path):
     path = tmp_path / "wevolt_upshift_9.cdl"
     path.write_text(".SUBCKT wevolt_upshift_9 A Y VDD VDDH VSS\n.ENDS\n")
-    with pytest.raises(CellError, match="wevolt_upshift_9: no floorplan for this cell"):
-        island.build(path)
+    with pytest.raises(CellError, match="wevolt_upshift_9: no generator for this cell"):
+        build.draw("wevolt_upshift_9", tmp_path)
 
 
 def test_net_no_placement_routes_refused_at_once(tmp_path):
     path = clamp_schematic(tmp_path, "MN2 Y ISO VSS VSS", "MN2 Y ISO_B VSS VSS")
     with pytest.raises(CellError, match="wevolt_clamp_1: the channel cannot route its nets: net ISO_B has a single pin"):
-        island.build(path)
+        build.draw(CLAMP, path.parent)

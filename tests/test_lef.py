@@ -9,23 +9,23 @@ import pytest
 
 from wevolt import build
 from wevolt.lef import LefError, cell_lef, library_lef, main, site_lef
-from wevolt.library import CellSpec, Port
+from wevolt.library import CELLS, Cell, Port
 from wevolt.router import branch_box, bridge_box, dimensions
 from wevolt.rules import kit_rules
 
 TEMPLATE = SimpleNamespace(site_name="wevolt_site", site_width=0.48, row_height=9.24)
-DRAWN = tuple(build.GENERATORS)
+DRAWN = tuple(CELLS)
 WIDTH = 1.44
 HEIGHT = 9.24
 
-PROBE = CellSpec(
+PROBE = Cell(
     "probe",
     (Port("A", "input", "VDD"), Port("VDD", "inout", "VDD"), Port("VSS", "inout", "VSS")),
     {},
     ("VDD", "VSS"),
     "logic",
 )
-UPSHIFT = CellSpec(
+UPSHIFT = Cell(
     "probe_upshift",
     (Port("A", "input", "VDD"), Port("Y", "output", "VDDH"),
      Port("VDD", "inout", "VDD"), Port("VDDH", "inout", "VDDH"), Port("VSS", "inout", "VSS")),

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = Path(__file__).with_name("pin_access.tcl")
 CASES = ROOT / "tests" / "cases" / "lef"
 UP, TAP, FILL = "wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"
-DRAWN = tuple(build.GENERATORS)
+DRAWN = tuple(CELLS)
 CASE_CELLS = (UP, TAP, FILL)
 
 # the template gives each signal pin two crossings of Metal2 and Metal1 tracks at least

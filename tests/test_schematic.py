@@ -69,3 +69,34 @@ def test_refused(text, message):
 def test_missing_file(tmp_path):
     with pytest.raises(SchematicError, match="absent.cdl"):
         read(tmp_path / "absent.cdl")
+
+
+def test_pininfo_gives_each_port_its_direction():
+    schematic = read(CELLS / "wevolt_clamp_1.cdl")
+    assert schematic.pins == (("A", "input"), ("ISO", "input"), ("Y", "output"), ("VDD", "inout"),
+                              ("VDDH", "inout"), ("VSS", "inout"))
+    assert schematic.signals == ("A", "ISO", "Y")
+    assert schematic.supplies == ("VDD", "VDDH", "VSS")
+
+
+def test_pininfo_in_another_order_than_the_ports():
+    schematic = parse(cell("*.PININFO VSS:B Y:O A:I VDD:B"))
+    assert schematic.pins == (("A", "input"), ("Y", "output"), ("VDD", "inout"), ("VSS", "inout"))
+
+
+def test_schematic_without_pininfo_has_no_directions():
+    assert parse(cell()).pins == ()
+
+
+@pytest.mark.parametrize("line, message", [
+    ("*.PININFO A:I Y:O VDD:B VSS:X", "cannot read 'VSS:X' in \\*.PININFO"),
+    ("*.PININFO A:I Y:O VDD:B VSS", "cannot read 'VSS' in \\*.PININFO"),
+    ("*.PININFO A:I Y:O VDD:B :B", "cannot read ':B' in \\*.PININFO"),
+    ("*.PININFO A:I Y:O A:O VDD:B VSS:B", "gives A twice"),
+    ("*.PININFO A:I Y:O VDD:B", "names \\['A', 'VDD', 'Y'\\], but .SUBCKT probe has the ports"),
+    ("*.PININFO A:I Y:O VDD:B VSS:B B:I", "names \\['A', 'B', 'VDD', 'VSS', 'Y'\\], but"),
+    ("*.PININFO A:I Y:O VDD:B VSS:B\n*.PININFO A:I", "a second \\*.PININFO line"),
+], ids=["unknown direction", "no direction", "no name", "pin twice", "port missing", "not a port", "twice"])
+def test_garbled_pininfo_refused(line, message):
+    with pytest.raises(SchematicError, match=message):
+        parse(cell(line))

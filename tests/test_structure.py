@@ -17,7 +17,7 @@ CELLS = Path(__file__).resolve().parents[1] / "cells"
 UP, TAP, FILL = "wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"
 DOWNSHIFT = "wevolt_downshift_1"
 NAMES = (UP, TAP, FILL)
-DRAWN = tuple(build.GENERATORS)
+DRAWN = tuple(SPECS)
 ON_VDDH = tuple(name for name in DRAWN if "VDDH" in SPECS[name].supplies)
 FILLS = tuple(name for name in DRAWN if SPECS[name].family == "fill")
 SIDE_ORIENTATIONS = ("R0", "MY")

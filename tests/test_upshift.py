@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from wevolt.cells import island
+from wevolt import build
 from wevolt.cells.frame import CellError
 from wevolt.devices import Canvas, Device, draw_mos, metal_reach
 from wevolt.rules import kit_rules
@@ -27,27 +27,30 @@ def schematic(tmp_path, old=None, new=None, extra=None):
 
 
 def test_shipped_schematic_builds(tmp_path):
-    assert island.build(schematic(tmp_path)).cell.name == UP
+    assert build.draw(UP, schematic(tmp_path).parent).cell.name == UP
 
 
 def test_device_the_floorplan_does_not_place_refused(tmp_path):
     path = schematic(tmp_path, extra="MN9 Y X VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1")
     with pytest.raises(CellError, match=r"the floorplan places .* but the schematic has .*'MN9'"):
-        island.build(path)
+        build.draw(UP, path.parent)
 
 
 def test_device_missing_from_the_schematic_refused(tmp_path):
     path = schematic(tmp_path, OUTPUT_NMOS, "")
     with pytest.raises(CellError, match="the floorplan places .*'MN3'.* but the schematic has"):
-        island.build(path)
+        build.draw(UP, path.parent)
 
 
-@pytest.mark.parametrize("ports", ["A Y VDD VDDH VSS B", "A Y VDD VSS", "A Z VDD VDDH VSS"],
-                         ids=["extra port", "missing port", "renamed port"])
-def test_ports_of_another_cell_refused(tmp_path, ports):
+@pytest.mark.parametrize("ports, pins", [
+    ("A Y VDD VDDH VSS B", "A:I Y:O VDD:B VDDH:B VSS:B B:I"), ("A Y VDD VSS", "A:I Y:O VDD:B VSS:B"),
+    ("A Z VDD VDDH VSS", "A:I Z:O VDD:B VDDH:B VSS:B"), ("A Y VDD VDDH VSS", "A:I Y:B VDD:B VDDH:B VSS:B"),
+], ids=["extra port", "missing port", "renamed port", "output made a supply"])
+def test_ports_of_another_cell_refused(tmp_path, ports, pins):
     path = schematic(tmp_path, HEADER, f".SUBCKT wevolt_upshift_1 {ports}")
-    with pytest.raises(CellError, match="are not those of an up-shifter"):
-        island.build(path)
+    path.write_text(path.read_text().replace("*.PININFO A:I Y:O VDD:B VDDH:B VSS:B", f"*.PININFO {pins}"))
+    with pytest.raises(CellError, match="which are not the cell's"):
+        build.draw(UP, tmp_path)
 
 
 @pytest.mark.parametrize("old, new, model, slot", [
@@ -58,7 +61,7 @@ def test_ports_of_another_cell_refused(tmp_path, ports):
 def test_device_of_another_kind_refused(tmp_path, old, new, model, slot):
     path = schematic(tmp_path, old, new)
     with pytest.raises(CellError, match=f"is a {model}, but its slot takes {slot}"):
-        island.build(path)
+        build.draw(UP, path.parent)
 
 
 def test_metal_reach_is_that_of_a_gate_pad_over_the_first_column():

@@ -4,38 +4,27 @@ from pathlib import Path
 
 import gdstk
 
-from .cells import gate, island, support
 from .cells.frame import CellError
 from .devices import DeviceError
+from .library import CELLS
 from .router import RouteError
-from .schematic import SchematicError
-
-GENERATORS = {
-    "wevolt_upshift_1": lambda path: island.build(path),
-    "wevolt_upshift_2": lambda path: island.build(path),
-    "wevolt_downshift_1": lambda path: gate.build(path),
-    "wevolt_clamp_1": lambda path: island.build(path),
-    "wevolt_inv_1": lambda path: gate.build(path),
-    "wevolt_inv_2": lambda path: gate.build(path),
-    "wevolt_buf_1": lambda path: gate.build(path),
-    "wevolt_buf_2": lambda path: gate.build(path),
-    "wevolt_tiehi": lambda path: gate.build(path),
-    "wevolt_tielo": lambda path: gate.build(path),
-    "wevolt_tap": lambda path: support.tap(path),
-    "wevolt_fill_1": lambda path: support.fill(path, 1),
-    "wevolt_fill_2": lambda path: support.fill(path, 2),
-    "wevolt_fill_4": lambda path: support.fill(path, 4),
-}
+from .schematic import SchematicError, read
 
 
 def draw(name, cells="cells"):
-    if name not in GENERATORS:
+    """Draw a cell from its schematic in the folder cells, which must have the record's ports and directions."""
+    if name not in CELLS:
         raise CellError(f"{name}: no generator for this cell")
+    record = CELLS[name]
     path = Path(cells) / f"{name}.cdl"
-    canvas = GENERATORS[name](path)
-    if canvas.cell.name != name:
-        raise CellError(f"{name}: the schematic {path} describes the cell {canvas.cell.name}")
-    return canvas
+    schematic = read(path)
+    if schematic.name != name:
+        raise CellError(f"{name}: the schematic {path} describes the cell {schematic.name}")
+    expected = tuple((port.name, port.direction) for port in record.ports)
+    if schematic.pins != expected:
+        raise CellError(f"{name}: the schematic {path} has the ports {schematic.ports} with directions "
+                        f"{schematic.directions}, which are not the cell's {expected}")
+    return record.plan.build(schematic)
 
 
 def write(canvas, path):
@@ -45,23 +34,27 @@ def write(canvas, path):
     library.write_gds(str(path))
 
 
+def build(names, cells, out):
+    """Draw every named cell, then write each; a refused cell leaves no output. Returns the drawn canvases."""
+    drawn = {name: draw(name, cells) for name in names}
+    for name, canvas in drawn.items():
+        write(canvas, Path(out) / f"{name}.gds")
+    return drawn
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wevolt.build", description="Draw cells into GDS files.")
     parser.add_argument("--cells", default="cells", help="folder of the CDL schematics")
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
-    parser.add_argument("names", nargs="*", help="cells to draw (default: every drawn cell)")
+    parser.add_argument("names", nargs="*", help="cells to draw (default: every cell of the library)")
     options = parser.parse_args(argv)
 
-    # draw every cell before writing any, so that a refused cell leaves no output
-    drawn = []
-    for name in options.names or list(GENERATORS):
-        try:
-            drawn.append((name, draw(name, options.cells)))
-        except (CellError, DeviceError, RouteError, SchematicError, OSError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-    for name, canvas in drawn:
-        write(canvas, Path(options.out) / f"{name}.gds")
+    try:
+        drawn = build(options.names or list(CELLS), options.cells, options.out)
+    except (CellError, DeviceError, RouteError, SchematicError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name in drawn:
         print(f"wrote {Path(options.out) / name}.gds")
     return 0
 

@@ -274,8 +274,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wevolt.lef", description="Write the LEF of wevolt cells from their GDS files.")
     parser.add_argument("--gds", type=Path, required=True, help="folder holding CELL.gds for each cell")
     parser.add_argument("--out", type=Path, required=True, help=f"folder to write {LIBRARY_FILE} into")
-    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write (default: every cell of the library)")
     args = parser.parse_args(argv)
+    args.cells = args.cells or list(CELLS)
 
     from wevolt.template import TEMPLATE
 

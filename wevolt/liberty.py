@@ -134,8 +134,9 @@ def main(argv=None):
     parser.add_argument("--gds", type=Path, required=True, help="folder holding CELL.gds for each cell")
     parser.add_argument("--out", type=Path, required=True, help="folder to write wevolt_CORNER.lib into")
     parser.add_argument("--limits", default=LIMITS, help="the specification's corners")
-    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write (default: every cell of the library)")
     options = parser.parse_args(argv)
+    options.cells = options.cells or list(CELLS)
 
     try:
         areas = cell_areas(options.gds, options.cells)

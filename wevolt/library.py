@@ -1,4 +1,28 @@
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
+
+from .cells import gate, island, support
+from .schematic import SchematicError, read
+
+SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
+
+
+class RecordError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Record:
+    """What the schematic cannot say of a cell: the plan that draws it, its function, the supply of each
+    signal pin in the order of the .SUBCKT line, and the pin that isolates it."""
+
+    name: str
+    plan: object
+    family: str
+    functions: dict
+    supplies: dict
+    enable: str = ""
 
 
 @dataclass(frozen=True)
@@ -9,12 +33,14 @@ class Port:
 
 
 @dataclass(frozen=True)
-class CellSpec:
+class Cell:
     name: str
     ports: tuple
     functions: dict
     supplies: tuple
     family: str
+    plan: object = None
+    enable: str = ""
 
     @property
     def signals(self):
@@ -33,36 +59,112 @@ class CellSpec:
         return tuple(port.name for port in self.ports)
 
 
-def _cell(name, family, signals, functions, supplies):
-    ports = tuple(Port(port, direction, supply) for port, direction, supply in signals)
-    ports += tuple(Port(supply, "inout", supply) for supply in supplies)
-    return CellSpec(name, ports, functions, supplies, family)
+RECORDS = (
+    Record("wevolt_upshift_1", island.UPSHIFT, "upshift", {"Y": "A"}, {"A": "VDD", "Y": "VDDH"}),
+    Record("wevolt_upshift_2", island.UPSHIFT, "upshift", {"Y": "A"}, {"A": "VDD", "Y": "VDDH"}),
+    Record("wevolt_downshift_1", gate.DOWNSHIFT, "downshift", {"Y": "A"}, {"A": "VDDH", "Y": "VDD"}),
+    Record("wevolt_clamp_1", island.CLAMP, "clamp", {"Y": "A & !ISO"}, {"A": "VDDH", "ISO": "VDDH", "Y": "VDDH"},
+           enable="ISO"),
+    Record("wevolt_inv_1", gate.INVERTER, "logic", {"Y": "!A"}, {"A": "VDD", "Y": "VDD"}),
+    Record("wevolt_inv_2", gate.INVERTER, "logic", {"Y": "!A"}, {"A": "VDD", "Y": "VDD"}),
+    Record("wevolt_buf_1", gate.BUFFER, "logic", {"X": "A"}, {"A": "VDD", "X": "VDD"}),
+    Record("wevolt_buf_2", gate.BUFFER, "logic", {"X": "A"}, {"A": "VDD", "X": "VDD"}),
+    Record("wevolt_tiehi", gate.TIE, "tie", {"L_HI": "1"}, {"L_HI": "VDD"}),
+    Record("wevolt_tielo", gate.TIE, "tie", {"L_LO": "0"}, {"L_LO": "VDD"}),
+    Record("wevolt_tap", support.TAP, "tap", {}, {}),
+    Record("wevolt_fill_1", support.fill(1), "fill", {}, {}),
+    Record("wevolt_fill_2", support.fill(2), "fill", {}, {}),
+    Record("wevolt_fill_4", support.fill(4), "fill", {}, {}),
+)
 
 
-CELLS = {
-    cell.name: cell
-    for cell in (
-        _cell("wevolt_upshift_1", "upshift", [("A", "input", "VDD"), ("Y", "output", "VDDH")],
-              {"Y": "A"}, ("VDD", "VDDH", "VSS")),
-        _cell("wevolt_upshift_2", "upshift", [("A", "input", "VDD"), ("Y", "output", "VDDH")],
-              {"Y": "A"}, ("VDD", "VDDH", "VSS")),
-        _cell("wevolt_downshift_1", "downshift", [("A", "input", "VDDH"), ("Y", "output", "VDD")],
-              {"Y": "A"}, ("VDD", "VSS")),
-        _cell("wevolt_clamp_1", "clamp", [("A", "input", "VDDH"), ("ISO", "input", "VDDH"), ("Y", "output", "VDDH")],
-              {"Y": "A & !ISO"}, ("VDD", "VDDH", "VSS")),
-        _cell("wevolt_inv_1", "logic", [("A", "input", "VDD"), ("Y", "output", "VDD")],
-              {"Y": "!A"}, ("VDD", "VSS")),
-        _cell("wevolt_inv_2", "logic", [("A", "input", "VDD"), ("Y", "output", "VDD")],
-              {"Y": "!A"}, ("VDD", "VSS")),
-        _cell("wevolt_buf_1", "logic", [("A", "input", "VDD"), ("X", "output", "VDD")],
-              {"X": "A"}, ("VDD", "VSS")),
-        _cell("wevolt_buf_2", "logic", [("A", "input", "VDD"), ("X", "output", "VDD")],
-              {"X": "A"}, ("VDD", "VSS")),
-        _cell("wevolt_tiehi", "tie", [("L_HI", "output", "VDD")], {"L_HI": "1"}, ("VDD", "VSS")),
-        _cell("wevolt_tielo", "tie", [("L_LO", "output", "VDD")], {"L_LO": "0"}, ("VDD", "VSS")),
-        _cell("wevolt_tap", "tap", [], {}, ("VDD", "VSS")),
-        _cell("wevolt_fill_1", "fill", [], {}, ("VDD", "VSS")),
-        _cell("wevolt_fill_2", "fill", [], {}, ("VDD", "VSS")),
-        _cell("wevolt_fill_4", "fill", [], {}, ("VDD", "VSS")),
-    )
-}
+def function_inputs(expression):
+    """The pin names that a function expression reads."""
+    words = "".join(character if character.isalnum() or character == "_" else " " for character in expression)
+    return [word for word in words.split() if not word.isdigit()]
+
+
+def check_record(record, schematic):
+    """Refuse a record that names a pin the schematic lacks, takes a pin in another direction than the
+    schematic's *.PININFO, or lists the pins' supplies in another order than the .SUBCKT line."""
+    name = record.name
+    if schematic.name != name:
+        raise RecordError(f"{name}: the schematic describes the cell {schematic.name}")
+    if not schematic.directions:
+        raise RecordError(f"{name}: the schematic has no *.PININFO line, so its pins have no direction")
+    directions = dict(schematic.pins)
+    named = [*record.supplies, *record.functions, *(pin for text in record.functions.values()
+                                                    for pin in function_inputs(text))]
+    if record.enable:
+        named.append(record.enable)
+    if missing := sorted({pin for pin in named if pin not in directions}):
+        raise RecordError(f"{name}: the record names {', '.join(missing)}, which the schematic's ports "
+                          f"{' '.join(schematic.ports)} lack")
+
+    # directions
+    wanted = {pin: "output" for pin in record.functions}
+    wanted |= {pin: "input" for text in record.functions.values() for pin in function_inputs(text)}
+    if record.enable:
+        wanted[record.enable] = "input"
+    for pin, direction in wanted.items():
+        if directions[pin] != direction:
+            raise RecordError(f"{name}: the record takes {pin} as an {direction}, but the schematic's *.PININFO "
+                              f"gives it as an {directions[pin]}")
+
+    # every signal pin, in the schematic's order
+    signals = [pin for pin in schematic.ports if directions[pin] != "inout"]
+    if list(record.supplies) != signals:
+        raise RecordError(f"{name}: the record gives supplies for {' '.join(record.supplies) or 'no pin'}, but the "
+                          f"schematic's signal pins are {' '.join(signals) or 'none'}, in that order")
+    if supplies_named := [pin for pin in record.supplies if directions[pin] == "inout"]:
+        raise RecordError(f"{name}: the record gives a supply for the supply pin {', '.join(supplies_named)}")
+
+
+def cell_of(record, schematic):
+    check_record(record, schematic)
+    ports = tuple(Port(pin, direction, record.supplies.get(pin, pin)) for pin, direction in schematic.pins)
+    return Cell(record.name, ports, record.functions, schematic.supplies, record.family, record.plan, record.enable)
+
+
+def load(records=RECORDS, folder=SCHEMATICS):
+    cells = {}
+    for record in records:
+        if record.name in cells:
+            raise RecordError(f"{record.name} has two records")
+        try:
+            schematic = read(Path(folder) / f"{record.name}.cdl")
+        except SchematicError as error:
+            raise RecordError(str(error)) from None
+        cells[record.name] = cell_of(record, schematic)
+    return cells
+
+
+CELLS = load()
+
+
+def configuration_differences(path, cells=None):
+    """Where the sign-off configuration's cell lists differ from the records: a cell on one side only, or a
+    [[cell]] whose ports are not the schematic's, in its order."""
+    cells = CELLS if cells is None else cells
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"cannot read the sign-off configuration {path}: {error}") from None
+    try:
+        listed = list(table["library"]["cells"])
+        entries = {entry["name"]: entry["ports"].split() for entry in table["cell"]}
+    except (KeyError, TypeError, AttributeError):
+        raise RecordError(f"{path} has no [library] cells list or a [[cell]] without name and ports") from None
+
+    found = []
+    for name in cells:
+        if name not in listed:
+            found.append(f"{name} has a record but is not in [library] cells")
+        if name not in entries:
+            found.append(f"{name} has a record but no [[cell]] entry")
+        elif entries[name] != list(cells[name].port_order):
+            found.append(f"[[cell]] {name} gives the ports {' '.join(entries[name])}, but its schematic has "
+                         f"{' '.join(cells[name].port_order)}")
+    found += [f"{name} is in [library] cells but has no record" for name in listed if name not in cells]
+    found += [f"[[cell]] {name} has no record" for name in entries if name not in cells]
+    return found

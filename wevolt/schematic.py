@@ -5,6 +5,7 @@ from pathlib import Path
 from .devices import MODELS, Device
 
 SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 
 
 class SchematicError(Exception):
@@ -16,6 +17,20 @@ class Schematic:
     name: str
     ports: tuple
     devices: tuple
+    directions: tuple = ()
+
+    @property
+    def pins(self):
+        """Each port with its direction from the *.PININFO line, in the order of the .SUBCKT line."""
+        return tuple(zip(self.ports, self.directions))
+
+    @property
+    def signals(self):
+        return tuple(port for port, direction in self.pins if direction != "inout")
+
+    @property
+    def supplies(self):
+        return tuple(port for port, direction in self.pins if direction == "inout")
 
     def device(self, name):
         for device in self.devices:
@@ -38,10 +53,28 @@ def _microns(text, where):
     return round(float(match.group(1)) * SCALE[match.group(2)], 6)
 
 
+def _pininfo(words, where):
+    found = {}
+    for word in words:
+        port, _, letter = word.rpartition(":")
+        if not port or letter.upper() not in DIRECTIONS:
+            raise SchematicError(f"{where}: cannot read {word!r} in *.PININFO; a pin is NAME:I, NAME:O or NAME:B")
+        if port in found:
+            raise SchematicError(f"{where}: *.PININFO gives {port} twice")
+        found[port] = DIRECTIONS[letter.upper()]
+    return found
+
+
 def parse(text, source="schematic"):
     lines = []
+    pininfo = None
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
+        if line.upper().startswith("*.PININFO"):
+            if pininfo is not None:
+                raise SchematicError(f"{source}:{number}: a second *.PININFO line")
+            pininfo = (number, _pininfo(line.split()[1:], f"{source}:{number}"))
+            continue
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
@@ -99,7 +132,14 @@ def parse(text, source="schematic"):
     names = [device.name for device in devices]
     if len(set(names)) != len(names):
         raise SchematicError(f"{source}: a device name is used twice")
-    return Schematic(name, ports, tuple(devices))
+    directions = ()
+    if pininfo is not None:
+        number, found = pininfo
+        if set(found) != set(ports):
+            raise SchematicError(f"{source}:{number}: *.PININFO names {sorted(found)}, but .SUBCKT {name} has the "
+                                 f"ports {sorted(ports)}")
+        directions = tuple(found[port] for port in ports)
+    return Schematic(name, ports, tuple(devices), directions)
 
 
 def read(path):

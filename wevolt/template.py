@@ -97,6 +97,42 @@ def from_kit(rules):
 
 TEMPLATE = from_kit(kit_rules())
 
+
+@dataclass(frozen=True)
+class Derived:
+    strap_half: float
+    strip_half: float
+    via1_landing_half: float
+    via2_half: float
+    via2_end: float
+    thick_gap: float
+    same: float = 1e-9
+    on_track: float = 1e-6
+
+
+def derived(rules):
+    """Dimensions that the generators build from several rules, each snapped to the grid.
+
+    same is the distance under which two drawn lengths are one, and on_track the distance under
+    which a branch counts as centred on a Metal2 track.
+    """
+    grid = rules.grid
+
+    def snap(value):
+        return round(round(value / grid) * grid, 3)
+
+    return Derived(
+        strap_half=snap(rules("Cnt.a") / 2 + rules("M1.c1")),
+        strip_half=snap(rules("V1.a") / 2 + rules("V1.c")),
+        via1_landing_half=snap(rules("V1.a") / 2 + rules("V1.c1")),
+        via2_half=snap(rules("Vn.a") / 2 + rules("Vn.c")),
+        via2_end=snap(rules("Vn.a") / 2 + rules("Vn.c1")),
+        thick_gap=snap(rules("TGO.a") + rules("TGO.b")),
+    )
+
+
+DERIVED = derived(kit_rules())
+
 # rule names behind each value, for doc/template.rst and the tests
 SOURCES = {
     "site_name": "the library's own SITE name in the LEF",

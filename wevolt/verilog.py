@@ -120,8 +120,9 @@ def cell_verilog(cell_spec):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wevolt.verilog", description="Write the functional Verilog models of wevolt cells.")
     parser.add_argument("--out", type=Path, required=True, help="folder to write CELL.v into")
-    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write (default: every cell of the library)")
     args = parser.parse_args(argv)
+    args.cells = args.cells or list(CELLS)
 
     unknown = [name for name in args.cells if name not in CELLS]
     if unknown:

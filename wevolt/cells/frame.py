@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from ..devices import Canvas, check_device, draw_mos, mos_length, snap
-from ..template import TEMPLATE
+from ..template import DERIVED, TEMPLATE
 
 
 class CellError(Exception):
@@ -86,9 +86,9 @@ def site_contacts(canvas, x0, x1, y, template=TEMPLATE):
     while True:
         x = template.site_centre_x(index)
         index += 1
-        if x + half > x1 - r("Cnt.c") + 1e-9:
+        if x + half > x1 - r("Cnt.c") + DERIVED.same:
             break
-        if x - half < x0 + r("Cnt.c") - 1e-9:
+        if x - half < x0 + r("Cnt.c") - DERIVED.same:
             continue
         canvas.contact(x, y)
         count += 1
@@ -145,7 +145,7 @@ def vss_strap(canvas, x, template=TEMPLATE):
     t = template
     middle = (t.inner_ptap[0] + t.inner_ptap[1]) / 2
     canvas.contact(x, middle)
-    half = r("Cnt.a") / 2 + r("M1.c1")
+    half = DERIVED.strap_half
     canvas.rect("Metal1.drawing", x - half, 0, x + half, middle + r("Cnt.a") / 2)
     return (snap(x - half), snap(x + half))
 
@@ -159,7 +159,7 @@ def vdd_well(canvas, x0, x1, template=TEMPLATE):
     r = canvas.rules
     t = template
     width = canvas.width
-    at_left, at_right = x0 <= 1e-9, x1 >= width - 1e-9
+    at_left, at_right = x0 <= DERIVED.same, x1 >= width - DERIVED.same
     inner_low, inner_high = t.inner_ntap
     top_low, top_high = t.top_ntap
     column = t.guard_column
@@ -194,7 +194,7 @@ def vdd_well(canvas, x0, x1, template=TEMPLATE):
     # inner columns, contacted from the inner segment to the top one
     inside_x0, inside_x1 = x0, x1
     for (left, right), is_edge in sides:
-        if left <= x0 + 1e-9:
+        if left <= x0 + DERIVED.same:
             inside_x0 = right
         else:
             inside_x1 = left
@@ -202,7 +202,7 @@ def vdd_well(canvas, x0, x1, template=TEMPLATE):
             continue
         centre = (left + right) / 2
         canvas.contact_column(centre, inner_low + r("Cnt.c"), top_low - r("Cnt.b"))
-        half = r("Cnt.a") / 2 + r("M1.c1")
+        half = DERIVED.strap_half
         canvas.rect("Metal1.drawing", centre - half, inner_low + r("Cnt.c"), centre + half, contact_low)
     return inside_x0, inside_x1
 
@@ -229,7 +229,7 @@ def thick_oxide(canvas, placed, low, high, template=TEMPLATE):
 def port_trunk(canvas, trunk, template=TEMPLATE):
     r = canvas.rules
     low, high = (template.track_y(index) for index in template.pin_tracks)
-    if not low - 1e-9 <= trunk.y <= high + 1e-9:
+    if not low - DERIVED.same <= trunk.y <= high + DERIVED.same:
         raise CellError(f"{canvas.cell.name}: the pin {trunk.net} lies at y = {trunk.y}, off the pin tracks "
                         f"{template.pin_tracks[0]} to {template.pin_tracks[1]}")
     half = (r("V1.a") + 2 * r("V1.c")) / 2

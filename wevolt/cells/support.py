@@ -1,5 +1,6 @@
-from ..schematic import read
-from ..template import TEMPLATE
+from dataclasses import dataclass
+
+from ..template import DERIVED, TEMPLATE
 from .frame import CellError, open_cell, site_contacts
 
 
@@ -21,12 +22,12 @@ def _blocks(canvas, contacted, template=TEMPLATE):
 
     # contacts on site centres with narrow straps, which keep M1.b to a neighbour's wide Metal1
     half = r("Cnt.a") / 2
-    strap = half + r("M1.c1")
+    strap = DERIVED.strap_half
     top_row = (t.top_ntap[0] + t.top_ntap[1]) / 2
     if site_contacts(canvas, 0, width, top_row, t) == 0:
         raise CellError(f"{canvas.cell.name}: the ntap1 block holds no contact")
     index = 0
-    while t.site_centre_x(index) + strap <= width - r("M1.b") / 2 + 1e-9:
+    while t.site_centre_x(index) + strap <= width - r("M1.b") / 2 + DERIVED.same:
         x = t.site_centre_x(index)
         index += 1
         if contacted:
@@ -39,23 +40,24 @@ def _blocks(canvas, contacted, template=TEMPLATE):
     return canvas
 
 
-def _check_ports(schematic, kind):
-    if schematic.devices:
-        raise CellError(f"{schematic.name}: a {kind} cell holds no devices, but the schematic has "
-                        f"{[device.name for device in schematic.devices]}")
-    if set(schematic.ports) != {"VDD", "VSS"}:
-        raise CellError(f"{schematic.name}: a {kind} cell has the ports VDD and VSS, not {schematic.ports}")
+@dataclass(frozen=True)
+class Support:
+    """A tap or fill cell of so many sites, which holds no devices. A tap contacts both blocks."""
+
+    sites: int
+    contacted: bool
+
+    def build(self, schematic, rules=None):
+        kind = "tap" if self.contacted else "fill"
+        if schematic.devices:
+            raise CellError(f"{schematic.name}: a {kind} cell holds no devices, but the schematic has "
+                            f"{[device.name for device in schematic.devices]}")
+        canvas = open_cell(schematic.name, self.sites * TEMPLATE.site_width, rules)
+        return _blocks(canvas, self.contacted)
 
 
-def tap(schematic_path, sites=2, rules=None):
-    schematic = read(schematic_path)
-    _check_ports(schematic, "tap")
-    canvas = open_cell(schematic.name, sites * TEMPLATE.site_width, rules)
-    return _blocks(canvas, contacted=True)
+def fill(sites):
+    return Support(sites, contacted=False)
 
 
-def fill(schematic_path, sites, rules=None):
-    schematic = read(schematic_path)
-    _check_ports(schematic, "fill")
-    canvas = open_cell(schematic.name, sites * TEMPLATE.site_width, rules)
-    return _blocks(canvas, contacted=False)
+TAP = Support(2, contacted=True)

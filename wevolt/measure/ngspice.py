@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..library import CELLS
 from .search import SearchError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -65,19 +66,39 @@ class Part:
         return tuple(dict.fromkeys(("out", *self.storage, *self.struck)))
 
 
-PARTS = {
-    "wevolt_upshift_1": Part("wevolt_upshift_1", {"in": "A", "out": "Y", "low": "VDD", "high": "VDDH", "vss": "VSS"},
-                             ("x", "xb"), ("x", "xb", "out", "a_n", "a_b")),
-    "wevolt_upshift_2": Part("wevolt_upshift_2", {"in": "A", "out": "Y", "low": "VDD", "high": "VDDH", "vss": "VSS"},
-                             ("x", "xb"), ("x", "xb", "out", "a_n", "a_b")),
-    "wevolt_downshift_1": Part("wevolt_downshift_1", {"in": "A", "out": "Y", "low": "VDD", "vss": "VSS"},
-                               output_supply="vdd", input_supply="vddh"),
-    "wevolt_clamp_1": Part("wevolt_clamp_1", {"in": "A", "out": "Y", "low": "VDD", "high": "VDDH", "vss": "VSS"},
-                           input_supply="vddh", tied={"ISO": "high"}, isolation="ISO"),
+# The kit's cells, with the nodes of LevelUp's latch under the names of its netlist.
+KIT_PARTS = {
     "sg13g2_LevelUp": Part("sg13g2_LevelUp", {"in": "i", "out": "o", "low": "vdd", "high": "iovdd", "vss": "vss"},
                            ("net4", "net3"), ("net4", "net3", "out", "net2")),
     "sg13g2_buf_1": Part("sg13g2_buf_1", {"in": "A", "out": "X", "low": "VDD", "vss": "VSS"}, output_supply="vdd"),
 }
+
+# the latch nodes each shifter stores on, and every node that the critical-charge bench strikes
+LATCHES = {
+    "wevolt_upshift_1": (("x", "xb"), ("x", "xb", "out", "a_n", "a_b")),
+    "wevolt_upshift_2": (("x", "xb"), ("x", "xb", "out", "a_n", "a_b")),
+}
+BENCHED = ("wevolt_upshift_1", "wevolt_upshift_2", "wevolt_downshift_1", "wevolt_clamp_1")
+SUPPLY_PORTS = {"VDD": "low", "VDDH": "high", "VSS": "vss"}
+
+
+def library_part(cell):
+    """The bench's view of a library cell, from its record: its data input and output, its supplies on the
+    bench's supply nodes, and its enable pin tied asserted."""
+    record = CELLS[cell]
+    data = [pin for pin in record.inputs if pin != record.enable]
+    if len(data) != 1 or len(record.outputs) != 1:
+        raise SimulationError(f"{cell} has the inputs {' '.join(data) or 'none'} and the outputs "
+                              f"{' '.join(record.outputs) or 'none'}, but a bench drives one input and reads one output")
+    pins = {"in": data[0], "out": record.outputs[0]}
+    pins |= {SUPPLY_PORTS[supply]: supply for supply in record.supplies}
+    by_name = {port.name: port.supply.lower() for port in record.ports}
+    storage, struck = LATCHES.get(cell, ((), ()))
+    tied = {record.enable: "high"} if record.enable else {}
+    return Part(cell, pins, storage, struck, by_name[record.outputs[0]], by_name[data[0]], tied, record.enable)
+
+
+PARTS = {**{cell: library_part(cell) for cell in BENCHED}, **KIT_PARTS}
 
 
 def part(cell):
