@@ -7,13 +7,6 @@ endif
 endif
 export PDK_ROOT
 
-DRAWN := wevolt_upshift_1 wevolt_upshift_2 wevolt_downshift_1 wevolt_clamp_1 \
-         wevolt_inv_1 wevolt_inv_2 wevolt_buf_1 wevolt_buf_2 wevolt_tiehi wevolt_tielo \
-         wevolt_tap wevolt_fill_1 wevolt_fill_2 wevolt_fill_4
-CELLS := wevolt_upshift_1 wevolt_upshift_2 wevolt_downshift_1 wevolt_clamp_1 \
-         wevolt_inv_1 wevolt_inv_2 wevolt_buf_1 wevolt_buf_2 wevolt_tiehi wevolt_tielo \
-         wevolt_tap wevolt_fill_1 wevolt_fill_2 wevolt_fill_4
-
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 
 IO := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
@@ -23,20 +16,25 @@ REFERENCE := build/reference/sg13g2_LevelUp.spice
 
 all: gds lef liberty verilog $(REFERENCE)
 
-gds:
-	$(RUN) -m wevolt.build --out build/gds $(DRAWN)
+# the venv with the package and its Python packages, made on first use
+$(PYTHON):
+	bash .ci/install
+
+# every cell of the library's records
+gds: | $(PYTHON)
+	$(RUN) -m wevolt.build --out build/gds
 
 lef: gds
-	$(RUN) -m wevolt.lef --gds build/gds --out build/lef $(DRAWN)
+	$(RUN) -m wevolt.lef --gds build/gds --out build/lef
 
 liberty: gds
-	$(RUN) -m wevolt.liberty --gds build/gds --out build/lib $(DRAWN)
+	$(RUN) -m wevolt.liberty --gds build/gds --out build/lib
 
-verilog:
-	$(RUN) -m wevolt.verilog --out build/verilog $(CELLS)
+verilog: | $(PYTHON)
+	$(RUN) -m wevolt.verilog --out build/verilog
 
 # the kit's LevelUp, extracted for the benches to compare with
-$(REFERENCE): wevolt/measure/reference.py $(IO)/gds/sg13g2_io.gds $(IO)/cdl/sg13g2_io.cdl
+$(REFERENCE): wevolt/measure/reference.py $(IO)/gds/sg13g2_io.gds $(IO)/cdl/sg13g2_io.cdl | $(PYTHON)
 	$(RUN) -m wevolt.measure.reference $(@D)
 
 # renew the committed views from build/
@@ -48,8 +46,8 @@ views: lef liberty verilog
 
 test: pytest signoff
 
-pytest:
-	$(RUN) -m pytest -q tests
+pytest: | $(PYTHON)
+	$(RUN) -m pytest -q -n $(shell nproc) tests
 
 signoff: all
 	signoff run signoff/wevolt.toml
