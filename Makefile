@@ -47,7 +47,7 @@ views: lef liberty verilog
 test: pytest signoff
 
 pytest: | $(PYTHON)
-	$(RUN) -m pytest -q -n $(shell nproc) tests
+	$(RUN) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/wevolt.toml

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,11 @@ from wevolt import build
 from wevolt.library import CELLS as LIBRARY
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
+
+
+def pytest_xdist_auto_num_workers(config):
+    """One worker for each core this run may use, as nproc counts them."""
+    return len(os.sched_getaffinity(0))
 
 
 @pytest.fixture(scope="session")

@@ -29,7 +29,7 @@ The project needs the IHP SG13G2 kit, GNU make, OpenROAD, Icarus Verilog, and th
     make
     make test
 
-On first use `make` runs `.ci/install`, which makes a venv in `.venv` with the package and its Python packages (gdstk, numpy, klayout, pytest, pytest-xdist) and installs Icarus Verilog if it is missing. `make` then draws the cells into `build/gds/` and writes the LEF, Liberty and Verilog views into `build/`. `make test` runs the package tests on as many workers as `nproc` gives and then `signoff run signoff/wevolt.toml`. A design is signed off only when the last line of that run is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with the reason for each row.
+On first use `make` runs `.ci/install`, which makes a venv in `.venv` with the package and its Python packages (gdstk, numpy, klayout, pytest, pytest-xdist) and installs Icarus Verilog if it is missing. `make` then draws the cells into `build/gds/` and writes the LEF, Liberty and Verilog views into `build/`. `make test` runs the package tests with one worker for each core that `nproc` counts and then `signoff run signoff/wevolt.toml`. A design is signed off only when the last line of that run is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with the reason for each row.
 
 The cells are those of the records in `wevolt/library.py`. Each record holds what the schematic cannot say: the plan that draws the cell, its function, the supply of each signal pin and the pin that isolates it. The port names, their order and their directions are read from the `.SUBCKT` and `*.PININFO` lines of `cells/CELL.cdl`.
 
