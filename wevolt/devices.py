@@ -5,6 +5,7 @@ import gdstk
 
 from .router import snap_down, snap_up
 from .rules import kit_rules
+from .template import DERIVED
 
 MODELS = {
     "sg13_lv_nmos": ("n", False),
@@ -65,12 +66,12 @@ class Canvas:
 def spread(low, high, size, pitch):
     """Centres of as many cuts of the given size as fit between low and high, evenly set."""
     room = high - low
-    if room < size - 1e-9:
+    if room < size - DERIVED.same:
         raise DeviceError(f"no room for a {size} um cut between {low} and {high}")
-    count = int(math.floor((room - size) / pitch + 1e-9)) + 1
+    count = int(math.floor((room - size) / pitch + DERIVED.same)) + 1
     used = size + (count - 1) * pitch
     start = snap(low + (room - used) / 2 + size / 2)
-    if start - size / 2 < low - 1e-9:
+    if start - size / 2 < low - DERIVED.same:
         start = snap(start + kit_rules().grid)
     return [round(start + index * pitch, 3) for index in range(count)]
 
@@ -110,16 +111,16 @@ def check_device(device, rules=None, finger_limit=None):
         length_rule = "Gat.a3" if device.thick else "Gat.a1"
     else:
         length_rule = "Gat.a4" if device.thick else "Gat.a2"
-    if device.l < r(length_rule) - 1e-9:
+    if device.l < r(length_rule) - DERIVED.same:
         raise DeviceError(f"{device.name}: l = {device.l} um is below {length_rule} ({r(length_rule)} um)")
     tie = r("Cnt.a") + 2 * r("Cnt.c")
-    if device.finger_width < max(r("Act.a"), tie) - 1e-9:
+    if device.finger_width < max(r("Act.a"), tie) - DERIVED.same:
         raise DeviceError(f"{device.name}: finger width {device.finger_width} um cannot hold a contact "
                           f"(Act.a, Cnt.a, Cnt.c)")
     steps = device.finger_width / r.grid
-    if abs(steps - round(steps)) > 1e-6:
+    if abs(steps - round(steps)) > DERIVED.aligned:
         raise DeviceError(f"{device.name}: w = {device.w} um does not split into {device.fingers} fingers on the grid")
-    if finger_limit is not None and device.finger_width > finger_limit + 1e-9:
+    if finger_limit is not None and device.finger_width > finger_limit + DERIVED.same:
         raise DeviceError(f"{device.name}: finger width {device.finger_width} um is taller than the band "
                           f"allows ({finger_limit} um)")
     return device
@@ -166,8 +167,7 @@ def mos_length(device, rules=None):
 def gate_pad_half_width(rules=None):
     """Half the width of the Metal1 pad over a gate contact, wide enough for Via1 and for M1.d."""
     r = rules or kit_rules()
-    half_height = r("V1.a") / 2 + r("V1.c")
-    return snap_up(max(r("V1.a") / 2 + r("V1.c1"), r("M1.d") / (4 * half_height)), 2 * r.grid)
+    return snap_up(max(DERIVED.via1_landing_half, r("M1.d") / (4 * DERIVED.strip_half)), 2 * r.grid)
 
 
 def metal_reach(rules=None):
@@ -220,13 +220,13 @@ def draw_mos(canvas, device, x0, y0, gate_column, first, gate_gap):
         else:
             canvas.rect("GatPoly.drawing", left, poly_low, right, y1 + r("Gat.c"))
     canvas.contact(gate_x, contact_y)
-    pad_half_height = r("V1.a") / 2 + r("V1.c")
+    pad_half_height = DERIVED.strip_half
     pad_half_width = gate_pad_half_width(r)
     canvas.rect("Metal1.drawing", gate_x - pad_half_width, contact_y - pad_half_height,
                 gate_x + pad_half_width, contact_y + pad_half_height)
 
     # source and drain strips
-    strip_half = r("V1.a") / 2 + r("V1.c")
+    strip_half = DERIVED.strip_half
     strip_low, strip_high = y0 + r("Cnt.c") - r("M1.c1"), y1 - r("Cnt.c") + r("M1.c1")
     terminals = [Terminal(device.gate, gate_x, contact_y, "gate")]
     via_y = snap(strip_high - r("M1.c1") - r("V1.a") / 2) if up else snap(strip_low + r("M1.c1") + r("V1.a") / 2)
@@ -251,7 +251,7 @@ def ring(canvas, x0, y0, x1, y1, kind, band):
     """A closed ptap1 or ntap1 ring of width band, contacted all round and covered in Metal1."""
     r = canvas.rules
     tie_width = r("Cnt.a") + 2 * r("Cnt.c")
-    if band < tie_width - 1e-9:
+    if band < tie_width - DERIVED.same:
         raise DeviceError(f"{kind} ring of {band} um cannot hold a contact")
     if x1 - x0 < 2 * band + r("Act.b") or y1 - y0 < 2 * band + r("Act.b"):
         raise DeviceError(f"{kind} ring at ({x0}, {y0}) to ({x1}, {y1}) cannot close around anything")

@@ -198,10 +198,6 @@ def landing_box(pin, size):
     return fixed(pin.x - half), fixed(pin.y - half), fixed(pin.x + half), fixed(pin.y + half)
 
 
-def gap(first, second):
-    return fixed(max(first[0] - second[2], second[0] - first[2], first[1] - second[3], second[1] - first[3]))
-
-
 def describe(box):
     return f"{box[0]:.3f},{box[1]:.3f}..{box[2]:.3f},{box[3]:.3f}"
 
@@ -469,9 +465,10 @@ def net_shapes(net, net_pins, extent, y, size):
 
 def spacing_conflict(layer, rule, space, first, second, names, same_net=False):
     # most pairs stand far apart, and rounding cannot bring them under the space
-    if max(first[0] - second[2], second[0] - first[2], first[1] - second[3], second[1] - first[3]) > space + 0.01:
+    raw = max(first[0] - second[2], second[0] - first[2], first[1] - second[3], second[1] - first[3])
+    if raw > space + 0.01:
         return None
-    distance = gap(first, second)
+    distance = fixed(raw)
     if distance >= space - TOLERANCE or (same_net and distance <= TOLERANCE):
         return None
     return (

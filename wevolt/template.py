@@ -107,13 +107,13 @@ class Derived:
     via2_end: float
     thick_gap: float
     same: float = 1e-9
-    on_track: float = 1e-6
+    aligned: float = 1e-6
 
 
 def derived(rules):
     """Dimensions that the generators build from several rules, each snapped to the grid.
 
-    same is the distance under which two drawn lengths are one, and on_track the distance under
+    same is the distance under which two drawn lengths are one, and aligned the distance under
     which a branch counts as centred on a Metal2 track.
     """
     grid = rules.grid

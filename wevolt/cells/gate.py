@@ -103,7 +103,7 @@ def landable(pieces, ports, r):
     def clean(x):
         offset = (x - t.m2_offset) % t.site_width
         off_track = min(offset, t.site_width - offset)
-        return off_track < DERIVED.on_track or off_track > clear + DERIVED.on_track
+        return off_track < DERIVED.aligned or off_track > clear + DERIVED.aligned
 
     for port in ports:
         xs = [piece.x for piece in pieces if piece.net == port]
