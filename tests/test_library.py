@@ -54,7 +54,7 @@ def test_plans_are_those_of_the_families():
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"supplies": {"A": "VDD", "B": "VDD", "Y": "VDDH"}}, "names B, which the schematic's ports A Y VDD VDDH VSS lack"),
+    ({"pin_supplies": {"A": "VDD", "B": "VDD", "Y": "VDDH"}}, "names B, which the schematic's ports A Y VDD VDDH VSS lack"),
     ({"functions": {"Z": "A"}}, "names Z, which"),
     ({"functions": {"Y": "A & B"}}, "names B, which"),
     ({"enable": "EN"}, "names EN, which"),
@@ -79,13 +79,35 @@ def test_record_taking_a_pin_in_another_direction_refused(change, message):
 ], ids=["reversed", "last two swapped", "one pin short"])
 def test_record_in_another_port_order_refused(supplies):
     with pytest.raises(RecordError, match="but the schematic's signal pins are A ISO Y, in that order"):
-        check_record(replace(record(CLAMP), supplies=supplies), schematic(CLAMP))
+        check_record(replace(record(CLAMP), pin_supplies=supplies), schematic(CLAMP))
 
 
 def test_record_with_the_supply_of_a_supply_pin_refused():
     with pytest.raises(RecordError, match="but the schematic's signal pins are A Y"):
-        check_record(replace(record("wevolt_upshift_1"), supplies={"A": "VDD", "Y": "VDDH", "VSS": "VSS"}),
+        check_record(replace(record("wevolt_upshift_1"), pin_supplies={"A": "VDD", "Y": "VDDH", "VSS": "VSS"}),
                      schematic("wevolt_upshift_1"))
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("wevolt_inv_1", {"functions": {}}, "gives no function for the output Y"),
+    ("wevolt_buf_1", {"functions": {"X": "1"}}, "no function reads the input A"),
+    (CLAMP, {"functions": {"Y": "A"}, "enable": ""}, "no function reads the input ISO, and it is not the enable pin"),
+], ids=["output without function", "input unread", "clamp without its enable"])
+def test_record_leaving_a_pin_out_refused(name, change, message):
+    with pytest.raises(RecordError, match=message):
+        check_record(replace(record(name), **change), schematic(name))
+
+
+def test_clamp_whose_function_reads_its_enable_loads():
+    assert check_record(record(CLAMP), schematic(CLAMP)) is None
+    assert check_record(replace(record(CLAMP), enable=""), schematic(CLAMP)) is None
+
+
+@pytest.mark.parametrize("supplies", [{"A": "VDD", "Y": "VDHH"}, {"A": "VSS", "Y": "VDDH"}],
+                         ids=["misspelt", "ground"])
+def test_record_with_a_pin_off_the_rails_refused(supplies):
+    with pytest.raises(RecordError, match="but the library's rails are VDD and VDDH"):
+        check_record(replace(record("wevolt_upshift_1"), pin_supplies=supplies), schematic("wevolt_upshift_1"))
 
 
 def test_record_of_another_schematic_refused():
@@ -171,3 +193,45 @@ def test_unreadable_configuration_refused(tmp_path, text):
 def test_missing_configuration_refused(tmp_path):
     with pytest.raises(RecordError, match="cannot read the sign-off configuration"):
         configuration_differences(tmp_path / "wevolt.toml")
+
+
+@pytest.mark.parametrize("old, new, found", [
+    ('"wevolt_tap", "wevolt_fill_1",', '"wevolt_tap", "wevolt_tap", "wevolt_fill_1",',
+     "wevolt_tap is in [library] cells 2 times"),
+    ('[[cell]]\nname = "wevolt_inv_2"\n', '[[cell]]\nname = "wevolt_inv_1"\nports = "A Y VDD VSS"\n\n[[cell]]\nname = "wevolt_inv_2"\n',
+     "wevolt_inv_1 has 2 [[cell]] entries"),
+], ids=["cell listed twice", "entry twice"])
+def test_cell_given_twice_found(tmp_path, old, new, found):
+    assert found in configuration_differences(configuration(tmp_path, old, new))
+
+
+def test_entry_twice_with_other_ports_found(tmp_path):
+    old = '[[cell]]\nname = "wevolt_inv_2"\n'
+    path = configuration(tmp_path, old, '[[cell]]\nname = "wevolt_inv_1"\nports = "Y A VSS VDD"\n\n' + old)
+    differences = configuration_differences(path)
+    assert "wevolt_inv_1 has 2 [[cell]] entries" in differences
+    assert "[[cell]] wevolt_inv_1 gives the ports Y A VSS VDD, but its schematic has A Y VDD VSS" in differences
+
+
+@pytest.mark.parametrize("old, new, found", [
+    ('levels = {A = [0, "vddh"]}\n', '',
+     "[[cell]] wevolt_downshift_1 gives VDDH levels to no pin, but its record puts A on VDDH"),
+    ('levels = {A = [0, "vddh"], ISO = [0, "vddh"], Y = ["0.1*vddh", "0.9*vddh"]}',
+     'levels = {A = [0, "vddh"], Y = ["0.1*vddh", "0.9*vddh"]}',
+     "[[cell]] wevolt_clamp_1 gives VDDH levels to A Y, but its record puts A ISO Y on VDDH"),
+    ('name = "wevolt_inv_1"\nports = "A Y VDD VSS"\n', 'name = "wevolt_inv_1"\nports = "A Y VDD VSS"\nlevels = {A = [0, "vddh"]}\n',
+     "[[cell]] wevolt_inv_1 gives VDDH levels to A, but its record puts no pin on VDDH"),
+], ids=["level missing", "one of three missing", "level where the record has none"])
+def test_levels_that_differ_from_the_record_found(tmp_path, old, new, found):
+    assert configuration_differences(configuration(tmp_path, old, new)) == [found]
+
+
+@pytest.mark.parametrize("old, new, found", [
+    ('name = "wevolt_upshift_2"\nports = "A Y VDD VDDH VSS"\nbias = {VDDH = "vddh"}\n',
+     'name = "wevolt_upshift_2"\nports = "A Y VDD VDDH VSS"\n',
+     "[[cell]] wevolt_upshift_2 biases no supply, but its schematic has VDDH as a supply pin"),
+    ('name = "wevolt_buf_2"\nports = "A X VDD VSS"\n', 'name = "wevolt_buf_2"\nports = "A X VDD VSS"\nbias = {VDDH = "vddh"}\n',
+     "[[cell]] wevolt_buf_2 biases VDDH, but its schematic has no VDDH as a supply pin"),
+], ids=["bias missing", "bias where the cell has no VDDH"])
+def test_bias_that_differs_from_the_schematic_found(tmp_path, old, new, found):
+    assert configuration_differences(configuration(tmp_path, old, new)) == [found]
