@@ -1,4 +1,5 @@
-PYTHON ?= .venv/bin/python
+VENV := .venv/bin/python
+PYTHON ?= $(VENV)
 # every goal but clean reads the kit
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
@@ -9,19 +10,25 @@ export PDK_ROOT
 
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 
+# make the venv only when the goals run its interpreter
+SETUP := $(filter $(VENV),$(PYTHON))
+
 IO := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
 REFERENCE := build/reference/sg13g2_LevelUp.spice
 
 .PHONY: all gds lef liberty verilog views test pytest signoff clean
 
+# a failed install must not leave an interpreter that make takes for a finished venv
+.DELETE_ON_ERROR:
+
 all: gds lef liberty verilog $(REFERENCE)
 
 # the venv with the package and its Python packages, made on first use
-$(PYTHON):
+$(VENV):
 	bash .ci/install
 
 # every cell of the library's records
-gds: | $(PYTHON)
+gds: | $(SETUP)
 	$(RUN) -m wevolt.build --out build/gds
 
 lef: gds
@@ -30,11 +37,11 @@ lef: gds
 liberty: gds
 	$(RUN) -m wevolt.liberty --gds build/gds --out build/lib
 
-verilog: | $(PYTHON)
+verilog: | $(SETUP)
 	$(RUN) -m wevolt.verilog --out build/verilog
 
 # the kit's LevelUp, extracted for the benches to compare with
-$(REFERENCE): wevolt/measure/reference.py $(IO)/gds/sg13g2_io.gds $(IO)/cdl/sg13g2_io.cdl | $(PYTHON)
+$(REFERENCE): wevolt/measure/reference.py $(IO)/gds/sg13g2_io.gds $(IO)/cdl/sg13g2_io.cdl | $(SETUP)
 	$(RUN) -m wevolt.measure.reference $(@D)
 
 # renew the committed views from build/
@@ -46,7 +53,7 @@ views: lef liberty verilog
 
 test: pytest signoff
 
-pytest: | $(PYTHON)
+pytest: | $(SETUP)
 	$(RUN) -m pytest -q tests
 
 signoff: all
