@@ -32,7 +32,8 @@ def cell_digest(cell):
     for label in cell.get_labels():
         x, y = label.origin
         polygons.setdefault(("label", label.layer, label.texttype), []).append(
-            (label.text, round(x * 1000), round(y * 1000)))
+            (label.text, round(x * 1000), round(y * 1000), str(label.anchor), round(label.rotation, 6),
+             round(label.magnification, 6), label.x_reflection))
     rows = {}
     for key, items in polygons.items():
         text = "\n".join(repr(item) for item in sorted(items))
@@ -48,6 +49,8 @@ def gds_digest(path, name):
     cells = [cell for cell in library.cells if cell.name == name]
     if len(cells) != 1:
         raise DigestError(f"{path} holds {len(cells)} cells named {name}, not one")
+    if len(library.cells) != 1:
+        raise DigestError(f"{path} holds {len(library.cells)} cells, not {name} alone")
     return cell_digest(cells[0])
 
 

@@ -59,6 +59,15 @@ def test_label_moved_or_renamed_is_seen():
     assert base != cell_digest(one_cell(labels=[("Y", (1, 1))]))
 
 
+@pytest.mark.parametrize("setting", [{"anchor": "sw"}, {"rotation": 1.5708}, {"magnification": 2.0},
+                                     {"x_reflection": True}], ids=["anchor", "rotation", "magnification", "reflection"])
+def test_label_drawn_otherwise_is_seen(setting):
+    base = one_cell(labels=[("A", (1, 1))])
+    other = gdstk.Cell("probe")
+    other.add(gdstk.Label("A", (1, 1), layer=8, texttype=25, **setting))
+    assert cell_digest(base) != cell_digest(other)
+
+
 def test_shape_added_is_seen():
     one = cell_digest(one_cell((8, (0, 0), (1, 1))))
     two = cell_digest(one_cell((8, (0, 0), (1, 1)), (8, (0, 0), (1, 1))))
@@ -91,6 +100,15 @@ def test_garbled_digest_refused(tmp_path, text, message):
 def test_missing_gds_refused(tmp_path):
     with pytest.raises(DigestError, match="cannot read"):
         gds_digest(tmp_path / "wevolt_tap.gds", "wevolt_tap")
+
+
+def test_gds_with_a_further_cell_refused(library_gds, tmp_path):
+    library = gdstk.read_gds(str(library_gds / "wevolt_tap.gds"))
+    library.add(gdstk.Cell("stray"))
+    path = tmp_path / "wevolt_tap.gds"
+    library.write_gds(str(path))
+    with pytest.raises(DigestError, match="holds 2 cells, not wevolt_tap alone"):
+        gds_digest(path, "wevolt_tap")
 
 
 def test_gds_without_the_cell_refused(library_gds):
