@@ -1,40 +1,12 @@
 Design review findings
 ======================
 
-This table holds the findings of the *Design review of the plan*, which read *Wevolt cross-supply cell library
-for SG13G2*, and of the cases that came in after it, with the fix taken for each and the test or run that
-covers it. A finding whose part is not drawn yet names the part that will cover it. The sign-off run is
-``signoff run signoff/wevolt.toml``, and its open items are in ``signoff/pending``.
-
-The template's changes from *Wevolt cross-supply cell library for SG13G2*, section Row template, in rows 12 to
-15, and the tap and fill designs were read by a reviewer with no part in them. The reviewer ran the kit's DRC
-deck through its ``run_drc.py``, with main and extra rules, on 19 arrangements of the up-shifter, tap and
-fill, with rows sharing each rail, found them clean and accepted the changes. Rows 18 and 20 hold the
-reviewer's notes, and row 19 came from the structure tests. The repairs of rows 21 to 28 were read by another
-reviewer with no part in them, who ran the kit's DRC deck and OpenROAD on small cases of its own. Rows 24 and
-29 to 34 hold that reviewer's notes. The up-shifter's change of circuit in row 35 and the benches behind it,
-as of commit ae55f95, were read by a third reviewer with no part in them, who ran ngspice on the extracted
-cell, on schematic variants with its wiring and through the project's benches. Rows 39 to 43 hold that
-reviewer's findings. The keeper sources of row 39 follow the reviewer's proposal, and the cell drawn with
-them, with rows 44 and 45, was not read by that reviewer.
-
-The cells of the first release beyond the first up-shifter, the generator of cells on VDD and the island
-generator's clamp floorplan, as of commit 40e8de1, were read by a fourth reviewer with no part in them. The
-reviewer ran ngspice on the extracted cells with decks of its own, outside the project, OpenROAD's pin access
-on the built LEF, and the package tests, and read the generators and the fault patch. Rows 48 to 57 hold that
-reviewer's findings, row 47 came from the pin access test and rows 58 to 60 from the work on the second
-up-shifter and the clamp's fault. The figures after each fix in rows 49, 50, 54 and 56 come from the same
-decks run again on the extraction of commit 382a7cf.
-
-The changes from commit 40e8de1 to commit 5091f16, which answer that review and add the second up-shifter, the
-landing rule of row 52, the island rule of row 51 and the benches' down-shifter and clamp cases, were read by a
-fifth reviewer with no part in them. The reviewer ran ngspice on the extracted cells with decks of its own,
-the project's bench commands on older schematics, the kit's DRC deck on a planted layout and the pin access
-test. Rows 61 to 65 hold that reviewer's findings. The clamp of row 61, as of commit 2bd58dd with its release
-bench, was read by a sixth reviewer with no part in it, who ran ngspice on its extraction with decks of its own
-for every edge of ISO and A, VDDH ramps, a sweep of A and the critical charge of Y, A_N and ISO_N, and built
-the planted fault in a copy. That reviewer found no glitch near half of VDDH and every critical charge at
-61 fC or more. Rows 66 to 68 hold its findings.
+This table holds the failing cases found in the library's design, a row each, with the case's severity, the
+fix taken or the reason for none, and the test or run that covers it. The cases come from the *Design review
+of the plan*, which read *Wevolt cross-supply cell library for SG13G2*, from the reviews of later changes and
+from the project's own tests and runs. A case whose part is not built yet names the part that will cover it.
+The sign-off run is ``signoff run signoff/wevolt.toml``, and its open items are in ``signoff/pending``.
+Section `Reviews`_ says who read which change.
 
 .. list-table::
    :header-rows: 1
@@ -591,3 +563,124 @@ the planted fault in a copy. That reviewer found no glitch near half of VDDH and
      - minor
      - The cell follows row 61, and ``doc/cells.rst`` describes it. The plan is not the project's to change.
      - Reading.
+
+   * - 69
+     - A record that may type no port name cannot say that the down-shifter's A is at VDDH or that ISO is the
+       clamp's enable, since the schematic holds neither (*Design review of the plan*, section Review at the
+       third landing, finding 18).
+     - serious
+     - Each record in ``wevolt/library.py`` names pins only for what the schematic cannot say, the function,
+       the supply of each signal pin and the enable pin. Port names, order and directions come from the
+       ``.SUBCKT`` and ``*.PININFO`` lines, and the record's pin names are held against them when the library
+       loads.
+     - ``tests/test_library.py`` refuses a record naming a pin that the schematic lacks, a pin in another
+       direction, supplies in another port order, an output without a function and an input that no function
+       reads, and finds a cell or a port order of ``signoff/wevolt.toml`` that differs from the records.
+   * - 70
+     - Folding the two generators moves the expressions that the planted fault ``upshift_load_gate_cut``
+       patches, so the patch no longer applies and the faults check fails on a crash (same review, finding
+       19).
+     - serious
+     - The fault is re-cut against the channel pins of ``wevolt/cells/generator.py``. It leaves MP1's gate of
+       both up-shifters out of the channel's pins and touches no schematic.
+     - Sign-off faults in the run of commit 6213217, where lvs caught it on ``wevolt_upshift_1`` with the gate
+       net of MP1 unmatched.
+   * - 71
+     - The two searches differ, the gate search trying three widths and preferring landable pins and the
+       island search keeping the width and sliding the PMOS group, so one shared search would move one
+       family's cells while X of ``wevolt_upshift_1`` is only 4 % above the raised 70 fC row at ss (same
+       review, finding 20).
+     - serious
+     - Each family's plan keeps its own search policy in ``wevolt/cells/gate.py`` and
+       ``wevolt/cells/island.py``, and the generator draws the placement that the policy picks. The gate
+       search skips routing a placement whose pins are not landable once one that routes is found, since
+       each branch stands at its pin's x.
+     - ``tests/test_golden.py`` holds every cell's polygons and labels, layer by layer, against a digest of the
+       build of 3692b56 written by ``tests/polygon_digest.py``. In the sign-off run of commit 6213217, X of
+       ``wevolt_upshift_1`` reached 72.99 fC at ss.
+   * - 72
+     - After a failed package install ``.venv/bin/python`` already exists, so the next ``make`` takes the venv
+       for finished and runs an interpreter without the packages.
+     - serious
+     - The Makefile declares ``.DELETE_ON_ERROR``, so make deletes the interpreter that a failed install
+       leaves and installs again next time.
+     - ``test_a_failed_install_is_tried_again`` in ``tests/test_ci.py`` runs a failing stub install twice
+       through ``make verilog``.
+   * - 73
+     - With ``PYTHON`` set to a bare name such as ``python3``, every goal runs ``.ci/install``, which removes
+       the venv, since no file of that name exists.
+     - serious
+     - The venv rule has the fixed target ``.venv/bin/python``, and goals wait for it only when ``PYTHON`` is
+       that interpreter.
+     - ``test_goals_run_no_install_for_another_interpreter`` in ``tests/test_ci.py``.
+   * - 74
+     - A record could leave an output without a function or an input unread, for example a clamp whose function
+       ignores ISO and which names no enable, and the Verilog writer then wrote ``assign Y = A``.
+     - minor
+     - The record is refused.
+     - ``tests/test_library.py``, the cases of a record leaving a pin out.
+   * - 75
+     - A pin's supply in a record is not checked, so a misspelt rail reached ``related_power_pin`` in the
+       Liberty files.
+     - minor
+     - A pin's supply must be VDD or VDDH. The down-shifter's A stays on VDDH, which the cell has no pin for,
+       as the strict expected failure ``DOWNSHIFT_INPUT`` of ``tests/test_liberty.py`` records.
+     - ``tests/test_library.py``, the cases of a pin off the rails.
+   * - 76
+     - ``signoff/wevolt.toml`` could list a cell twice, give a second ``[[cell]]`` of one name, or give pins
+       ``levels`` and ``bias`` on other supplies than the records, unseen.
+     - minor
+     - The comparison reports each of these.
+     - ``tests/test_library.py``, the cases of a cell given twice, levels and bias.
+   * - 77
+     - The records load when the package is imported, from the shipped schematics, so a garbled schematic stops
+       every command with a traceback of ``RecordError``, not an ``error:`` line.
+     - minor
+     - No change. The records are the package's own source, and the error names the schematic and the fault.
+     - ``tests/test_library.py`` on a missing schematic.
+   * - 78
+     - The polygon digest did not hold a label's anchor, rotation, magnification or reflection, nor a further
+       cell in a GDS file.
+     - minor
+     - The digest holds them, and a file with a further cell is refused.
+     - ``tests/test_golden.py``.
+
+Reviews
+-------
+
+The template's changes from *Wevolt cross-supply cell library for SG13G2*, section Row template, in rows 12 to
+15, and the tap and fill designs were read by a reviewer with no part in them. The reviewer ran the kit's DRC
+deck through its ``run_drc.py``, with main and extra rules, on 19 arrangements of the up-shifter, tap and
+fill, with rows sharing each rail, found them clean and accepted the changes. Rows 18 and 20 hold the
+reviewer's notes, and row 19 came from the structure tests. The repairs of rows 21 to 28 were read by another
+reviewer with no part in them, who ran the kit's DRC deck and OpenROAD on small cases of its own. Rows 24 and
+29 to 34 hold that reviewer's notes. The up-shifter's change of circuit in row 35 and the benches behind it,
+as of commit ae55f95, were read by a third reviewer with no part in them, who ran ngspice on the extracted
+cell, on schematic variants with its wiring and through the project's benches. Rows 39 to 43 hold that
+reviewer's findings. The keeper sources of row 39 follow the reviewer's proposal, and the cell drawn with
+them, with rows 44 and 45, was not read by that reviewer.
+
+The cells of the first release beyond the first up-shifter, the generator of cells on VDD and the island
+generator's clamp floorplan, as of commit 40e8de1, were read by a fourth reviewer with no part in them. The
+reviewer ran ngspice on the extracted cells with decks of its own, outside the project, OpenROAD's pin access
+on the built LEF, and the package tests, and read the generators and the fault patch. Rows 48 to 57 hold that
+reviewer's findings, row 47 came from the pin access test and rows 58 to 60 from the work on the second
+up-shifter and the clamp's fault. The figures after each fix in rows 49, 50, 54 and 56 come from the same
+decks run again on the extraction of commit 382a7cf.
+
+The changes from commit 40e8de1 to commit 5091f16, which answer that review and add the second up-shifter, the
+landing rule of row 52, the island rule of row 51 and the benches' down-shifter and clamp cases, were read by a
+fifth reviewer with no part in them. The reviewer ran ngspice on the extracted cells with decks of its own,
+the project's bench commands on older schematics, the kit's DRC deck on a planted layout and the pin access
+test. Rows 61 to 65 hold that reviewer's findings. The clamp of row 61, as of commit 2bd58dd with its release
+bench, was read by a sixth reviewer with no part in it, who ran ngspice on its extraction with decks of its own
+for every edge of ISO and A, VDDH ramps, a sweep of A and the critical charge of Y, A_N and ISO_N, and built
+the planted fault in a copy. That reviewer found no glitch near half of VDDH and every critical charge at
+61 fC or more. Rows 66 to 68 hold its findings.
+
+The records, the one generator with its family plans, the router's faster conflict search, the re-cut fault
+and the Makefile's set-up, as of commit f6badd7, were read by a seventh reviewer with no part in them. The
+reviewer ran the package tests, rebuilt commit 3692b56 and wrote its digest again, routed every placement of
+the cells on VDD to compare the pins' landing with the branches', compared the faster conflict search with
+the old one on random pairs of boxes, and built and extracted the planted fault in a copy. Rows 72 to 78
+hold that reviewer's findings.

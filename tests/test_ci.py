@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -56,3 +57,24 @@ def test_other_goals_refuse_a_missing_kit(goal):
     assert result.returncode != 0
     assert "PDK_ROOT is not set" in result.stderr
 
+
+
+def test_goals_run_no_install_for_another_interpreter():
+    result = subprocess.run(["make", "-n", "PYTHON=python3", "pytest"], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "nokit")})
+    assert result.returncode == 0
+    assert ".ci/install" not in result.stdout
+    assert "python3 -m pytest" in result.stdout
+
+
+def test_a_failed_install_is_tried_again(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    (tmp_path / ".ci").mkdir()
+    (tmp_path / ".ci" / "install").write_text(
+        "echo install >> installs.txt\nmkdir -p .venv/bin\nln -sf /bin/true .venv/bin/python\nexit 1\n")
+    environment = {**os.environ, "PDK_ROOT": str(tmp_path)}
+    for _ in range(2):
+        result = subprocess.run(["make", "verilog"], cwd=tmp_path, env=environment, capture_output=True, text=True)
+        assert result.returncode != 0
+        assert not (tmp_path / ".venv" / "bin" / "python").exists()
+    assert (tmp_path / "installs.txt").read_text() == "install\ninstall\n"
