@@ -147,6 +147,48 @@ and within M1.b of the guard strip's Metal1 over a VDDH island, so the pins of s
 19 there. The up-shifter's input inverter places its PMOS at the NMOS inset, so that both gates share one
 poly column.
 
+Derived dimensions
+------------------
+
+The generators build a few dimensions from several rules at once. ``DERIVED`` in ``wevolt/template.py`` holds
+each of them once, snapped to the 0.005 um grid, and no generator writes the rules' sum again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 12 38
+
+   * - Name
+     - Rules
+     - Value (um)
+     - Use
+   * - ``strap_half``
+     - Cnt.a / 2 + M1.c1
+     - 0.13
+     - half the width of a Metal1 strap over one column of contacts
+   * - ``strip_half``
+     - V1.a / 2 + V1.c
+     - 0.105
+     - half the width of a source or drain strip and of a gate pad's height, each holding a Via1
+   * - ``via1_landing_half``
+     - V1.a / 2 + V1.c1
+     - 0.145
+     - half the Metal1 landing of a Via1 at a line end
+   * - ``via2_half``
+     - Vn.a / 2 + Vn.c
+     - 0.1
+     - half the width of the Metal2 of the VDDH stack
+   * - ``via2_end``
+     - Vn.a / 2 + Vn.c1
+     - 0.145
+     - the Metal2 end past a Via2 in the VDDH stack
+   * - ``thick_gap``
+     - TGO.a + TGO.b
+     - 0.54
+     - the least gap between thin-oxide and thick-oxide Activ in one row
+
+Two tolerances serve every comparison of the generators. Two drawn lengths closer than 1e-9 um are one, and a
+value within 1e-6 of its grid or of a Metal2 track counts as on it.
+
 Tap policy
 ----------
 

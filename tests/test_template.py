@@ -3,7 +3,8 @@ from dataclasses import fields
 import pytest
 
 from wevolt.rules import kit_rules
-from wevolt.template import CENTRED, CONTACTED, SOURCES, TEMPLATE, Template, check, from_kit, moved, violations
+from wevolt.template import (CENTRED, CONTACTED, DERIVED, SOURCES, TEMPLATE, Template, check, derived, from_kit, moved,
+                             violations)
 
 STEP = kit_rules().grid
 base = TEMPLATE
@@ -210,3 +211,36 @@ def test_check_lists_the_fields():
 def test_moved_leaves_the_shipped_template():
     template = moved(TEMPLATE, guard_column=0.35)
     assert template.guard_column == 0.35 and TEMPLATE.guard_column == 0.30
+
+
+@pytest.mark.parametrize("name, rules", [
+    ("strap_half", ("Cnt.a", "M1.c1")), ("strip_half", ("V1.a", "V1.c")), ("via1_landing_half", ("V1.a", "V1.c1")),
+    ("via2_half", ("Vn.a", "Vn.c")), ("via2_end", ("Vn.a", "Vn.c1")),
+])
+def test_derived_half_widths_are_half_a_cut_and_its_enclosure(name, rules):
+    r = kit_rules()
+    cut, enclosure = rules
+    assert getattr(DERIVED, name) == pytest.approx(r(cut) / 2 + r(enclosure), abs=1e-12)
+    assert getattr(derived(r), name) == getattr(DERIVED, name)
+
+
+def test_derived_thick_gap_is_tgo_a_and_tgo_b():
+    r = kit_rules()
+    assert DERIVED.thick_gap == pytest.approx(r("TGO.a") + r("TGO.b"), abs=1e-12)
+
+
+def test_derived_dimensions_lie_on_the_grid():
+    grid = kit_rules().grid
+    for name in ("strap_half", "strip_half", "via1_landing_half", "via2_half", "via2_end", "thick_gap"):
+        steps = getattr(DERIVED, name) / grid
+        assert steps == pytest.approx(round(steps), abs=1e-9), name
+
+
+def test_derived_dimensions_snap_a_sum_off_the_grid():
+    class Rules:
+        grid = 0.005
+
+        def __call__(self, name):
+            return {"Cnt.a": 0.161, "M1.c1": 0.05}.get(name, 0.1)
+
+    assert derived(Rules()).strap_half == 0.13
