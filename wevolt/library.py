@@ -111,14 +111,14 @@ def check_record(record, schematic):
             raise RecordError(f"{name}: the record takes {pin} as an {direction}, but the schematic's *.PININFO "
                               f"gives it as an {directions[pin]}")
 
-    # every output driven and every input read
+    # outputs driven, inputs read
     if unset := [pin for pin in schematic.ports if directions[pin] == "output" and pin not in record.functions]:
         raise RecordError(f"{name}: the record gives no function for the output {', '.join(unset)}")
     if unread := [pin for pin in schematic.ports if directions[pin] == "input" and pin not in read_pins
                   and pin != record.enable]:
         raise RecordError(f"{name}: no function reads the input {', '.join(unread)}, and it is not the enable pin")
 
-    # every signal pin, in the schematic's order, on a rail of the library
+    # signal pins in order, on rails
     signals = [pin for pin in schematic.ports if directions[pin] != "inout"]
     if list(record.pin_supplies) != signals:
         raise RecordError(f"{name}: the record gives supplies for {' '.join(record.pin_supplies) or 'no pin'}, but "
@@ -187,7 +187,7 @@ def configuration_differences(path, cells=None):
             found.append(f"[[cell]] {name} gives the ports {' '.join(ports)}, but its schematic has "
                          f"{' '.join(cell.port_order)}")
 
-        # pins and the supply on VDDH
+        # pins and supply on VDDH
         high = sorted(port.name for port in cell.signals if port.supply == "VDDH")
         levelled = sorted(pin for pin, level in levels.items() if "vddh" in str(level).lower())
         if levelled != high:

@@ -181,7 +181,7 @@ def vdd_well(canvas, x0, x1, template=TEMPLATE):
         canvas.rect("Activ.drawing", piece[0], inner_low, piece[1], top_high)
         sides.append((piece, is_edge))
 
-    # top segment contacts and the VDD strap
+    # top contacts and VDD strap
     if site_contacts(canvas, x0, x1, (top_low + top_high) / 2, t) == 0:
         raise CellError(f"{canvas.cell.name}: the VDD well's top segment holds no contact")
     # the strap is wider than M1.e_w, so half of M1.e keeps the notch to any abutted strap at M1.e
@@ -191,7 +191,7 @@ def vdd_well(canvas, x0, x1, template=TEMPLATE):
     contact_low = top_low + r("Cnt.c")
     canvas.rect("Metal1.drawing", metal_x0, contact_low, metal_x1, t.row_height)
 
-    # inner columns, contacted from the inner segment to the top one
+    # contacted inner columns
     inside_x0, inside_x1 = x0, x1
     for (left, right), is_edge in sides:
         if left <= x0 + DERIVED.same:

@@ -71,7 +71,7 @@ class Gate(Family):
                          for spot in row]
                   for kind, row in rows.spots.items()}
 
-        # thick oxide over each run of neighbouring HV devices in a row
+        # thick oxide over HV runs
         for kind, row in placed.items():
             runs = []
             for index, item in enumerate(row):

@@ -97,7 +97,7 @@ def supplies(family, canvas, schematic, placed, placement, r):
     t = TEMPLATE
     strip = DERIVED.strip_half
 
-    # sources to the rails and ring segments
+    # sources to rails and rings
     rail_sources(canvas, placed["nmos"], 0, strip, schematic.supplies)
     rail_sources(canvas, placed["pmos"], (t.top_ntap[0] + t.top_ntap[1]) / 2, strip, schematic.supplies)
     family.own_supplies(canvas, placed, placement, r)

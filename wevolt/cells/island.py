@@ -125,7 +125,7 @@ class Island(Family):
         strap_half = DERIVED.strap_half
         width = placement.width
 
-        # NMOS ring, with the right guard column reaching the edge, and the left one too without a VDD well
+        # NMOS ring and guard columns
         inner_ptap(canvas, 0, width)
         if self.vdd_well:
             nmos_side_column(canvas, left=True)
@@ -147,7 +147,7 @@ class Island(Family):
         canvas.rect("pSD.drawing", left - margin, t.inner_ptap[0], left + column + margin, top + margin)
         canvas.rect("pSD.drawing", left - margin, t.guard_strip[0] - margin, right + column + margin, top + margin)
 
-        # guard contacts and their VSS strap, clear of the channel
+        # guard contacts and VSS strap
         clear = snap(t.track_y(t.channel_tracks[-1]) + DERIVED.strip_half + r("M1.b"))
         contact_high = top - r("Cnt.c")
         middle = (t.guard_strip[0] + t.guard_strip[1]) / 2
@@ -186,11 +186,11 @@ class Island(Family):
     def own_supplies(self, canvas, placed, placement, r):
         t = TEMPLATE
 
-        # inner ptap1 contacts over free source columns, for LU.d
+        # inner ptap1 contacts for LU.d
         for x in ptap_straps(placed["nmos"], placement, r):
             vss_strap(canvas, x)
 
-        # VDDH track with a stack down to the island ring
+        # VDDH track and stack
         half = t.vddh_width / 2
         canvas.rect("Metal3.drawing", 0, t.vddh_y - half, placement.width, t.vddh_y + half)
         canvas.rect("Metal3.pin", 0, t.vddh_y - half, placement.width, t.vddh_y + half)

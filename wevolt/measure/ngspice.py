@@ -66,14 +66,14 @@ class Part:
         return tuple(dict.fromkeys(("out", *self.storage, *self.struck)))
 
 
-# The kit's cells, with the nodes of LevelUp's latch under the names of its netlist.
+# the kit's reference cells
 KIT_PARTS = {
     "sg13g2_LevelUp": Part("sg13g2_LevelUp", {"in": "i", "out": "o", "low": "vdd", "high": "iovdd", "vss": "vss"},
                            ("net4", "net3"), ("net4", "net3", "out", "net2")),
     "sg13g2_buf_1": Part("sg13g2_buf_1", {"in": "A", "out": "X", "low": "VDD", "vss": "VSS"}, output_supply="vdd"),
 }
 
-# the latch nodes each shifter stores on, and every node that the critical-charge bench strikes
+# latch and struck nodes
 LATCHES = {
     "wevolt_upshift_1": (("x", "xb"), ("x", "xb", "out", "a_n", "a_b")),
     "wevolt_upshift_2": (("x", "xb"), ("x", "xb", "out", "a_n", "a_b")),
