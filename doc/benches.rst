@@ -2,9 +2,9 @@ Benches
 =======
 
 The library's own benches measure what the kit's checks do not. They find how fast an up-shifter toggles,
-how much charge it takes to upset it, how much margin its pull-down has at the worst supply ratio, how low VDD may fall
-before the input can no longer write it, what it draws from VDDH while VDD is off, and how far apart the
-diffusions of its two storage nodes lie. They also find how fast the down-shifter toggles, how high the
+how much charge it takes to upset it, how much margin its pull-down has at the worst supply ratio, how low VDD
+may fall before the input can no longer write it, what it draws from VDDH while VDD is off, and how far apart
+the diffusions of its two storage nodes lie. They also find how fast the down-shifter toggles, how high the
 clamp's output rises and what the clamp draws from VDDH while VDD is off, and how high Y rises when ISO is
 released with A low. Each is a ``[[bench]]`` entry of ``signoff/wevolt.toml`` that the sign-off runs at the
 corners of the rows that name its figures, on the netlist that the sign-off extracts from the drawn cell. Every
@@ -97,8 +97,8 @@ test held, within the search's resolution of one at which it failed.
 The searches take the values at which the test holds as one range. A latch whose storage node no longer settles
 at high rates breaks this in the toggle search. The output inverter can still amplify the storage node's partial
 swing to both levels of Y, so the test holds again above a rate at which it failed, and the search may end
-there. ``tests/test_benches.py`` holds such a case, the variant "loads 1.2 times" of ``doc/upshift.rst``,
-section Second drive, as a test that is expected to fail.
+there. ``tests/test_benches.py`` holds such a case, the variant "loads 1.2 times" of the document
+*Up-shifter*, section Second drive, as a test that is expected to fail.
 
 Special cases
 -------------

@@ -7,16 +7,26 @@ an ``ntap1`` ring around its PMOS. A cell that uses VDDH holds its PMOS in a VDD
 guard ring and takes VDDH from its own Metal3 track. Signal pins are on Metal1 in the channel between the two
 device bands. The schematic of each cell is ``cells/CELL.cdl``, and its devices and sizes are given there once.
 
-Three generators draw the cells. ``wevolt/cells/island.py`` draws the cells with a VDDH island (the
-up-shifters and the clamp), ``wevolt/cells/gate.py`` the cells on VDD (the down-shifter, inverters, buffers
-and tie cells), and ``wevolt/cells/support.py`` the tap and fill cells. Each generator reads the cell's
-schematic, refuses a device its floorplan does not place, a size past a rule of the kit's rule table and a net
-the channel router cannot place, and writes nothing for a refused cell.
+One generator, ``wevolt/cells/generator.py``, draws every cell with devices in the same steps. It searches for
+a placement whose channel routes, and then draws the rings and the guard, the devices, the supplies, and the
+channel with the pins and labels. Each family supplies only its plan. The plans of class ``Gate`` in
+``wevolt/cells/gate.py`` draw the cells on VDD, which are the down-shifter, the inverters, the buffers and the
+tie cells. Such a plan tries the least width and then up to two sites more, and it prefers row offsets whose
+port pins land on a Metal2 track or stand clear of the tracks. The plans of class ``Island`` in
+``wevolt/cells/island.py`` draw the cells with a VDDH island, which are the up-shifters and the clamp. Such a
+plan keeps the width and slides the HV PMOS group through the island's free room before it slides the HV NMOS
+group. ``wevolt/cells/support.py`` draws the tap and fill cells, which hold no device.
+
+Each cell's record in ``wevolt/library.py`` names its plan, its function and the supply of each signal pin, and
+the clamp's record names its enable pin too. The port names, their order and their directions come from the
+``.SUBCKT`` and ``*.PININFO`` lines of the schematic. The generator refuses a schematic whose ports or
+directions are not those of the cell, a device its plan does not place, a size past a rule of the kit's rule
+table and a net the channel router cannot place, and it writes nothing for a refused cell.
 
 Summary
 -------
 
-The sizes and areas are those of the sign-off run named in `Sizes`_. The kit's nearest cell is 3.78 um tall.
+Section `Sizes`_ gives each cell's size and area. The kit's nearest cell is 3.78 um tall.
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +78,9 @@ The clamp also carries the VDD rail, which no device of it uses, because the rai
 Up-shifters
 -----------
 
-``wevolt_upshift_1`` is described in ``doc/upshift.rst``. ``wevolt_upshift_2`` has the same circuit and
-floorplan, with the output stage and the latch scaled together (``doc/upshift.rst``, section Second drive).
+The document *Up-shifter* describes ``wevolt_upshift_1``, its circuit, layout and figures. ``wevolt_upshift_2``
+has the same circuit and floorplan, with the output stage and the latch scaled together, as section Second
+drive of that document describes.
 
 .. list-table:: ``wevolt_upshift_1`` and ``wevolt_upshift_2``
    :header-rows: 1
@@ -255,11 +266,12 @@ own rings. Their ports are VDD and VSS.
 Figures
 -------
 
-The benches of ``doc/benches.rst`` measure the down-shifter and the clamp beside the up-shifters, whose figures
-``doc/upshift.rst`` gives. The sign-off run of commit 2bd58dd, made by ``.ci/run`` on a clean clone, gave these
-figures on the netlists that the sign-off extracts, and every row passes.
+The benches that the document *Benches* describes measure the down-shifter and the clamp beside the
+up-shifters, whose figures the document *Up-shifter* gives. The table's figures come from the sign-off run
+named in its caption, made by ``.ci/run`` on a clean clone, whose benches ran on the netlists that the sign-off
+extracts. Every row of the table passes.
 
-.. list-table::
+.. list-table:: Figures of the sign-off run of commit 6213217
    :header-rows: 1
    :widths: 22 40 14 24
 
@@ -291,12 +303,13 @@ the same run.
 Sizes
 -----
 
-The sizes are those of the cells' LEF, and the areas are the ``CELL.area_um2`` figures of the sign-off run of
-commit 2bd58dd. The kit's areas are the sizes in its standard-cell LEF. The kit ships no LEF of
-``sg13g2_LevelUp``, so its area is the bound of the specification's stretch row ``upshift_1_area``. A cell of the kit is 3.78 um tall, against 9.24 um here, because the two rings, the
-well band and the channel of six trunk tracks take the height that the hardening needs.
+The sizes are those that the LEF check of the sign-off run reads from the cells' LEF, and the areas are
+that run's ``CELL.area_um2`` figures. The kit's areas are the sizes in its standard-cell LEF. The kit ships
+no LEF of ``sg13g2_LevelUp``, so its area is the bound of the specification's stretch row ``upshift_1_area``. A
+cell of the kit is 3.78 um tall, against 9.24 um here, because the two rings, the well band and the channel of
+six trunk tracks take the height that the hardening needs.
 
-.. list-table::
+.. list-table:: Sizes and areas in the sign-off run of commit 6213217
    :header-rows: 1
    :widths: 24 10 18 16 32
 

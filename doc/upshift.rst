@@ -2,39 +2,15 @@ Up-shifter
 ==========
 
 ``wevolt_upshift_1`` passes a signal from the VDD domain to the VDDH domain, Y = A. Its schematic is
-``cells/wevolt_upshift_1.cdl`` and its generator ``wevolt/cells/island.py``.
+``cells/wevolt_upshift_1.cdl``, which gives every device's model, terminals and size. The generator
+``wevolt/cells/generator.py`` draws it with the island family's plan ``UPSHIFT`` of ``wevolt/cells/island.py``.
 
 Ports
 -----
 
-.. list-table::
-   :header-rows: 1
-   :widths: 15 15 20 50
-
-   * - Port
-     - Direction
-     - Supply
-     - Function
-   * - A
-     - input
-     - VDD
-     - data in, swinging to VDD
-   * - Y
-     - output
-     - VDDH
-     - Y = A, swinging to VDDH
-   * - VDD
-     - supply
-     -
-     - core supply, on the Metal1 rail at the top of the row
-   * - VDDH
-     - supply
-     -
-     - high supply, on the Metal3 track at y = 4.62 um
-   * - VSS
-     - ground
-     -
-     - on the Metal1 rail at the bottom of the row
+The port table of the document *Cells*, section Up-shifters, gives the ports of both up-shifters with their
+directions and supplies. VDD and VSS are the Metal1 rails at the top and the bottom of the row, and VDDH is the
+Metal3 track across the middle of the row.
 
 Circuit
 -------
@@ -44,89 +20,6 @@ driven by A and MN1 on XB driven by A_N, set a latch of cross-coupled HV PMOS lo
 Two weak cross-coupled HV NMOS keepers, MN4 on X gated by XB with its source on A_N and MN5 on XB gated by X
 with its source on A_B, make the latch a pair of cross-coupled inverters on VDDH. An HV inverter, MN3 and MP3,
 drives Y from X.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 18 22 12 12 24
-
-   * - Device
-     - Model
-     - Drain, gate, source
-     - W (um)
-     - L (um)
-     - Fingers
-   * - MN0
-     - ``sg13_lv_nmos``
-     - A_N, A, VSS
-     - 1.0
-     - 0.13
-     - 1
-   * - MP0
-     - ``sg13_lv_pmos``
-     - A_N, A, VDD
-     - 2.0
-     - 0.13
-     - 2
-   * - MN6
-     - ``sg13_lv_nmos``
-     - A_B, A_N, VSS
-     - 0.5
-     - 0.13
-     - 1
-   * - MP6
-     - ``sg13_lv_pmos``
-     - A_B, A_N, VDD
-     - 1.0
-     - 0.13
-     - 1
-   * - MN1
-     - ``sg13_hv_nmos``
-     - XB, A_N, VSS
-     - 5.5
-     - 0.45
-     - 5
-   * - MN2
-     - ``sg13_hv_nmos``
-     - X, A, VSS
-     - 5.5
-     - 0.45
-     - 5
-   * - MN4
-     - ``sg13_hv_nmos``
-     - X, XB, A_N
-     - 0.3
-     - 1.5
-     - 1
-   * - MN5
-     - ``sg13_hv_nmos``
-     - XB, X, A_B
-     - 0.3
-     - 1.5
-     - 1
-   * - MP1
-     - ``sg13_hv_pmos``
-     - X, XB, VDDH
-     - 0.8
-     - 0.40
-     - 1
-   * - MP2
-     - ``sg13_hv_pmos``
-     - XB, X, VDDH
-     - 0.72
-     - 0.40
-     - 1
-   * - MN3
-     - ``sg13_hv_nmos``
-     - Y, X, VSS
-     - 1.1
-     - 0.45
-     - 1
-   * - MP3
-     - ``sg13_hv_pmos``
-     - Y, X, VDDH
-     - 1.94
-     - 0.40
-     - 2
 
 The pull-downs are sized at the sf corner with VDD at 1.08 V and VDDH at 3.60 V, where the NMOS whose gate
 swings to VDD is weakest against the PMOS whose gate swings to VDDH. MP1 is wider than MP2 because X's high
@@ -153,96 +46,118 @@ group through the island's free room, which costs no width, before it slides the
 channel routes. Inner ``ptap1`` contacts are strapped to VSS over source columns of the HV NMOS row that keep
 M1.b from every gate pad, so that no ring Activ lies more than 6 um from a contact.
 
-The cell is 43 sites wide, 20.64 um by 9.24 um. Its outline is 190.71 um2, the area of the LEF, the Liberty
-and the sign-off's lvs figure, and its GDS bounding box with the rail and well overhangs is 202.41 um2, the
-figure of the sign-off's area row. The kit's ``sg13g2_LevelUp`` takes 95.19 um2. The HV NMOS row sets the
-width, at 15.23 um for its five devices.
+The cell is 43 sites wide, 20.64 um by 9.24 um, and the HV NMOS row sets the width, at 15.23 um for its five
+devices. Its outline is the area of the LEF, the Liberty and the sign-off's lvs figure, which the document
+*Cells*, section Sizes, gives. In the sign-off run of commit 6213217, the cell's GDS bounding box with the rail
+and well overhangs is 202.41 um2, the figure of the specification's area row. That stretch row is bounded by the
+95.19 um2 of the kit's ``sg13g2_LevelUp`` and is missed.
 
 Figures
 -------
 
-The sign-off run of commit b050ce3, made by ``.ci/run`` on a clean clone, gave these figures on the netlists
-that the sign-off extracts, beside the kit's cells in the same runs.
+The table's figures come from the sign-off run named in its caption, made by ``.ci/run`` on a clean clone. Its
+benches, which the document *Benches* describes, ran on the netlists that the sign-off extracts, with the kit's
+cells in the same runs of each bench. ``wevolt_upshift_2`` is the second drive of section `Second drive`_. Every row of the specification
+that names either up-shifter is met, except the stretch row of the first cell's area that section `Layout`_
+gives. An entry such as above 1000 is the upper bound of a search that held at that bound.
 
-.. list-table::
+.. list-table:: Figures of the sign-off run of commit 6213217
    :header-rows: 1
-   :widths: 36 12 18 18 16
+   :widths: 30 10 16 16 16 12
 
    * - Figure
      - Corner
      - ``wevolt_upshift_1``
+     - ``wevolt_upshift_2``
      - ``sg13g2_LevelUp``
      - ``sg13g2_buf_1``
-   * - highest toggle rate (MHz)
+   * - highest toggle rate into 10 fF (MHz)
      - tt / ss
      - 892 / 480
+     - 903 / 477.5
      - 815 / 375
      - above 5000 / 3782
    * - delay rise / fall at 1.08 V, 3.60 V, 125 C (ns)
      - sf
      - 1.06 / 1.18
+     - 1.00 / 1.15
      - 1.74 / 1.87
      -
    * - slower edge at 1.08 V, 3.60 V, -40 and 125 C (ns)
      - tt / ss / sf
      - 1.00 / 1.28 / 1.18
+     - 0.98 / 1.26 / 1.15
      - 1.26 / 1.77 / 1.87
      -
    * - slower edge, worst of 30 mismatch samples at each of -40 and 125 C (ns)
      - sf
      - 1.22
+     - 1.19
      - 2.26
      -
    * - least VDD that writes at -40, 27 and 125 C (V)
      - sf
      - 0.92 / 0.92 / 0.89
+     - 0.93 / 0.92 / 0.89
      - 0.95 / 0.92 / 0.83
      -
    * - critical charge of X (fC)
      - tt / ss / sf
      - 97.6 / 73.0 / 103.7
+     - 135.8 / 99.6 / 143.3
      - 48.4 / 35.7 / 47.4
      -
    * - critical charge of XB (fC)
      - tt / ss / sf
      - above 1000 / 563.6 / 103.7
+     - above 1000 / 619.4 / 136.7
      - above 1000 / 615.3 / 70.6
      -
    * - critical charge of Y into 10 fF (fC)
      - tt / ss / sf
      - 118.6 / 80.2 / 129.5
+     - 203.5 / 133.1 / 223.7
      - 180.2 / 120.2 / 198.1
      -
    * - critical charge of A_N (fC)
      - tt / ss / sf
      - above 1000 / above 1000 / 469.8
+     - above 1000 / above 1000 / 388.9
      - above 1000 at each
      -
    * - critical charge of A_B (fC)
      - tt / ss / sf
+     - above 1000 at each
      - above 1000 at each
      -
      -
    * - VDDH current with VDD off, worst case held 1 s (nA)
      - tt / ss / sf
      - 0.45 / 0.26 / 0.49
+     - 0.73 / 0.38 / 0.90
      -
      -
    * - input capacitance (fF)
      - tt
      - 30.4
+     - 37.5
      - 19.2
      - 2.65
    * - least distance between the Activ of X and XB (um)
      -
      - 3.02
+     - 4.22
      -
      -
 
-The critical charge of X is at least twice the kit's at every corner. That of XB is below the kit's at ss,
-where the kit's narrow loads leave its XB held by a stronger pull-down than its load. The input capacitance
-includes the charge that the coupling of the A trunk to the X trunk, which swings the other way, draws over
-the edge.
+The critical charge of X of either up-shifter is at least twice the kit's at every corner. That of XB of
+``wevolt_upshift_1`` is below the kit's at ss, where the kit's narrow loads leave its XB held by a stronger
+pull-down than its load. The input capacitance includes the charge that the coupling of the A trunk to the X
+trunk, which swings the other way, draws over the edge.
+
+The toggle search can end above a rate that fails, as the document *Benches*, section Searches, describes. In
+this run, every rate that the search tried below a toggle figure of either up-shifter passed, and every rate
+that it tried above one failed. The run does not test the rates between those that the search tried.
 
 Variants
 --------
@@ -377,75 +292,17 @@ Second drive
 ------------
 
 ``wevolt_upshift_2`` is the up-shifter with twice the output drive. Its schematic is
-``cells/wevolt_upshift_2.cdl``. It has the ports, nets, device names, models and lengths of
-``wevolt_upshift_1``, so the same generator draws it with the same floorplan.
+``cells/wevolt_upshift_2.cdl``, which gives every device's size. It has the ports, nets, device names, models
+and lengths of ``wevolt_upshift_1``, so the generator draws it with the same plan and floorplan.
 
 The output stage is twice that of the first cell. It loads X, which rises only through MP1, so the latch is
 widened 1.4 times with it. The keepers are widened by the same factor at their length of 1.5 um, and the input
 inverters are those of the first cell.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 40
-
-   * - Device
-     - W (um)
-     - Fingers
-     - W in ``wevolt_upshift_1`` (um)
-   * - MN0
-     - 1.0
-     - 1
-     - 1.0
-   * - MP0
-     - 2.0
-     - 2
-     - 2.0
-   * - MN6
-     - 0.5
-     - 1
-     - 0.5
-   * - MP6
-     - 1.0
-     - 1
-     - 1.0
-   * - MN1
-     - 7.7
-     - 7
-     - 5.5
-   * - MN2
-     - 7.7
-     - 7
-     - 5.5
-   * - MN4
-     - 0.42
-     - 1
-     - 0.3
-   * - MN5
-     - 0.42
-     - 1
-     - 0.3
-   * - MP1
-     - 1.12
-     - 2
-     - 0.8
-   * - MP2
-     - 1.0
-     - 2
-     - 0.72
-   * - MN3
-     - 2.2
-     - 2
-     - 1.1
-   * - MP3
-     - 3.88
-     - 4
-     - 1.94
-
 The pull-downs keep an odd number of fingers, because MN2 starts with its drain and must end on the source
-column under the VDDH stack. Seven fingers are therefore the next step above the first cell's five. Drawn at
-the commit that brings this section, the cell is 52 sites wide, 24.96 um by 9.24 um, an outline of 230.63 um2.
-The HV NMOS row sets the width, at 19.38 um for its five devices. MN3's second finger adds 0.83 um to it and
-the pull-downs' four further fingers 3.32 um.
+column under the VDDH stack. Seven fingers are therefore the next step above the first cell's five. The cell
+is 52 sites wide, 24.96 um by 9.24 um. The HV NMOS row sets the width, at 19.38 um for its five devices. MN3's
+second finger adds 0.83 um to it and the pull-downs' four further fingers 3.32 um.
 
 The sizes were chosen with the benches on schematic variants, as for the first cell. The figures come from
 ``benches/variants.py --cell wevolt_upshift_2 --extracted build/extracted/wevolt_upshift_1.spice --scale 1.2``,
@@ -638,71 +495,5 @@ at 760 MHz and fails it at 780 MHz into 10 fF. Every other toggle figure of the 
 0.85, 0.92 and 0.97 times its value in the same fixed-rate runs. As in the first cell's study, the figures
 serve to compare the variants with each other.
 
-The sign-off run of commit 5091f16, made by ``.ci/run`` on a clean clone, gave these figures for the drawn
-``wevolt_upshift_2`` on the netlist that the sign-off extracts, beside those of ``wevolt_upshift_1`` in the
-same run. Every row of the specification that names ``wevolt_upshift_2`` passes.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 14 20 20
-
-   * - Figure
-     - Corner
-     - ``wevolt_upshift_2``
-     - ``wevolt_upshift_1``
-   * - highest toggle rate into 10 fF (MHz)
-     - tt / ss
-     - 903 / 477.5
-     - 892 / 480
-   * - delay rise / fall at 1.08 V, 3.60 V, 125 C (ns)
-     - sf
-     - 1.00 / 1.15
-     - 1.06 / 1.18
-   * - slower edge at 1.08 V, 3.60 V, -40 and 125 C (ns)
-     - tt / ss / sf
-     - 0.98 / 1.26 / 1.15
-     - 1.00 / 1.28 / 1.18
-   * - slower edge, worst of 30 mismatch samples at each of -40 and 125 C (ns)
-     - sf
-     - 1.19
-     - 1.22
-   * - least VDD that writes at -40, 27 and 125 C (V)
-     - sf
-     - 0.93 / 0.92 / 0.89
-     - 0.92 / 0.92 / 0.89
-   * - critical charge of X (fC)
-     - tt / ss / sf
-     - 135.8 / 99.6 / 143.3
-     - 97.6 / 73.0 / 103.7
-   * - critical charge of XB (fC)
-     - tt / ss / sf
-     - above 1000 / 619.4 / 136.7
-     - above 1000 / 563.6 / 103.7
-   * - critical charge of Y into 10 fF (fC)
-     - tt / ss / sf
-     - 203.5 / 133.1 / 223.7
-     - 118.6 / 80.2 / 129.5
-   * - critical charge of A_N (fC)
-     - tt / ss / sf
-     - above 1000 / above 1000 / 388.9
-     - above 1000 / above 1000 / 469.8
-   * - critical charge of A_B (fC)
-     - tt / ss / sf
-     - above 1000 at each
-     - above 1000 at each
-   * - VDDH current with VDD off, worst case held 1 s (nA)
-     - tt / ss / sf
-     - 0.73 / 0.38 / 0.90
-     - 0.45 / 0.26 / 0.49
-   * - input capacitance (fF)
-     - tt
-     - 37.5
-     - 30.4
-   * - least distance between the Activ of X and XB (um)
-     -
-     - 4.22
-     - 3.02
-
-The search weakness described above does not touch the toggle figures of ``wevolt_upshift_2``. The swing deck
-of ``wevolt/measure/toggle.py``, run at fixed rates on the cell's extraction with the sign-off's model headers,
-passes it at 0.6, 0.75, 0.85, 0.92 and 0.97 times each figure at its corner.
+Section `Figures`_ gives the sign-off figures of the drawn ``wevolt_upshift_2`` beside those of
+``wevolt_upshift_1``.
