@@ -263,6 +263,39 @@ lower ring, pSD and a VDD well with a contacted ``ntap1`` segment, so that a fil
 VDDH islands leaves no untied well. No cell needs an interior tap, since every cell ties its wells through its
 own rings. Their ports are VDD and VSS.
 
+Power intent in the Liberty files
+---------------------------------
+
+The Liberty files mark the shifters and the clamp so that a flow reading UPF can insert and keep them. Each
+``pg_pin`` is a supply port of the cell's schematic, its LEF and its Verilog model, which declares the supply
+ports under ``USE_POWER_PINS``. No supply is written to the Liberty alone. A signal pin relates to its own
+supply where the cell has that supply. Otherwise it relates to the cell's one power pin, whose stage takes the
+pin, and its ``input_signal_level`` names the supply of the driving domain. The voltage ranges span the least
+and the greatest level of each supply over the corners of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Cell
+     - Attributes
+   * - ``wevolt_upshift_1``, ``wevolt_upshift_2``
+     - ``is_level_shifter``, ``level_shifter_type : LH``, ``input_voltage_range (1.08, 1.2)``,
+       ``output_voltage_range (3, 3.6)``. A is the ``level_shifter_data_pin`` at level VDD and relates to VDD.
+       Y is at level VDDH and relates to VDDH.
+   * - ``wevolt_downshift_1``
+     - ``is_level_shifter``, ``level_shifter_type : HL``, ``input_voltage_range (3, 3.6)``,
+       ``output_voltage_range (1.08, 1.2)``. A is the ``level_shifter_data_pin`` at level VDDH and relates to
+       VDD, the supply of its thick-oxide input stage. Y is at level VDD and relates to VDD.
+   * - ``wevolt_clamp_1``
+     - ``is_isolation_cell``. A is the ``isolation_cell_data_pin`` and ISO the ``isolation_cell_enable_pin``.
+       Y carries ``clamp_0_function : "ISO"``, so ISO is asserted high and holds Y at 0. Every pin relates to
+       VDDH.
+
+The Liberty writer takes the clamp's enable sense and held level from its function, and it refuses a clamp
+record that names no enable pin or whose function holds the output at no single level while the enable is
+asserted. OpenSTA and Yosys read the three files with no warning, as ``tests/test_liberty.py`` checks.
+
 Figures
 -------
 

@@ -457,8 +457,10 @@ Section `Reviews`_ says who read which change.
      - In the Liberty files pin A of ``wevolt_downshift_1`` has ``related_power_pin : VDDH``, a supply that
        the cell has no pg_pin for. OpenSTA reads it with no warning.
      - minor
-     - No change in this step. The characterisation writes the input's pg data with its tables.
-     - The strict expected failure ``DOWNSHIFT_INPUT`` in ``tests/test_liberty.py``.
+     - A relates to VDD, the supply of the thick-oxide stage that takes it, and states its level with
+       ``input_signal_level : VDDH``, as row 79 gives.
+     - ``test_related_power_pin_is_a_pg_pin_of_the_cell`` in ``tests/test_liberty.py``, which was a strict
+       expected failure until then.
    * - 56
      - ``wevolt_buf_1`` was 23 to 28 % slower than the kit's ``sg13g2_buf_1`` into 10 fF, with 2.53 fF of
        wiring on A_N against 0.95 fF on the kit's net1.
@@ -624,7 +626,7 @@ Section `Reviews`_ says who read which change.
        Liberty files.
      - minor
      - A pin's supply must be VDD or VDDH. The down-shifter's A stays on VDDH, which the cell has no pin for,
-       as the strict expected failure ``DOWNSHIFT_INPUT`` of ``tests/test_liberty.py`` records.
+       and row 79 gives how its Liberty pin relates to VDD.
      - ``tests/test_library.py``, the cases of a pin off the rails.
    * - 76
      - ``signoff/wevolt.toml`` could list a cell twice, give a second ``[[cell]]`` of one name, or give pins
@@ -644,6 +646,35 @@ Section `Reviews`_ says who read which change.
      - minor
      - The digest holds them, and a file with a further cell is refused.
      - ``tests/test_golden.py``.
+   * - 79
+     - Every Liberty item of the clamp and the down-shifter sat under a wildcard pending row, and OpenSTA
+       3.1.0 silently drops a ``related_power_pin`` that names no ``pg_pin``, so attributes written for them
+       could not fail (*Design review of the plan*, section Review at the third landing, finding 21).
+     - serious
+     - The pending rows of every cell name only the items that need the characterisation runs, pins and
+       complete at each corner and the arcs run. The down-shifter's A relates to VDD with
+       ``input_signal_level : VDDH``, and every ``pg_pin`` is a supply port of the schematic. The clamp is
+       written as an isolation cell and the shifters carry their signal levels and voltage ranges.
+     - ``test_related_power_pin_is_a_pg_pin_of_the_cell`` and
+       ``test_pg_pins_are_ports_of_the_schematic_lef_and_verilog`` in ``tests/test_liberty.py``, with a case
+       of a stray ``pg_pin``, and the sign-off's liberty check, whose area, tables and senses items now judge
+       the clamp and the down-shifter.
+   * - 80
+     - The LEF carried no antenna data, so a routed block reported no antenna violation whatever its wiring.
+     - serious
+     - Each signal input carries ``ANTENNAMODEL OXIDE1`` and its gate area and each output its source and
+       drain area, on every layer of its PORT, from the extraction of the cell's GDS. ``doc/template.rst``
+       describes them.
+     - ``tests/test_lef.py``, against sums by hand for ``wevolt_inv_1``, ``wevolt_upshift_1`` and
+       ``wevolt_clamp_1``, against the kit's own LEF figures for six kit cells, and through OpenROAD's reading
+       of the LEF. The block's ``check_antennas`` comes with the routed block.
+   * - 81
+     - The Verilog models had no supply ports, so no ``pg_pin`` could be a port of the cell's Verilog.
+     - minor
+     - Each model declares its supply ports under ``USE_POWER_PINS``, after its signal ports, and leaves
+       them out otherwise. The sign-off's logic check reads the models as before.
+     - ``tests/test_verilog.py`` compiles every model with and without ``USE_POWER_PINS``, and
+       ``tests/test_liberty.py`` holds each ``pg_pin`` against the model's ports.
 
 Reviews
 -------

@@ -199,6 +199,28 @@ segment, so that a fill between two VDDH cells leaves no untied or narrow well. 
 wide and holds two contacted columns in each well. One site would also meet the rules, and the second
 column is a spare tie at the row end.
 
+Antenna data
+------------
+
+The LEF gives each signal input ``ANTENNAMODEL OXIDE1`` with its ``ANTENNAGATEAREA``, and each output its
+``ANTENNADIFFAREA``, once on every layer on which the pin has shapes. ``wevolt/lef.py`` takes both from the
+extraction of the cell's own GDS with the kit's device derivations, not from the schematic. The gate area is
+the width times the length of every gate that the pin's net drives, summed over all fingers. The diffusion
+area is the area of the transistor sources and drains that the net contacts. No cell holds a diode, so no
+other diffusion reaches a signal net. The writer refuses an input that reaches no gate and an output that
+reaches no source or drain, and it refuses its own LEF if a signal pin then lacks these lines on a layer of
+its PORT.
+
+The kit's technology LEF defines only the model OXIDE1, and the kit's antenna deck counts every gate alike.
+The thick-oxide gates of the HV devices are therefore counted under OXIDE1 too, with their drawn area. The LEF
+gives no ``ANTENNAPARTIALMETALAREA``, so the metal inside a cell is not counted in a block's antenna ratios.
+
+``tests/test_lef.py`` compares the written areas of ``wevolt_inv_1``, ``wevolt_upshift_1`` and
+``wevolt_clamp_1`` with sums made by hand from the schematics' sizes and from the contact rules, which give a
+source or drain 0.34 um long at a device end and 0.38 um long between two gates. Each is within 1 %. The same
+extraction of six of the kit's cells gives the figures of the kit's own standard-cell LEF, and OpenROAD reads
+the LEF after the kit's technology LEF with no warning and holds the same areas.
+
 Changes from the design document
 --------------------------------
 

@@ -180,3 +180,9 @@ def test_one_label_names_its_net():
     case = extract_layout(small_layout(["A"]), "wevolt_case")
     assert case.labelled() == ["A"]
     assert not case.shapes(case.net("A"), "metal1").is_empty()
+
+
+def test_diffusion_area_needs_the_devices():
+    case = extract_layout(small_layout(["A"]), "wevolt_case", devices=False)
+    with pytest.raises(ExtractError, match="devices are not extracted"):
+        case.diffusion_area(case.net("A"))

@@ -1,5 +1,8 @@
 import dataclasses
+import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -8,11 +11,13 @@ import gdstk
 import pytest
 
 from wevolt import build
-from wevolt.lef import LefError, cell_lef, library_lef, main, site_lef
+from wevolt.extract import extract_layout, open_layout
+from wevolt.lef import LefError, cell_lef, check_antenna_data, library_lef, main, site_lef
 from wevolt.library import CELLS, Cell, Port
 from wevolt.router import branch_box, bridge_box, dimensions
 from wevolt.rules import kit_rules
 
+ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = SimpleNamespace(site_name="wevolt_site", site_width=0.48, row_height=9.24)
 DRAWN = tuple(CELLS)
 WIDTH = 1.44
@@ -53,6 +58,14 @@ def port(cell, metal, name, shapes, label_at):
         cell.add(gdstk.Label(name, label_at, **text_layer(f"{metal}.text")))
 
 
+def gate_under_a(cell):
+    """An LV NMOS whose gate A reaches through a contacted poly pad under its pin: 0.3 um wide, 0.13 um long."""
+    cell.add(gdstk.rectangle((0.2, 1.1), (1.2, 1.4), **layer("Activ.drawing")))
+    cell.add(gdstk.rectangle((0.4, 1.0), (0.53, 1.82), **layer("GatPoly.drawing")))
+    cell.add(gdstk.rectangle((0.33, 1.58), (0.57, 1.82), **layer("GatPoly.drawing")))
+    cell.add(gdstk.rectangle((0.37, 1.62), (0.53, 1.78), **layer("Cont.drawing")))
+
+
 def write(cell, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
@@ -67,20 +80,24 @@ def probe_gds(path, outline=True, a_label=(0.45, 1.7), a_name="A", height=HEIGHT
     port(cell, "Metal1", "VDD", [((0, HEIGHT - 0.22), (WIDTH, HEIGHT + 0.22))], (WIDTH / 2, HEIGHT))
     port(cell, "Metal1", "VSS", [((0, -0.22), (WIDTH, 0.22))], (WIDTH / 2, 0))
     port(cell, "Metal1", a_name, [((0.3, 1.5), (0.6, 1.9))], a_label)
+    gate_under_a(cell)
     cell.add(gdstk.rectangle((0.2, 3), (1.2, 3.2), **layer("Metal2.drawing")))
     return write(cell, path / "probe.gds")
 
 
-def upshift_gds(path):
+def upshift_gds(path, drain=True):
     cell = gdstk.Cell("probe_upshift")
     cell.add(gdstk.rectangle((0, 0), (WIDTH, HEIGHT), **layer("prBoundary.boundary")))
     port(cell, "Metal1", "VDD", [((0, HEIGHT - 0.22), (WIDTH, HEIGHT + 0.22))], (WIDTH / 2, HEIGHT))
     port(cell, "Metal1", "VSS", [((0, -0.22), (WIDTH, 0.22))], (WIDTH / 2, 0))
     port(cell, "Metal3", "VDDH", [((0, 4.42), (WIDTH, 4.82))], (WIDTH / 2, 4.62))
     port(cell, "Metal1", "A", [((0.3, 1.5), (0.6, 1.9))], (0.45, 1.7))
+    gate_under_a(cell)
 
     # Y is two touching pin shapes with one label; its metal runs on past the pins
     port(cell, "Metal1", "Y", [((0.9, 1.0), (1.1, 3.0)), ((0.9, 2.8), (1.3, 3.0))], (1.0, 1.5))
+    if drain:
+        cell.add(gdstk.rectangle((0.92, 1.17), (1.08, 1.33), **layer("Cont.drawing")))
     cell.add(gdstk.rectangle((0.9, 3.0), (1.1, 3.5), **layer("Metal1.drawing")))
     cell.add(gdstk.Polygon([(0.2, 5), (0.8, 5), (0.8, 5.6), (0.6, 5.6), (0.6, 5.2), (0.2, 5.2)],
                            **layer("Metal2.drawing")))
@@ -132,6 +149,8 @@ def test_pins(tmp_path):
     assert block(text, "  PIN A", "  END A") == (
         "    DIRECTION INPUT ;\n"
         "    USE SIGNAL ;\n"
+        "    ANTENNAMODEL OXIDE1 ;\n"
+        "      ANTENNAGATEAREA 0.039 LAYER Metal1 ;\n"
         "    PORT\n"
         "      LAYER Metal1 ;\n"
         "        RECT 0.3 1.5 0.6 1.9 ;\n"
@@ -168,6 +187,7 @@ def test_supply_metal3_and_obstructions(tmp_path):
     assert block(text, "  PIN Y", "  END Y") == (
         "    DIRECTION OUTPUT ;\n"
         "    USE SIGNAL ;\n"
+        "    ANTENNADIFFAREA 0.201 LAYER Metal1 ;\n"
         "    PORT\n"
         "      LAYER Metal1 ;\n"
         "        RECT 0.9 1 1.1 2.8 ;\n"
@@ -310,6 +330,7 @@ def via_probe_gds(path, short=False):
     port(cell, "Metal1", "VDD", [((0, HEIGHT - 0.22), (WIDTH, HEIGHT + 0.22))], (WIDTH / 2, HEIGHT))
     port(cell, "Metal1", "VSS", [((0, -0.22), (WIDTH, 0.22))], (WIDTH / 2, 0))
     port(cell, "Metal1", "A", [((0.3, 1.5), (0.6, 1.9))], (0.45, 1.7))
+    gate_under_a(cell)
     for y in (1.7, 4.0):
         cell.add(gdstk.rectangle((0.355, y - 0.095), (0.545, y + 0.095), **layer("Via1.drawing")))
     cell.add(gdstk.rectangle((0.35, 1.4), (0.55, 4.3), **layer("Metal2.drawing")))
@@ -325,6 +346,9 @@ def test_pin_holds_the_metal2_and_metal1_of_its_net(tmp_path):
     assert block(text, "  PIN A", "  END A") == (
         "    DIRECTION INPUT ;\n"
         "    USE SIGNAL ;\n"
+        "    ANTENNAMODEL OXIDE1 ;\n"
+        "      ANTENNAGATEAREA 0.039 LAYER Metal1 ;\n"
+        "      ANTENNAGATEAREA 0.039 LAYER Metal2 ;\n"
         "    PORT\n"
         "      LAYER Metal1 ;\n"
         "        RECT 0.3 1.5 0.6 1.9 ;\n"
@@ -419,3 +443,177 @@ def test_up_shifter_pins_hold_their_metal2_branches(drawn_lef, canvases):
         routed = gdstk.boolean([gdstk.rectangle(box[:2], box[2:]) for box in drawn], [], "or")
         assert len(drawn) >= 2, net
         assert not gdstk.boolean(pin, routed, "xor", precision=1e-4), net
+
+
+# antenna data
+
+
+def test_input_reaching_no_gate_refused(tmp_path):
+    path = probe_gds(tmp_path)
+    library = gdstk.read_gds(path)
+    cell = library.cells[0]
+    cell.remove(*[polygon for polygon in cell.polygons
+                  if (polygon.layer, polygon.datatype) == tuple(layer("Cont.drawing").values())])
+    library.write_gds(path)
+    with pytest.raises(LefError, match="the input A of probe reaches no transistor gate"):
+        cell_lef(path, PROBE, TEMPLATE)
+
+
+def test_output_reaching_no_diffusion_refused(tmp_path):
+    with pytest.raises(LefError, match="the output Y of probe_upshift reaches no source or drain diffusion"):
+        cell_lef(upshift_gds(tmp_path, drain=False), UPSHIFT, TEMPLATE)
+
+
+def test_antenna_data_on_each_layer_of_the_pin(tmp_path):
+    text = cell_lef(via_probe_gds(tmp_path), PROBE, TEMPLATE)
+    head = block(text, "  PIN A", "  END A").partition("PORT")[0]
+    assert re.findall(r"ANTENNAGATEAREA (\S+) LAYER (\S+) ;", head) == [("0.039", "Metal1"), ("0.039", "Metal2")]
+
+
+def antenna_figures(text, cell, pin):
+    head = block(block(text, f"MACRO {cell}", f"END {cell}"), f"  PIN {pin}", f"  END {pin}").partition("PORT")[0]
+    gate = {float(value) for value in re.findall(r"ANTENNAGATEAREA (\S+) LAYER", head)}
+    diffusion = {float(value) for value in re.findall(r"ANTENNADIFFAREA (\S+) LAYER", head)}
+    return gate, diffusion
+
+
+# The gate areas are summed by hand from the schematics' w and l, and each source or drain region from the
+# rules: an end region is Cnt.c + Cnt.a + Cnt.f = 0.34 um long, one between two gates Cnt.a + 2 Cnt.f = 0.38 um.
+HAND = {
+    ("wevolt_inv_1", "A"): ("gate", (0.8 + 1.3) * 0.13),
+    ("wevolt_inv_1", "Y"): ("diffusion", (0.8 + 1.3) * 0.34),
+    ("wevolt_upshift_1", "A"): ("gate", (1.0 + 2.0) * 0.13 + 5.5 * 0.45),
+    ("wevolt_upshift_1", "Y"): ("diffusion", 1.1 * 0.34 + 1.94 / 2 * 0.38),
+    ("wevolt_clamp_1", "A"): ("gate", 1.0 * 0.45 + 0.95 * 0.40),
+    ("wevolt_clamp_1", "ISO"): ("gate", 0.6 * 0.45 + 0.95 * 0.40 + 1.0 * 0.45 + 1.9 * 0.40),
+    ("wevolt_clamp_1", "Y"): ("diffusion", (1.0 + 1.0) * 0.34 + 1.9 / 2 * 0.38),
+}
+
+
+@pytest.mark.parametrize("cell, pin", sorted(HAND))
+def test_antenna_area_against_the_hand_calculation(drawn_lef, cell, pin):
+    kind, area = HAND[cell, pin]
+    gate, diffusion = antenna_figures(drawn_lef, cell, pin)
+    written = gate if kind == "gate" else diffusion
+    assert len(written) == 1, written
+    assert written.pop() == pytest.approx(area, rel=0.01)
+    assert not (diffusion if kind == "gate" else gate)
+
+
+def test_hand_calculation_rules():
+    r = kit_rules()
+    assert r("Cnt.c") + r("Cnt.a") + r("Cnt.f") == pytest.approx(0.34)
+    assert r("Cnt.a") + 2 * r("Cnt.f") == pytest.approx(0.38)
+
+
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_GDS = KIT_LEF.parents[1] / "gds" / "sg13g2_stdcell.gds"
+
+
+@pytest.mark.parametrize("name", ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_1", "sg13g2_nand2_1",
+                                  "sg13g2_tiehi", "sg13g2_dfrbp_1"])
+def test_extraction_gives_the_kit_lef_areas_of_kit_cells(name):
+    lef = KIT_LEF.read_text()
+    layout = open_layout(KIT_GDS)
+    extraction = extract_layout(layout, name)
+    macro = block(lef, f"MACRO {name}", f"END {name}")
+    pins = re.findall(r"^  PIN (\S+)\n(.*?)^  END \1\n", macro, re.M | re.S)
+    compared = 0
+    for pin, body in pins:
+        kit = {kind: [float(value) for value in re.findall(rf"ANTENNA{kind}AREA (\S+) LAYER", body)]
+               for kind in ("GATE", "DIFF")}
+        if not kit["GATE"] and not kit["DIFF"]:
+            continue
+        net = extraction.net(pin)
+        assert extraction.gate_area(net) == pytest.approx(kit["GATE"][0] if kit["GATE"] else 0, abs=5e-5), pin
+        assert extraction.diffusion_area(net) == pytest.approx(kit["DIFF"][0] if kit["DIFF"] else 0, abs=5e-5), pin
+        compared += 1
+    assert compared
+
+
+def test_committed_lef_has_antenna_data():
+    check_antenna_data((ROOT / "lef" / "wevolt.lef").read_text(), CELLS)
+
+
+def strip_line(text, cell, pattern):
+    macro = block(text, f"MACRO {cell}", f"END {cell}")
+    changed = re.sub(pattern, "", macro, count=1, flags=re.M)
+    assert changed != macro
+    return text.replace(macro, changed)
+
+
+@pytest.mark.parametrize("pattern, message", [
+    (r"^      ANTENNAGATEAREA \S+ LAYER Metal2 ;\n", "input A of wevolt_inv_1 .* no ANTENNAGATEAREA on Metal2"),
+    (r"^    ANTENNAMODEL OXIDE1 ;\n", "input A of wevolt_inv_1 .* no ANTENNAMODEL OXIDE1"),
+    (r"^    ANTENNADIFFAREA \S+ LAYER Metal1 ;\n", "output Y of wevolt_inv_1 .* no ANTENNADIFFAREA on Metal1"),
+    (r"^  PIN Y\n.*?^  END Y\n", "MACRO wevolt_inv_1 of the LEF holds no PIN Y"),
+])
+def test_antenna_data_missing_refused(drawn_lef, pattern, message):
+    text = strip_line(drawn_lef, "wevolt_inv_1", pattern.replace(".*?", "(?s:.*?)"))
+    with pytest.raises(LefError, match=message):
+        check_antenna_data(text, CELLS)
+
+
+def test_antenna_data_garbled_refused(drawn_lef):
+    text = drawn_lef.replace("ANTENNAGATEAREA 0.273 LAYER Metal1", "ANTENNAGATEAREA 0,273 LAYER Metal1")
+    with pytest.raises(LefError, match="0,273 of wevolt_inv_1 A in the LEF is not a number"):
+        check_antenna_data(text, CELLS)
+
+
+def test_antenna_data_of_a_missing_macro_refused(drawn_lef):
+    text = re.sub(r"^MACRO wevolt_clamp_1\n.*?^END wevolt_clamp_1\n", "", drawn_lef, flags=re.M | re.S)
+    with pytest.raises(LefError, match="no MACRO wevolt_clamp_1"):
+        check_antenna_data(text, CELLS)
+
+
+# OpenROAD reading the views
+
+OPENROAD_READ = """
+import sys
+from openroad import Tech
+tech = Tech()
+tech.readLef(sys.argv[1])
+tech.readLef(sys.argv[2])
+for library in tech.getDB().getLibs():
+    for master in library.getMasters():
+        for terminal in master.getMTerms():
+            gate = terminal.getDefaultAntennaModel().getGateArea() if terminal.hasDefaultAntennaModel() else []
+            for kind, areas in (("gate", gate), ("diffusion", terminal.getDiffArea())):
+                for area, metal in areas:
+                    print("AREA", master.getName(), terminal.getName(), kind, metal.getName(), area)
+"""
+
+
+def openroad_read(tmp_path, lef_text):
+    openroad = shutil.which("openroad")
+    assert openroad, "openroad is not on PATH"
+    script, lef = tmp_path / "read.py", tmp_path / "wevolt.lef"
+    script.write_text(OPENROAD_READ)
+    lef.write_text(lef_text)
+    technology = KIT_LEF.parent / "sg13g2_tech.lef"
+    result = subprocess.run([openroad, "-python", "-no_init", "-no_splash", "-exit", str(script), str(technology),
+                             str(lef)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout + result.stderr
+
+
+def test_openroad_reads_the_lef_after_the_technology_lef_without_warning(tmp_path, drawn_lef):
+    output = openroad_read(tmp_path, drawn_lef)
+    complaints = [line for line in output.splitlines() if re.search(r"WARNING|ERROR|Error|Warning", line)]
+    assert complaints == []
+    held = {}
+    for line in output.splitlines():
+        if line.startswith("AREA "):
+            _, cell, pin, kind, metal, area = line.split()
+            held.setdefault((cell, pin, kind), {})[metal] = float(area)
+    for cell in CELLS.values():
+        for port in cell.signals:
+            gate, diffusion = antenna_figures(drawn_lef, cell.name, port.name)
+            for kind, written in (("gate", gate), ("diffusion", diffusion)):
+                assert set(held.get((cell.name, port.name, kind), {}).values()) == written, (cell.name, port.name)
+    assert held[("wevolt_inv_1", "A", "gate")] == {"Metal1": 0.273, "Metal2": 0.273}
+
+
+def test_openroad_warning_is_seen(tmp_path, drawn_lef):
+    output = openroad_read(tmp_path, drawn_lef.replace("  SITE wevolt_site ;\n", "  SITE nosite ;\n", 1))
+    assert re.search(r"WARNING|ERROR|Error|Warning", output)

@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import re
 import shutil
@@ -10,13 +11,14 @@ import gdstk
 import pytest
 
 from wevolt import build
-from wevolt.liberty import cell_liberty, main
+from wevolt.liberty import LibertyError, cell_liberty, corners, main, voltage_ranges
 from wevolt.library import CELLS
 from wevolt.rules import kit_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wevolt.limits.toml"
 CORNERS = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+RANGES = voltage_ranges(corners(LIMITS))
 UP, TAP, FILL = "wevolt_upshift_1", "wevolt_tap", "wevolt_fill_1"
 DRAWN = tuple(CELLS)
 SITE_WIDTH = 0.48
@@ -209,9 +211,9 @@ def test_up_shifter_supplies_and_pins(libraries):
         pins = {name: attributes(body) for name, body in groups(block, "pin").items()}
         assert pins == {
             "A": {"direction": "input", "related_power_pin": "VDD", "related_ground_pin": "VSS",
-                  "level_shifter_data_pin": "true"},
+                  "input_signal_level": "VDD", "level_shifter_data_pin": "true"},
             "Y": {"direction": "output", "related_power_pin": "VDDH", "related_ground_pin": "VSS",
-                  "function": '"A"'},
+                  "output_signal_level": "VDDH", "function": '"A"'},
         }
 
 
@@ -248,27 +250,197 @@ def test_vdd_only_cells(libraries, name):
     ("wevolt_tielo", {"L_LO": "0"}),
 ])
 def test_output_functions(name, functions):
-    block = "\n".join(cell_liberty(CELLS[name], 1.0)[1:-1]) + "\n"
+    block = "\n".join(cell_liberty(CELLS[name], 1.0, RANGES)[1:-1]) + "\n"
     pins = {pin: attributes(body) for pin, body in groups(block, "pin").items()}
     outputs = {pin: values["function"] for pin, values in pins.items() if values["direction"] == "output"}
     assert outputs == {pin: f'"{function}"' for pin, function in functions.items()}
     assert all("function" not in values for values in pins.values() if values["direction"] == "input")
 
 
-DOWNSHIFT_INPUT = pytest.mark.xfail(strict=True, raises=AssertionError,
-                                    reason="the input A of the down-shifter names VDDH as its related power pin, "
-                                           "and the cell has no VDDH pg_pin")
-
-
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=[DOWNSHIFT_INPUT] if name == "wevolt_downshift_1" else [], id=name) for name in CELLS])
+@pytest.mark.parametrize("name", CELLS)
 def test_related_power_pin_is_a_pg_pin_of_the_cell(name):
-    block = "\n".join(cell_liberty(CELLS[name], 1.0)[1:-1]) + "\n"
+    block = "\n".join(cell_liberty(CELLS[name], 1.0, RANGES)[1:-1]) + "\n"
     supplies = set(groups(block, "pg_pin"))
     for pin, body in groups(block, "pin").items():
         values = attributes(body)
         assert values["related_power_pin"] in supplies, pin
         assert values["related_ground_pin"] in supplies, pin
+
+
+def cell_text(name, cell=None):
+    return "\n".join(cell_liberty(cell or CELLS[name], 1.0, RANGES)[1:-1]) + "\n"
+
+
+def pins_of(block):
+    return {pin: attributes(body) for pin, body in groups(block, "pin").items()}
+
+
+def test_down_shifter_input_relates_to_vdd_at_the_vddh_level(libraries):
+    for corner in CORNERS:
+        text = library(libraries, corner)
+        block = cell_block(text, "wevolt_downshift_1")
+        assert set(groups(block, "pg_pin")) == {"VDD", "VSS"}
+        pins = pins_of(block)
+        assert pins["A"]["related_power_pin"] == "VDD"
+        assert pins["A"]["input_signal_level"] == "VDDH"
+        assert pins["Y"]["related_power_pin"] == "VDD"
+        assert pins["Y"]["output_signal_level"] == "VDD"
+        assert header_fields(text)["voltage_map VDDH"] == f"{CORNERS[corner]['params']['vddh']:g}"
+
+
+def test_shifter_voltage_ranges_span_the_corners():
+    vdd = [corner["vdd"] for corner in CORNERS.values()]
+    vddh = [corner["params"]["vddh"] for corner in CORNERS.values()]
+    low, high = f"({min(vdd):g}, {max(vdd):g})", f"({min(vddh):g}, {max(vddh):g})"
+    assert (low, high) == ("(1.08, 1.2)", "(3, 3.6)")
+    for name, inputs, outputs in (("wevolt_upshift_1", low, high), ("wevolt_upshift_2", low, high),
+                                  ("wevolt_downshift_1", high, low)):
+        block = cell_text(name)
+        assert re.findall(r"^    input_voltage_range (\(.*\)) ;$", block, re.M) == [inputs], name
+        assert re.findall(r"^    output_voltage_range (\(.*\)) ;$", block, re.M) == [outputs], name
+    assert "voltage_range" not in cell_text("wevolt_clamp_1") + cell_text("wevolt_inv_1")
+
+
+@pytest.mark.parametrize("order", [("tt", "sf"), ("sf", "tt")])
+def test_voltage_ranges_take_least_and_greatest(order):
+    found = {"tt": {"vdd": 1.2, "vddh": 3.0}, "sf": {"vdd": 1.08, "vddh": 3.6}}
+    assert voltage_ranges({name: found[name] for name in order}) == {"VDD": (1.08, 1.2), "VDDH": (3.0, 3.6)}
+
+
+def test_clamp_is_an_isolation_cell():
+    block = cell_text("wevolt_clamp_1")
+    assert attributes(block.split("    pg_pin")[0])["is_isolation_cell"] == "true"
+    pins = pins_of(block)
+    assert pins["A"]["isolation_cell_data_pin"] == "true"
+    assert pins["ISO"]["isolation_cell_enable_pin"] == "true"
+    assert "isolation_cell_enable_pin" not in pins["A"] and "isolation_cell_data_pin" not in pins["ISO"]
+    assert pins["Y"]["clamp_0_function"] == '"ISO"'
+    assert all(pin["related_power_pin"] == "VDDH" for pin in pins.values())
+    assert "is_level_shifter" not in block
+
+
+@pytest.mark.parametrize("function, attribute", [
+    ("A & !ISO", ("clamp_0_function", '"ISO"')),
+    ("A & ISO", ("clamp_0_function", '"!ISO"')),
+    ("A | ISO", ("clamp_1_function", '"ISO"')),
+    ("A | !ISO", ("clamp_1_function", '"!ISO"')),
+])
+def test_clamp_sense_and_level_come_from_the_function(function, attribute):
+    cell = dataclasses.replace(CELLS["wevolt_clamp_1"], functions={"Y": function})
+    values = pins_of(cell_text("wevolt_clamp_1", cell))["Y"]
+    assert [(key, value) for key, value in values.items() if key.startswith("clamp_")] == [attribute]
+
+
+@pytest.mark.parametrize("function", ["A ^ ISO", "ISO", "A"])
+def test_clamp_function_holding_no_level_refused(function):
+    cell = dataclasses.replace(CELLS["wevolt_clamp_1"], functions={"Y": function})
+    with pytest.raises(LibertyError, match="does not hold Y at one level"):
+        cell_text("wevolt_clamp_1", cell)
+
+
+def test_clamp_record_without_an_enable_pin_refused():
+    cell = dataclasses.replace(CELLS["wevolt_clamp_1"], enable="")
+    with pytest.raises(LibertyError, match="wevolt_clamp_1 is a clamp, but its record names no enable pin"):
+        cell_text("wevolt_clamp_1", cell)
+
+
+def test_pin_off_every_supply_of_a_cell_with_two_power_pins_refused():
+    cell = CELLS["wevolt_clamp_1"]
+    ports = tuple(dataclasses.replace(port, supply="VDDX") if port.name == "A" else port for port in cell.ports)
+    with pytest.raises(LibertyError, match="A of wevolt_clamp_1 is at VDDX, .* has 2 power pins"):
+        cell_text("wevolt_clamp_1", dataclasses.replace(cell, ports=ports))
+
+
+# supplies are ports of every view
+
+
+def subcircuit_ports(name):
+    for line in (ROOT / "cells" / f"{name}.cdl").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".SUBCKT", name]:
+            return words[2:]
+    raise AssertionError(f"cells/{name}.cdl has no .SUBCKT {name} line")
+
+
+def lef_pins(name):
+    text = (ROOT / "lef" / "wevolt.lef").read_text()
+    macro = re.search(rf"^MACRO {name}\n(.*?)^END {name}\n", text, re.M | re.S)
+    assert macro, f"lef/wevolt.lef has no MACRO {name}"
+    return re.findall(r"^  PIN (\S+)$", macro.group(1), re.M)
+
+
+def verilog_ports(name):
+    """The ports of the model with its power pins."""
+    text = (ROOT / "verilog" / f"{name}.v").read_text()
+    header = re.search(rf"^module {name}\s*\((.*?)\);", text, re.M | re.S)
+    assert header, f"verilog/{name}.v has no module {name}"
+    return re.findall(r"\w+", re.sub(r"`(ifdef USE_POWER_PINS|endif)", "", header.group(1)))
+
+
+def stray_pg_pins(block, ports):
+    """The pg_pins of a Liberty cell block that are not among the given ports."""
+    supplies = groups(block, "pg_pin")
+    if not supplies:
+        raise AssertionError("the cell block holds no pg_pin")
+    return sorted(set(supplies) - set(ports))
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("name", DRAWN)
+def test_pg_pins_are_ports_of_the_schematic_lef_and_verilog(libraries, name, corner):
+    block = cell_block(library(libraries, corner), name)
+    for ports in (subcircuit_ports(name), lef_pins(name), verilog_ports(name)):
+        assert stray_pg_pins(block, ports) == [], ports
+
+
+def test_pg_pin_that_is_no_port_of_the_schematic_is_found(libraries):
+    block = cell_block(library(libraries, "tt"), "wevolt_downshift_1")
+    added = block.replace("    pin (A) {", "    pg_pin (VDDH) {\n      voltage_name : VDDH ;\n"
+                                           "      pg_type : primary_power ;\n    }\n    pin (A) {", 1)
+    assert stray_pg_pins(added, subcircuit_ports("wevolt_downshift_1")) == ["VDDH"]
+
+
+def test_cell_block_without_pg_pins_fails():
+    with pytest.raises(AssertionError, match="no pg_pin"):
+        stray_pg_pins("    pin (A) {\n      direction : input ;\n    }\n", ["A", "VDD", "VSS"])
+
+
+def test_verilog_ports_are_read():
+    assert verilog_ports("wevolt_clamp_1") == ["A", "ISO", "Y", "VDD", "VDDH", "VSS"]
+    assert lef_pins("wevolt_clamp_1") == ["A", "ISO", "Y", "VDD", "VDDH", "VSS"]
+    assert subcircuit_ports("wevolt_clamp_1") == ["A", "ISO", "Y", "VDD", "VDDH", "VSS"]
+
+
+# readers
+
+
+def read_with(tool, library_path, tmp_path):
+    found = shutil.which(tool)
+    assert found, f"{tool} is not on PATH"
+    if tool == "sta":
+        script = tmp_path / "read.tcl"
+        script.write_text(f"read_liberty {library_path}\nexit\n")
+        command = [found, "-no_init", "-no_splash", "-exit", str(script)]
+    else:
+        command = [found, "-p", f"read_liberty -lib {library_path}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    return [line for line in output.splitlines() if re.search(r"warning|error", line, re.I)]
+
+
+@pytest.mark.parametrize("tool", ["sta", "yosys"])
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_readers_take_the_library_without_warning(libraries, tmp_path, tool, corner):
+    path = tmp_path / f"wevolt_{corner}.lib"
+    path.write_text(library(libraries, corner))
+    assert read_with(tool, path, tmp_path) == []
+
+
+def test_reader_warning_is_seen(libraries, tmp_path):
+    path = tmp_path / "wevolt_tt.lib"
+    path.write_text(library(libraries, "tt").replace("direction : input ;", "direction : sideways ;", 1))
+    assert read_with("sta", path, tmp_path)
 
 
 # area

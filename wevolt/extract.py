@@ -63,6 +63,21 @@ class Extraction:
     def labelled(self):
         return sorted(net.name for net in self.circuit.each_net() if net.name)
 
+    def gate_area(self, net):
+        """Width times length in um2 of every gate that the net drives, over all fingers."""
+        area = 0.0
+        for device in self.circuit.each_device():
+            gate = device.net_for_terminal(device.device_class().terminal_id("G"))
+            if gate is not None and gate.cluster_id == net.cluster_id:
+                area += device.parameter("W") * device.parameter("L")
+        return area
+
+    def diffusion_area(self, net):
+        """Area in um2 of the transistor sources and drains that the net contacts."""
+        if "nsd_fet" not in self.layers:
+            raise ExtractError(f"{self.name}: the devices are not extracted")
+        return sum(self.shapes(net, layer).area() for layer in ("nsd_fet", "psd_fet")) * self.dbu ** 2
+
 
 def _derive(l2n, drawn, bounds):
     """The kit's general and MOS derivations, reduced to the layers that the cells draw."""

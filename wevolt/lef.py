@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ METALS = ("Metal1", "Metal2", "Metal3")
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 USES = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
 ABUTMENT = ("VDD", "VSS")
+ANTENNA_MODEL = "OXIDE1"
 DATABASE_UNITS = 1000
 LIBRARY_FILE = "wevolt.lef"
 
@@ -26,6 +28,10 @@ MACRO_CLASS = {"fill": "CORE SPACER", "tap": "CORE WELLTAP"}
 def number(value):
     text = f"{value / DATABASE_UNITS:.3f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
+
+
+def square_microns(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
 def microns(value):
@@ -180,6 +186,80 @@ def port_shapes(cell, spec, rules, gds_path):
     return ports
 
 
+def antenna_areas(cell, spec, rules, gds_path):
+    """The gate area and the source and drain area that each signal pin's net reaches, in um2, from the
+    extraction of the cell's own layout."""
+    if not spec.signals:
+        return {}
+    try:
+        extraction = extract_layout(cell.layout(), cell.name, rules)
+        nets = {port.name: extraction.net(port.name) for port in spec.signals}
+    except ExtractError as error:
+        raise LefError(f"{gds_path}: {error}") from None
+
+    areas = {}
+    for port in spec.signals:
+        gate = extraction.gate_area(nets[port.name])
+        diffusion = extraction.diffusion_area(nets[port.name])
+        if port.direction == "input" and not gate:
+            raise LefError(f"the input {port.name} of {cell.name} reaches no transistor gate in {gds_path}")
+        if port.direction == "output" and not diffusion:
+            raise LefError(f"the output {port.name} of {cell.name} reaches no source or drain diffusion in {gds_path}")
+        areas[port.name] = (gate, diffusion)
+    return areas
+
+
+def antenna_lines(areas, layers):
+    gate, diffusion = areas
+    lines = []
+    if gate:
+        lines.append(f"    ANTENNAMODEL {ANTENNA_MODEL} ;")
+        lines += [f"      ANTENNAGATEAREA {square_microns(gate)} LAYER {metal} ;" for metal in layers]
+    if diffusion:
+        lines += [f"    ANTENNADIFFAREA {square_microns(diffusion)} LAYER {metal} ;" for metal in layers]
+    return lines
+
+
+def _blocks(text, keyword, owner):
+    found = {}
+    for name, body in re.findall(rf"^\s*{keyword} (\S+)\n(.*?)^\s*END \1\n", text, re.M | re.S):
+        if name in found:
+            raise LefError(f"{owner} holds {keyword} {name} twice")
+        found[name] = body
+    return found
+
+
+def check_antenna_data(text, cells):
+    """Refuse a library LEF in which a signal input of one of the cells lacks the antenna model or its gate
+    area on a layer of its PORT, or an output lacks its diffusion area on such a layer."""
+    macros = _blocks(text, "MACRO", "the LEF")
+    for cell in cells.values():
+        if cell.name not in macros:
+            raise LefError(f"the LEF holds no MACRO {cell.name}")
+        pins = _blocks(macros[cell.name], "PIN", f"MACRO {cell.name}")
+        for port in cell.signals:
+            if port.name not in pins:
+                raise LefError(f"MACRO {cell.name} of the LEF holds no PIN {port.name}")
+            body = pins[port.name]
+            head, _, shapes = body.partition("PORT")
+            layers = re.findall(r"^\s*LAYER (\S+) ;", shapes, re.M)
+            if not layers:
+                raise LefError(f"PIN {port.name} of {cell.name} in the LEF has no PORT layer")
+            wanted = {"input": "ANTENNAGATEAREA", "output": "ANTENNADIFFAREA"}[port.direction]
+            if wanted == "ANTENNAGATEAREA" and not re.search(rf"^\s*ANTENNAMODEL {ANTENNA_MODEL} ;", head, re.M):
+                raise LefError(f"the input {port.name} of {cell.name} in the LEF has no ANTENNAMODEL {ANTENNA_MODEL}")
+            given = {}
+            for value, layer in re.findall(rf"^\s*{wanted} (\S+) LAYER (\S+) ;", head, re.M):
+                try:
+                    given[layer] = float(value)
+                except ValueError:
+                    raise LefError(f"{wanted} {value} of {cell.name} {port.name} in the LEF is not a number") from None
+            for layer in dict.fromkeys(layers):
+                if given.get(layer, 0) <= 0:
+                    raise LefError(f"the {port.direction} {port.name} of {cell.name} in the LEF has no {wanted} "
+                                   f"on {layer}, a layer of its PORT")
+
+
 def obstruction_shapes(cell, rules, ports):
     dbu = cell.layout().dbu
     obstructions = {}
@@ -193,12 +273,14 @@ def obstruction_shapes(cell, rules, ports):
     return obstructions
 
 
-def pin_lef(port, shapes, dbu):
+def pin_lef(port, shapes, dbu, antenna=None):
     lines = [
         f"  PIN {port.name}",
         f"    DIRECTION {DIRECTIONS[port.direction]} ;",
         f"    USE {USES.get(port.name, 'SIGNAL')} ;",
     ]
+    if antenna:
+        lines += antenna_lines(antenna, [metal for metal in METALS if not shapes[metal].is_empty()])
     if port.name in ABUTMENT:
         lines.append("    SHAPE ABUTMENT ;")
     lines.append("    PORT")
@@ -226,6 +308,7 @@ def cell_lef(gds_path, cell_spec, template):
     width, height = cell_size(cell, rules, template, gds_path)
     ports = port_shapes(cell, cell_spec, rules, gds_path)
     obstructions = obstruction_shapes(cell, rules, ports)
+    antennas = antenna_areas(cell, cell_spec, rules, gds_path)
 
     lines = [
         f"MACRO {cell_spec.name}",
@@ -237,7 +320,7 @@ def cell_lef(gds_path, cell_spec, template):
         f"  SITE {template.site_name} ;",
     ]
     for port in cell_spec.ports:
-        lines += pin_lef(port, ports[port.name], cell.layout().dbu)
+        lines += pin_lef(port, ports[port.name], cell.layout().dbu, antennas.get(port.name))
     if obstructions:
         lines.append("  OBS")
         for metal in METALS:
@@ -282,6 +365,7 @@ def main(argv=None):
 
     try:
         text = library_lef({name: args.gds / f"{name}.gds" for name in args.cells}, TEMPLATE)
+        check_antenna_data(text, {name: CELLS[name] for name in args.cells})
     except (LefError, RuleError) as error:
         sys.exit(f"wevolt.lef: {error}")
     args.out.mkdir(parents=True, exist_ok=True)

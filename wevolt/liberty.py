@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import sys
 import tomllib
 from pathlib import Path
@@ -7,6 +8,7 @@ from .lef import DATABASE_UNITS, LefError, cell_size, read_cell
 from .library import CELLS
 from .rules import RuleError, kit_rules
 from .template import TEMPLATE
+from .verilog import Parser, VerilogError
 
 LIMITS = "signoff/wevolt.limits.toml"
 
@@ -38,6 +40,12 @@ def corners(limits_path=LIMITS):
     return found
 
 
+def voltage_ranges(found):
+    """The least and the greatest level of each supply over the specification's corners."""
+    levels = {"VDD": [corner["vdd"] for corner in found.values()], "VDDH": [corner["vddh"] for corner in found.values()]}
+    return {supply: (min(values), max(values)) for supply, values in levels.items()}
+
+
 def _number(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
@@ -46,35 +54,93 @@ def _liberty_function(function):
     return function.replace("&", "*").replace("|", "+")
 
 
-def cell_liberty(spec, area):
+SHIFTERS = {"upshift": "LH", "downshift": "HL"}
+
+
+def related_power(spec, port):
+    """The pg_pin that a signal pin relates to: its own supply where the cell has that supply, else the one
+    power pin of the cell, whose stage then takes or drives the pin at the other level."""
+    if port.supply in spec.supplies:
+        return port.supply
+    powers = [supply for supply in spec.supplies if supply != "VSS"]
+    if len(powers) != 1:
+        raise LibertyError(f"{port.name} of {spec.name} is at {port.supply}, which is no supply pin of the cell, "
+                           f"and the cell has {len(powers)} power pins to relate it to, not one")
+    return powers[0]
+
+
+def evaluate(function, values, spec):
+    """The value of a record's function for the pins' values, with the operators of Verilog."""
+    try:
+        words = Parser(function, spec).parse()
+    except VerilogError as error:
+        raise LibertyError(str(error)) from None
+    expression = "".join("~" if word == "!" else str(values.get(word, word)) for word in words)
+    return eval(expression, {"__builtins__": {}}) & 1
+
+
+def clamp_condition(spec, output):
+    """The clamp attribute of an isolation cell's output: which level of the enable pin holds it, and at what."""
+    if not spec.enable:
+        raise LibertyError(f"{spec.name} is a clamp, but its record names no enable pin")
+    function = spec.functions[output]
+    data = [pin for pin in spec.inputs if pin != spec.enable]
+    held = {}
+    for level in (1, 0):
+        outputs = {evaluate(function, {spec.enable: level, **dict(zip(data, values))}, spec)
+                   for values in itertools.product((0, 1), repeat=len(data))}
+        if len(outputs) == 1:
+            held[level] = outputs.pop()
+    if len(held) != 1:
+        raise LibertyError(f"the function {function!r} of {spec.name} does not hold {output} at one level "
+                           f"while {spec.enable} is at one level and pass the data while it is at the other")
+    (level, value), = held.items()
+    condition = spec.enable if level else f"!{spec.enable}"
+    return f"clamp_{value}_function", condition
+
+
+def cell_liberty(spec, area, ranges):
     lines = [f"  cell ({spec.name}) {{", f"    area : {_number(area)} ;"]
-    if spec.family == "upshift":
-        lines += ["    is_level_shifter : true ;", "    level_shifter_type : LH ;"]
-    if spec.family == "downshift":
-        lines += ["    is_level_shifter : true ;", "    level_shifter_type : HL ;"]
+    shifter = SHIFTERS.get(spec.family)
+    if shifter:
+        (data,) = [port for port in spec.signals if port.direction == "input"]
+        (output,) = [port for port in spec.signals if port.direction == "output"]
+        lines += ["    is_level_shifter : true ;", f"    level_shifter_type : {shifter} ;",
+                  "    input_voltage_range (%s, %s) ;" % tuple(_number(value) for value in ranges[data.supply]),
+                  "    output_voltage_range (%s, %s) ;" % tuple(_number(value) for value in ranges[output.supply])]
+    if spec.family == "clamp":
+        lines.append("    is_isolation_cell : true ;")
 
     # supplies
     for supply in spec.supplies:
         kind = "primary_ground" if supply == "VSS" else "primary_power"
         lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply} ;", f"      pg_type : {kind} ;"]
-        if supply == "VDD" and spec.family in ("upshift", "downshift"):
+        if supply == "VDD" and shifter:
             lines.append("      std_cell_main_rail : true ;")
         lines.append("    }")
 
     # signals
     for port in spec.signals:
+        related = related_power(spec, port)
         lines += [f"    pin ({port.name}) {{", f"      direction : {port.direction} ;",
-                  f"      related_power_pin : {port.supply} ;", "      related_ground_pin : VSS ;"]
-        if port.direction == "input" and spec.family in ("upshift", "downshift"):
+                  f"      related_power_pin : {related} ;", "      related_ground_pin : VSS ;"]
+        if shifter or port.supply != related:
+            lines.append(f"      {port.direction}_signal_level : {port.supply} ;")
+        if port.direction == "input" and shifter:
             lines.append("      level_shifter_data_pin : true ;")
+        if port.direction == "input" and spec.family == "clamp":
+            role = "enable" if port.name == spec.enable else "data"
+            lines.append(f"      isolation_cell_{role}_pin : true ;")
         if port.direction == "output":
             lines.append(f"      function : \"{_liberty_function(spec.functions[port.name])}\" ;")
+        if port.direction == "output" and spec.family == "clamp":
+            lines.append("      %s : \"%s\" ;" % clamp_condition(spec, port.name))
         lines.append("    }")
     lines.append("  }")
     return lines
 
 
-def library_liberty(corner_name, corner, areas):
+def library_liberty(corner_name, corner, areas, ranges):
     lines = [
         "/* generated by python -m wevolt.liberty from the cells' GDS files and the corners of the",
         "   specification; the timing tables come with the characterisation runs */",
@@ -110,7 +176,7 @@ def library_liberty(corner_name, corner, areas):
         f"  default_operating_conditions : {corner_name} ;",
     ]
     for name, area in areas.items():
-        lines += cell_liberty(CELLS[name], area)
+        lines += cell_liberty(CELLS[name], area, ranges)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -140,7 +206,9 @@ def main(argv=None):
 
     try:
         areas = cell_areas(options.gds, options.cells)
-        texts = {name: library_liberty(name, corner, areas) for name, corner in corners(options.limits).items()}
+        found = corners(options.limits)
+        ranges = voltage_ranges(found)
+        texts = {name: library_liberty(name, corner, areas, ranges) for name, corner in found.items()}
     except (LibertyError, LefError, RuleError) as error:
         sys.exit(f"wevolt.liberty: {error}")
     options.out.mkdir(parents=True, exist_ok=True)

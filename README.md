@@ -17,7 +17,7 @@ Every cell of the first release is drawn. `doc/cells.rst` gives each cell's port
 | `wevolt_tap` | ties both wells, row end cap | VDD, VSS |
 | `wevolt_fill_1`, `wevolt_fill_2`, `wevolt_fill_4` | fill of one, two and four sites | VDD, VSS |
 
-The Liberty files carry each cell's function, pins and area, and the timing tables come with the characterisation runs, which stand in `signoff/pending` until they are built.
+The Liberty files carry each cell's function, pins and area, mark the shifters as level shifters with their voltage ranges and the clamp as an isolation cell, and relate every pin to a supply port of the cell. The LEF gives each signal pin its antenna gate or diffusion area. The timing tables come with the characterisation runs, which stand in `signoff/pending` until they are built. `doc/cells.rst` and `doc/template.rst` describe the power intent and the antenna data.
 
 ## Install
 
