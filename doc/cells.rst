@@ -289,12 +289,19 @@ and the greatest level of each supply over the corners of the specification.
        VDD, the supply of its thick-oxide input stage. Y is at level VDD and relates to VDD.
    * - ``wevolt_clamp_1``
      - ``is_isolation_cell``. A is the ``isolation_cell_data_pin`` and ISO the ``isolation_cell_enable_pin``.
-       Y carries ``clamp_0_function : "ISO"``, so ISO is asserted high and holds Y at 0. Every pin relates to
-       VDDH.
+       Y carries ``clamp_0_function : "ISO"``, so ISO is asserted high and holds Y at 0. Every signal pin
+       relates to VDDH.
 
-The Liberty writer takes the clamp's enable sense and held level from its function, and it refuses a clamp
-record that names no enable pin or whose function holds the output at no single level while the enable is
-asserted. OpenSTA and Yosys read the three files with no warning, as ``tests/test_liberty.py`` checks.
+The cells that cross supplies carry ``dont_use``, so that synthesis maps no logic onto them. A block
+instantiates them by name, or a flow reading UPF inserts them. Their VDD ``pg_pin`` is the
+``std_cell_main_rail``, the rail that the row shares.
+
+The Liberty writer takes the clamp's enable sense and held level from its function. It refuses a clamp record
+that names no enable pin or whose function holds the output at no single level while the enable is asserted,
+a shifter whose supplies do not shift the way its family does, a shifter with other than one data input and
+one output, an output at a level the cell has no supply for, and a level that no ``voltage_map`` names.
+OpenSTA and Yosys parse the three files with no warning. They do not judge these attributes, which
+``tests/test_liberty.py`` holds against the records, and OpenSTA reports ``dont_use`` on exactly these cells.
 
 Figures
 -------

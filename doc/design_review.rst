@@ -656,9 +656,10 @@ Section `Reviews`_ says who read which change.
        ``input_signal_level : VDDH``, and every ``pg_pin`` is a supply port of the schematic. The clamp is
        written as an isolation cell and the shifters carry their signal levels and voltage ranges.
      - ``test_related_power_pin_is_a_pg_pin_of_the_cell`` and
-       ``test_pg_pins_are_ports_of_the_schematic_lef_and_verilog`` in ``tests/test_liberty.py``, with a case
-       of a stray ``pg_pin``, and the sign-off's liberty check, whose area, tables and senses items now judge
-       the clamp and the down-shifter.
+       ``test_pg_pins_are_the_supply_ports_of_the_schematic_lef_and_verilog`` in ``tests/test_liberty.py``,
+       with a case
+       of a stray and of a missing ``pg_pin``, and the sign-off's liberty check. Of its items no longer
+       pending for the clamp and the down-shifter, only area has content until the arcs exist.
    * - 80
      - The LEF carried no antenna data, so a routed block reported no antenna violation whatever its wiring.
      - serious
@@ -666,8 +667,9 @@ Section `Reviews`_ says who read which change.
        drain area, on every layer of its PORT, from the extraction of the cell's GDS. ``doc/template.rst``
        describes them.
      - ``tests/test_lef.py``, against sums by hand for ``wevolt_inv_1``, ``wevolt_upshift_1`` and
-       ``wevolt_clamp_1``, against the kit's own LEF figures for six kit cells, and through OpenROAD's reading
-       of the LEF. The block's ``check_antennas`` comes with the routed block.
+       ``wevolt_clamp_1``, against the kit's own LEF figures for six kit cells, through OpenROAD's reading of
+       the LEF and through its ``check_antennas`` on wired instances (row 85). The block's run comes with the
+       routed block.
    * - 81
      - The Verilog models had no supply ports, so no ``pg_pin`` could be a port of the cell's Verilog.
      - minor
@@ -675,6 +677,63 @@ Section `Reviews`_ says who read which change.
        them out otherwise. The sign-off's logic check reads the models as before.
      - ``tests/test_verilog.py`` compiles every model with and without ``USE_POWER_PINS``, and
        ``tests/test_liberty.py`` holds each ``pg_pin`` against the model's ports.
+   * - 82
+     - The A inputs of the up-shifters count 2.475 and 3.465 um2 of thick-oxide gate beside 0.39 um2 of thin
+       oxide, so a router may put about seven and ten times the metal on them that the thin gates alone would
+       take. A 2000 um Metal3 wire on A of ``wevolt_upshift_1`` reached a ratio of 139.6 against 200.
+     - minor
+     - No change. The kit's technology LEF has only OXIDE1 and its deck counts every gate alike, and the LEF
+       follows them. ``doc/template.rst`` states the sums, so that a block can keep a margin on these pins.
+     - Reading, and the hand sums of ``tests/test_lef.py``.
+   * - 83
+     - ``check_antenna_data`` took ``nan``, ``inf`` and any positive number, a second or another antenna
+       model, and gate areas before the model. No test showed that the LEF writer refuses its own LEF.
+     - minor
+     - An area must be a finite positive number, the pin head must name OXIDE1 alone and before its gate
+       areas.
+     - ``tests/test_lef.py``, with zero, a negative value, ``nan``, ``inf``, OXIDE2, two models, areas before
+       the model and the writer's own LEF without antenna lines.
+   * - 84
+     - The written areas were compared within 1 %, which a rounding to three decimals passed, and only for
+       three cells.
+     - minor
+     - Every signal pin of every cell is compared within 5e-5 um2 with a second extraction that takes the
+       antenna deck's own derivations of gate and diffusion.
+     - ``test_antenna_areas_against_the_deck_derivations`` in ``tests/test_lef.py``.
+   * - 85
+     - No test showed OpenROAD's ``check_antennas`` using the areas.
+     - minor
+     - A design of wired ``wevolt_inv_1`` instances is checked with and without the areas.
+     - ``test_check_antennas_judges_the_gate_and_diffusion_areas`` and
+       ``test_check_antennas_sees_nothing_without_the_areas`` in ``tests/test_lef.py``.
+   * - 86
+     - The Liberty writer took an up-shifter recorded as a down-shifter, an output at a level that the cell
+       has no supply for, and a shifter with two data inputs, the last with a ``ValueError``.
+     - minor
+     - The shifter's type must follow from its input and output ranges, only an input may relate to a supply
+       other than its own level, and a shifter needs one data input and one output. A level must be one that
+       a ``voltage_map`` names.
+     - ``tests/test_liberty.py``, a case for each.
+   * - 87
+     - The ``pg_pin`` test found a supply that was no port, but not a supply port left without a ``pg_pin``.
+     - minor
+     - The ``pg_pin`` set must equal the supply ports of the schematic, the LEF and the Verilog model.
+     - ``test_pg_pin_other_than_the_supply_ports_is_found`` in ``tests/test_liberty.py``, adding and dropping
+       one.
+   * - 88
+     - ``doc/cells.rst`` took OpenSTA and Yosys reading the files with no warning as a check of the new
+       attributes, though both read made-up levels and attributes without a word.
+     - minor
+     - The document says that the readers parse the files and that the tests judge the attributes.
+     - Reading.
+   * - 89
+     - The clamp's VDD was not marked as its main rail, and nothing kept a mapper off the cells that cross
+       supplies. Yosys with ABC mapped ``a & ~b`` onto ``wevolt_clamp_1`` when given the Wevolt library
+       alone.
+     - minor
+     - The shifters and the clamp carry ``dont_use`` and their VDD ``std_cell_main_rail``.
+     - ``test_opensta_reads_dont_use`` and
+       ``test_cells_that_cross_supplies_carry_the_main_rail_and_dont_use`` in ``tests/test_liberty.py``.
 
 Reviews
 -------
@@ -715,3 +774,10 @@ reviewer ran the package tests, rebuilt commit 3692b56 and wrote its digest agai
 the cells on VDD to compare the pins' landing with the branches', compared the faster conflict search with
 the old one on random pairs of boxes, and built and extracted the planted fault in a copy. Rows 72 to 78
 hold that reviewer's findings.
+
+The antenna data, the Liberty attributes of power intent, the Verilog supply ports and the narrowed pending
+rows, as of commit b931da6, were read by an eighth reviewer with no part in them. The reviewer extracted the
+cells with the antenna deck's derivations, ran OpenROAD's ``check_antennas`` on wired instances, OpenSTA,
+Yosys, Icarus Verilog and Verilator on the views, the package tests, the sign-off's lef, liberty, logic and
+rebuilt checks, and mutations of the writers and checks in a copy. Rows 82 to 89 hold that reviewer's
+findings. The fixes of rows 83 to 89 were not read by that reviewer.

@@ -211,15 +211,23 @@ other diffusion reaches a signal net. The writer refuses an input that reaches n
 reaches no source or drain, and it refuses its own LEF if a signal pin then lacks these lines on a layer of
 its PORT.
 
-The kit's technology LEF defines only the model OXIDE1, and the kit's antenna deck counts every gate alike.
-The thick-oxide gates of the HV devices are therefore counted under OXIDE1 too, with their drawn area. The LEF
-gives no ``ANTENNAPARTIALMETALAREA``, so the metal inside a cell is not counted in a block's antenna ratios.
+The kit's technology LEF defines only the model OXIDE1, and the kit's antenna deck takes every GatPoly over
+Activ as gate alike. The thick-oxide gates of the HV devices are therefore counted under OXIDE1 too, with their
+drawn area. Where an input reaches thin and thick gates together, the sum lets more metal onto it than its thin
+gates alone would take. The A input of ``wevolt_upshift_1`` reaches 0.39 um2 of thin oxide beside 2.475 um2 of
+thick oxide, and that of ``wevolt_upshift_2`` 0.39 um2 beside 3.465 um2, about seven and ten times as much
+metal. The kit's deck passes such wiring too. The LEF gives no ``ANTENNAPARTIALMETALAREA``, so the metal inside
+a cell is not counted in a block's antenna ratios.
 
 ``tests/test_lef.py`` compares the written areas of ``wevolt_inv_1``, ``wevolt_upshift_1`` and
 ``wevolt_clamp_1`` with sums made by hand from the schematics' sizes and from the contact rules, which give a
-source or drain 0.34 um long at a device end and 0.38 um long between two gates. Each is within 1 %. The same
-extraction of six of the kit's cells gives the figures of the kit's own standard-cell LEF, and OpenROAD reads
-the LEF after the kit's technology LEF with no warning and holds the same areas.
+source or drain 0.34 um long at a device end and 0.38 um long between two gates. Every pin of every cell is
+compared with a second extraction that takes the antenna deck's own derivations of gate and diffusion. Each
+written figure equals them within 5e-5 um2. The project's extraction of six of the kit's cells gives the
+figures of the kit's own standard-cell LEF. OpenROAD reads the LEF after the kit's technology LEF with no
+warning and holds the same areas, and its ``check_antennas`` finds 300 um of Metal3 on the A input of
+``wevolt_inv_1`` past the ratio of 200 and 250 um within it. On a net driven by that cell's Y it requires the
+ratio of 14279.6 that the technology LEF gives for 0.714 um2 of diffusion.
 
 Changes from the design document
 --------------------------------

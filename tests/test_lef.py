@@ -8,6 +8,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import gdstk
+import klayout.db as db
 import pytest
 
 from wevolt import build
@@ -496,7 +497,7 @@ def test_antenna_area_against_the_hand_calculation(drawn_lef, cell, pin):
     gate, diffusion = antenna_figures(drawn_lef, cell, pin)
     written = gate if kind == "gate" else diffusion
     assert len(written) == 1, written
-    assert written.pop() == pytest.approx(area, rel=0.01)
+    assert written.pop() == pytest.approx(area, abs=5e-5)
     assert not (diffusion if kind == "gate" else gate)
 
 
@@ -531,6 +532,57 @@ def test_extraction_gives_the_kit_lef_areas_of_kit_cells(name):
     assert compared
 
 
+def deck_areas(path, name):
+    """Gate and diffusion area of each labelled net, as the kit's antenna deck derives them: a gate is GatPoly
+    over Activ and a diffusion is Activ outside GatPoly, joined through Cont and the metals."""
+    rules = kit_rules()
+    layout = open_layout(path)
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell(name), []))
+
+    def drawn(layer_name):
+        index = layout.find_layer(*rules.layer(layer_name))
+        return netlist.make_layer(index, layer_name) if index is not None else netlist.make_layer(layer_name)
+
+    names = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing",
+             "Metal2.drawing", "Via2.drawing", "Metal3.drawing")
+    activ, poly, contact, *stack = (drawn(layer_name) for layer_name in names)
+    gate, field, diffusion = poly & activ, poly - activ, activ - poly
+    for label, region in (("gate", gate), ("field", field), ("diffusion", diffusion)):
+        netlist.register(region, label)
+    for region in (gate, field, diffusion, contact, *stack):
+        netlist.connect(region)
+    for lower, upper in ((field, gate), (gate, contact), (field, contact), (diffusion, contact),
+                         (contact, stack[0]), *zip(stack, stack[1:])):
+        netlist.connect(lower, upper)
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        index = layout.find_layer(*rules.layer(f"{metal}.text"))
+        if index is not None:
+            netlist.connect(stack[("Metal1", "Metal2", "Metal3").index(metal) * 2],
+                            netlist.make_text_layer(index, f"{metal}.text"))
+    netlist.extract_netlist()
+    circuit = netlist.netlist().circuit_by_name(name)
+    square = layout.dbu ** 2
+    return {net.name: (netlist.shapes_of_net(net, gate, True).merged().area() * square,
+                       netlist.shapes_of_net(net, diffusion, True).merged().area() * square)
+            for net in circuit.each_net() if net.name}
+
+
+@pytest.mark.parametrize("name", [name for name in DRAWN if CELLS[name].signals])
+def test_antenna_areas_against_the_deck_derivations(library_gds, drawn_lef, name):
+    areas = deck_areas(library_gds / f"{name}.gds", name)
+    for port in CELLS[name].signals:
+        gate, diffusion = antenna_figures(drawn_lef, name, port.name)
+        for written, derived in ((gate, areas[port.name][0]), (diffusion, areas[port.name][1])):
+            assert len(written) <= 1, (port.name, written)
+            assert (written.pop() if written else 0.0) == pytest.approx(derived, abs=5e-5), port.name
+
+
+def test_deck_derivations_give_the_kit_figures():
+    areas = deck_areas(KIT_GDS, "sg13g2_inv_1")
+    assert areas["A"] == (pytest.approx(0.2418, abs=5e-5), 0)
+    assert areas["Y"] == (0, pytest.approx(0.6324, abs=5e-5))
+
+
 def test_committed_lef_has_antenna_data():
     check_antenna_data((ROOT / "lef" / "wevolt.lef").read_text(), CELLS)
 
@@ -554,10 +606,34 @@ def test_antenna_data_missing_refused(drawn_lef, pattern, message):
         check_antenna_data(text, CELLS)
 
 
-def test_antenna_data_garbled_refused(drawn_lef):
-    text = drawn_lef.replace("ANTENNAGATEAREA 0.273 LAYER Metal1", "ANTENNAGATEAREA 0,273 LAYER Metal1")
-    with pytest.raises(LefError, match="0,273 of wevolt_inv_1 A in the LEF is not a number"):
+@pytest.mark.parametrize("value", ["0,273", "0", "-0.273", "nan", "inf"])
+def test_antenna_area_not_a_positive_number_refused(drawn_lef, value):
+    text = drawn_lef.replace("ANTENNAGATEAREA 0.273 LAYER Metal1", f"ANTENNAGATEAREA {value} LAYER Metal1")
+    with pytest.raises(LefError, match=f"ANTENNAGATEAREA {value} of wevolt_inv_1 A in the LEF is not a positive"):
         check_antenna_data(text, CELLS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("    ANTENNAMODEL OXIDE1 ;\n", "    ANTENNAMODEL OXIDE2 ;\n"), "models OXIDE2, not OXIDE1 alone"),
+    (("    ANTENNAMODEL OXIDE1 ;\n", "    ANTENNAMODEL OXIDE1 ;\n    ANTENNAMODEL OXIDE1 ;\n"),
+     "models OXIDE1 OXIDE1, not OXIDE1 alone"),
+    (("    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.273 LAYER Metal1 ;\n",
+      "    USE SIGNAL ;\n      ANTENNAGATEAREA 0.273 LAYER Metal1 ;\n    ANTENNAMODEL OXIDE1 ;\n"),
+     "gate areas of wevolt_inv_1 A in the LEF come before any ANTENNAMODEL"),
+])
+def test_antenna_model_out_of_place_refused(drawn_lef, change, message):
+    macro = block(drawn_lef, "MACRO wevolt_inv_1", "END wevolt_inv_1")
+    assert change[0] in macro
+    text = drawn_lef.replace(macro, macro.replace(change[0], change[1], 1))
+    with pytest.raises(LefError, match=message):
+        check_antenna_data(text, CELLS)
+
+
+def test_main_refuses_its_own_lef_without_antenna_data(library_gds, tmp_path, monkeypatch):
+    monkeypatch.setattr("wevolt.lef.antenna_lines", lambda areas, layers: [])
+    with pytest.raises(SystemExit, match="the input A of wevolt_inv_1 in the LEF has no ANTENNAMODEL OXIDE1"):
+        main(["--gds", str(library_gds), "--out", str(tmp_path / "lef"), "wevolt_inv_1"])
+    assert not (tmp_path / "lef").exists()
 
 
 def test_antenna_data_of_a_missing_macro_refused(drawn_lef):
@@ -617,3 +693,92 @@ def test_openroad_reads_the_lef_after_the_technology_lef_without_warning(tmp_pat
 def test_openroad_warning_is_seen(tmp_path, drawn_lef):
     output = openroad_read(tmp_path, drawn_lef.replace("  SITE wevolt_site ;\n", "  SITE nosite ;\n", 1))
     assert re.search(r"WARNING|ERROR|Error|Warning", output)
+
+
+# OpenROAD's antenna check on the LEF's areas
+
+CHECK_ANTENNAS = """
+read_lef {technology}
+read_lef {lef}
+read_def {design}
+check_antennas -verbose
+exit
+"""
+
+
+def pin_rectangle(text, cell, pin):
+    """The tallest Metal2 rectangle of a pin, where a router may land."""
+    body = block(block(text, f"MACRO {cell}", f"END {cell}"), f"  PIN {pin}", f"  END {pin}")
+    shapes = body.partition("      LAYER Metal2 ;\n")[2].partition("    END")[0]
+    boxes = [tuple(float(value) for value in found) for found in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", shapes)]
+    return max(boxes, key=lambda box: box[3] - box[1])
+
+
+def wired_design(text, wires):
+    """A DEF of wevolt_inv_1 instances in a row for each net, the net's pins joined by one Metal3 wire of the
+    given length in um, dropping through a Via2 onto each pin's Metal2."""
+    nanometres = lambda value: round(value * 1000)
+    components, nets = [], []
+    for row, (net, pins, length) in enumerate(wires):
+        y = 10 + 20 * row
+        rectangles = [pin_rectangle(text, "wevolt_inv_1", pin) for _, pin in pins]
+        low, high = max(box[1] for box in rectangles), min(box[3] for box in rectangles)
+        assert low < high, f"the Metal2 pins of {net} share no height"
+        level = nanometres(y + (low + high) / 2)
+        points = [nanometres(10 + 30 * column + (box[0] + box[2]) / 2) for column, box in enumerate(rectangles)]
+        for column, (instance, _) in enumerate(pins):
+            components.append(f"- {instance} wevolt_inv_1 + PLACED ( {nanometres(10 + 30 * column)} {nanometres(y)} ) N ;")
+        joined = " ".join(f"( {instance} {pin} )" for instance, pin in pins)
+        nets += [f"- {net} {joined}", f"  + ROUTED Metal2 ( {points[0]} {level} ) Via2_YX",
+                 f"    NEW Metal3 ( {points[0]} {level} ) ( {points[0] + nanometres(length)} * )",
+                 *(f"    NEW Metal2 ( {x} {level} ) Via2_YX" for x in points[1:])]
+        nets[-1] += " ;"
+    width = nanometres(100 + max(length for _, _, length in wires))
+    return "\n".join(["VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN wired ;",
+                      "UNITS DISTANCE MICRONS 1000 ;", f"DIEAREA ( 0 0 ) ( {width} {nanometres(20 * len(wires) + 20)} ) ;",
+                      f"COMPONENTS {len(components)} ;", *components, "END COMPONENTS", f"NETS {len(wires)} ;",
+                      *nets, "END NETS", "END DESIGN", ""])
+
+
+def check_antennas(tmp_path, lef_text, wires):
+    openroad = shutil.which("openroad")
+    assert openroad, "openroad is not on PATH"
+    (tmp_path / "wevolt.lef").write_text(lef_text)
+    (tmp_path / "wired.def").write_text(wired_design(lef_text, wires))
+    script = tmp_path / "antennas.tcl"
+    script.write_text(CHECK_ANTENNAS.format(technology=KIT_LEF.parent / "sg13g2_tech.lef",
+                                            lef=tmp_path / "wevolt.lef", design=tmp_path / "wired.def"))
+    result = subprocess.run([openroad, "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert re.search(r"Found \d+ net violations", output), output
+    reports = {}
+    for net, body in re.findall(r"^Net: (\S+)\n(.*?)(?=^Net: |\Z)", output, re.M | re.S):
+        cumulative = re.findall(r"Cumulative area ratio:\s+(\S+)\n\s+Required ratio:\s+(\S+) \(Cumulative area\)"
+                                r"( \(VIOLATED\))?", body)
+        reports[net] = [(float(ratio), float(required), bool(violated)) for ratio, required, violated in cumulative]
+    return reports
+
+
+# An input A of 0.273 um2 meets the ratio of 200 up to 54.6 um2 of Metal3, 0.2 um wide, so 273 um of wire.
+# The output Y of 0.714 um2 of diffusion raises the ratio by the technology LEF's PWL to
+# 3200 + (0.714 - 0.16) * (2000000 - 3200) / (100 - 0.16) = 14279.6, which 20 mm of wire passes.
+WIRES = [("n_short", [("u_short", "A")], 250), ("n_long", [("u_long", "A")], 300),
+         ("n_driven", [("u_driver", "Y"), ("u_load", "A")], 20000)]
+
+
+def test_check_antennas_judges_the_gate_and_diffusion_areas(tmp_path, drawn_lef):
+    reports = check_antennas(tmp_path, drawn_lef, WIRES)
+    assert sorted(reports) == ["n_driven", "n_long"]
+    ratio, required, violated = max(reports["n_long"])
+    assert ratio == pytest.approx(300 * 0.2 / 0.273, rel=0.02) and required == 200 and violated
+    ratio, required, violated = max(reports["n_driven"])
+    assert ratio == pytest.approx(20000 * 0.2 / 0.273, rel=0.02) and violated
+    assert required == pytest.approx(14279.6, abs=1)
+
+
+def test_check_antennas_sees_nothing_without_the_areas(tmp_path, drawn_lef):
+    stripped = re.sub(r"^\s*ANTENNA\S+ .*;\n", "", drawn_lef, flags=re.M)
+    assert "ANTENNA" not in block(stripped, "MACRO wevolt_inv_1", "END wevolt_inv_1")
+    assert check_antennas(tmp_path, stripped, WIRES) == {}

@@ -344,11 +344,79 @@ def test_clamp_record_without_an_enable_pin_refused():
         cell_text("wevolt_clamp_1", cell)
 
 
-def test_pin_off_every_supply_of_a_cell_with_two_power_pins_refused():
-    cell = CELLS["wevolt_clamp_1"]
-    ports = tuple(dataclasses.replace(port, supply="VDDX") if port.name == "A" else port for port in cell.ports)
-    with pytest.raises(LibertyError, match="A of wevolt_clamp_1 is at VDDX, .* has 2 power pins"):
-        cell_text("wevolt_clamp_1", dataclasses.replace(cell, ports=ports))
+def test_input_of_a_cell_with_no_power_pin_refused():
+    cell = dataclasses.replace(CELLS["wevolt_inv_1"], supplies=("VSS",))
+    with pytest.raises(LibertyError, match="A of wevolt_inv_1 is at VDD, .* has 0 power pins"):
+        cell_text("wevolt_inv_1", cell)
+
+
+def with_supply(cell, pin, supply):
+    return dataclasses.replace(cell, ports=tuple(dataclasses.replace(port, supply=supply) if port.name == pin
+                                                 else port for port in cell.ports))
+
+
+def test_output_at_a_level_the_cell_has_no_supply_for_refused():
+    cell = with_supply(CELLS["wevolt_inv_1"], "Y", "VDDH")
+    with pytest.raises(LibertyError, match="the output Y of wevolt_inv_1 is at VDDH, which is no supply pin"):
+        cell_text("wevolt_inv_1", cell)
+
+
+def test_level_that_no_voltage_map_names_refused():
+    cell = with_supply(CELLS["wevolt_clamp_1"], "A", "VDDX")
+    with pytest.raises(LibertyError, match="A of wevolt_clamp_1 is at VDDX, which no voltage_map names"):
+        cell_text("wevolt_clamp_1", cell)
+
+
+@pytest.mark.parametrize("name, family, found", [
+    ("wevolt_upshift_1", "downshift", "shifts LH"),
+    ("wevolt_downshift_1", "upshift", "shifts HL"),
+])
+def test_shifter_type_against_its_levels(name, family, found):
+    cell = dataclasses.replace(CELLS[name], family=family)
+    with pytest.raises(LibertyError, match=f"{name} is recorded as an .* level shifter, .*{found}"):
+        cell_text(name, cell)
+
+
+def test_shifter_on_one_level_refused():
+    cell = with_supply(CELLS["wevolt_downshift_1"], "A", "VDD")
+    with pytest.raises(LibertyError, match="which shifts neither way"):
+        cell_text("wevolt_downshift_1", cell)
+
+
+def test_shifter_with_two_data_inputs_refused():
+    cell = CELLS["wevolt_upshift_1"]
+    ports = (cell.ports[0], dataclasses.replace(cell.ports[0], name="EN"), *cell.ports[1:])
+    with pytest.raises(LibertyError, match="data inputs A EN and the outputs Y, not one of each"):
+        cell_text("wevolt_upshift_1", dataclasses.replace(cell, ports=ports))
+
+
+def test_clamp_function_reading_no_pin_of_the_cell_refused():
+    cell = dataclasses.replace(CELLS["wevolt_clamp_1"], functions={"Y": "A & !EN"})
+    with pytest.raises(LibertyError, match="EN"):
+        cell_text("wevolt_clamp_1", cell)
+
+
+def test_cells_that_cross_supplies_carry_the_main_rail_and_dont_use():
+    for name, cell in CELLS.items():
+        block = cell_text(name)
+        crossing = cell.family in ("upshift", "downshift", "clamp")
+        assert ("    dont_use : true ;" in block) == crossing, name
+        assert ("std_cell_main_rail : true" in block) == crossing, name
+
+
+def test_opensta_reads_dont_use(libraries, tmp_path):
+    path = tmp_path / "wevolt_tt.lib"
+    path.write_text(library(libraries, "tt"))
+    script = tmp_path / "dont_use.tcl"
+    script.write_text(f"read_liberty {path}\nforeach cell [get_lib_cells wevolt_tt/*] "
+                      "{ puts \"CELL [get_name $cell] [get_property $cell dont_use]\" }\nexit\n")
+    sta = shutil.which("sta")
+    assert sta, "sta is not on PATH"
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            timeout=120)
+    found = dict(line.split()[1:] for line in result.stdout.splitlines() if line.startswith("CELL "))
+    assert found == {name: "1" if cell.family in ("upshift", "downshift", "clamp") else "0"
+                     for name, cell in CELLS.items()}
 
 
 # supplies are ports of every view
@@ -377,32 +445,40 @@ def verilog_ports(name):
     return re.findall(r"\w+", re.sub(r"`(ifdef USE_POWER_PINS|endif)", "", header.group(1)))
 
 
-def stray_pg_pins(block, ports):
-    """The pg_pins of a Liberty cell block that are not among the given ports."""
+def supply_ports(block, ports, signals):
+    """The pg_pins of a Liberty cell block beside the ports of a view that are not signal pins."""
     supplies = groups(block, "pg_pin")
     if not supplies:
         raise AssertionError("the cell block holds no pg_pin")
-    return sorted(set(supplies) - set(ports))
+    return sorted(supplies), sorted(set(ports) - set(signals))
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 @pytest.mark.parametrize("name", DRAWN)
-def test_pg_pins_are_ports_of_the_schematic_lef_and_verilog(libraries, name, corner):
+def test_pg_pins_are_the_supply_ports_of_the_schematic_lef_and_verilog(libraries, name, corner):
     block = cell_block(library(libraries, corner), name)
+    signals = [port.name for port in CELLS[name].signals]
     for ports in (subcircuit_ports(name), lef_pins(name), verilog_ports(name)):
-        assert stray_pg_pins(block, ports) == [], ports
+        pg_pins, supplies = supply_ports(block, ports, signals)
+        assert pg_pins == supplies, ports
 
 
-def test_pg_pin_that_is_no_port_of_the_schematic_is_found(libraries):
-    block = cell_block(library(libraries, "tt"), "wevolt_downshift_1")
-    added = block.replace("    pin (A) {", "    pg_pin (VDDH) {\n      voltage_name : VDDH ;\n"
-                                           "      pg_type : primary_power ;\n    }\n    pin (A) {", 1)
-    assert stray_pg_pins(added, subcircuit_ports("wevolt_downshift_1")) == ["VDDH"]
+@pytest.mark.parametrize("change", ["add", "drop"])
+def test_pg_pin_other_than_the_supply_ports_is_found(libraries, change):
+    block = cell_block(library(libraries, "tt"), "wevolt_clamp_1")
+    if change == "add":
+        block = block.replace("    pin (A) {", "    pg_pin (VDDX) {\n      voltage_name : VDDH ;\n"
+                                                "      pg_type : primary_power ;\n    }\n    pin (A) {", 1)
+    else:
+        block = re.sub(r"^    pg_pin \(VDD\) \{\n.*?^    \}\n", "", block, count=1, flags=re.M | re.S)
+    pg_pins, supplies = supply_ports(block, subcircuit_ports("wevolt_clamp_1"), ["A", "ISO", "Y"])
+    assert supplies == ["VDD", "VDDH", "VSS"]
+    assert pg_pins == (["VDD", "VDDH", "VDDX", "VSS"] if change == "add" else ["VDDH", "VSS"])
 
 
 def test_cell_block_without_pg_pins_fails():
     with pytest.raises(AssertionError, match="no pg_pin"):
-        stray_pg_pins("    pin (A) {\n      direction : input ;\n    }\n", ["A", "VDD", "VSS"])
+        supply_ports("    pin (A) {\n      direction : input ;\n    }\n", ["A", "VDD", "VSS"], ["A"])
 
 
 def test_verilog_ports_are_read():

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -229,6 +230,19 @@ def _blocks(text, keyword, owner):
     return found
 
 
+def _pin_areas(head, keyword, cell, pin):
+    given = {}
+    for value, layer in re.findall(rf"^\s*{keyword} (\S+) LAYER (\S+) ;", head, re.M):
+        try:
+            area = float(value)
+        except ValueError:
+            area = math.nan
+        if not (math.isfinite(area) and area > 0):
+            raise LefError(f"{keyword} {value} of {cell} {pin} in the LEF is not a positive number")
+        given[layer] = area
+    return given
+
+
 def check_antenna_data(text, cells):
     """Refuse a library LEF in which a signal input of one of the cells lacks the antenna model or its gate
     area on a layer of its PORT, or an output lacks its diffusion area on such a layer."""
@@ -240,22 +254,27 @@ def check_antenna_data(text, cells):
         for port in cell.signals:
             if port.name not in pins:
                 raise LefError(f"MACRO {cell.name} of the LEF holds no PIN {port.name}")
-            body = pins[port.name]
-            head, _, shapes = body.partition("PORT")
+            head, _, shapes = pins[port.name].partition("PORT")
             layers = re.findall(r"^\s*LAYER (\S+) ;", shapes, re.M)
             if not layers:
                 raise LefError(f"PIN {port.name} of {cell.name} in the LEF has no PORT layer")
-            wanted = {"input": "ANTENNAGATEAREA", "output": "ANTENNADIFFAREA"}[port.direction]
-            if wanted == "ANTENNAGATEAREA" and not re.search(rf"^\s*ANTENNAMODEL {ANTENNA_MODEL} ;", head, re.M):
+
+            # one model, named before its gate areas
+            models = re.findall(r"^\s*ANTENNAMODEL (\S+) ;", head, re.M)
+            if any(model != ANTENNA_MODEL for model in models) or len(models) > 1:
+                raise LefError(f"PIN {port.name} of {cell.name} in the LEF names the antenna models "
+                               f"{' '.join(models)}, not {ANTENNA_MODEL} alone")
+            if port.direction == "input" and not models:
                 raise LefError(f"the input {port.name} of {cell.name} in the LEF has no ANTENNAMODEL {ANTENNA_MODEL}")
-            given = {}
-            for value, layer in re.findall(rf"^\s*{wanted} (\S+) LAYER (\S+) ;", head, re.M):
-                try:
-                    given[layer] = float(value)
-                except ValueError:
-                    raise LefError(f"{wanted} {value} of {cell.name} {port.name} in the LEF is not a number") from None
+            gates = _pin_areas(head, "ANTENNAGATEAREA", cell.name, port.name)
+            if gates and (not models or head.index("ANTENNAGATEAREA") < head.index("ANTENNAMODEL")):
+                raise LefError(f"the gate areas of {cell.name} {port.name} in the LEF come before any ANTENNAMODEL")
+            diffusions = _pin_areas(head, "ANTENNADIFFAREA", cell.name, port.name)
+
+            # each layer of the port
+            wanted, given = {"input": ("ANTENNAGATEAREA", gates), "output": ("ANTENNADIFFAREA", diffusions)}[port.direction]
             for layer in dict.fromkeys(layers):
-                if given.get(layer, 0) <= 0:
+                if layer not in given:
                     raise LefError(f"the {port.direction} {port.name} of {cell.name} in the LEF has no {wanted} "
                                    f"on {layer}, a layer of its PORT")
 

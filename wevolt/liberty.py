@@ -55,18 +55,45 @@ def _liberty_function(function):
 
 
 SHIFTERS = {"upshift": "LH", "downshift": "HL"}
+CROSSING = (*SHIFTERS, "clamp")
 
 
 def related_power(spec, port):
-    """The pg_pin that a signal pin relates to: its own supply where the cell has that supply, else the one
-    power pin of the cell, whose stage then takes or drives the pin at the other level."""
+    """The pg_pin that a signal pin relates to: its own supply where the cell has that supply, else, for an
+    input, the one power pin of the cell, whose stage then takes the pin at the other level."""
     if port.supply in spec.supplies:
         return port.supply
+    if port.direction != "input":
+        raise LibertyError(f"the output {port.name} of {spec.name} is at {port.supply}, which is no supply pin of "
+                           f"the cell, so no stage of it drives that level")
     powers = [supply for supply in spec.supplies if supply != "VSS"]
     if len(powers) != 1:
         raise LibertyError(f"{port.name} of {spec.name} is at {port.supply}, which is no supply pin of the cell, "
                            f"and the cell has {len(powers)} power pins to relate it to, not one")
     return powers[0]
+
+
+def _range(ranges, supply):
+    return "(%s, %s)" % tuple(_number(value) for value in ranges[supply])
+
+
+def shifter_ports(spec, ranges):
+    """The data input and the output of a level shifter, refused unless the output's range lies wholly above
+    the input's for an up-shifter and wholly below it for a down-shifter."""
+    data = [port for port in spec.signals if port.direction == "input" and port.name != spec.enable]
+    outputs = [port for port in spec.signals if port.direction == "output"]
+    if len(data) != 1 or len(outputs) != 1:
+        raise LibertyError(f"{spec.name} is a level shifter with the data inputs "
+                           f"{' '.join(port.name for port in data) or 'none'} and the outputs "
+                           f"{' '.join(port.name for port in outputs) or 'none'}, not one of each")
+    (data,), (output,) = data, outputs
+    low, high = ranges[data.supply], ranges[output.supply]
+    found = "LH" if high[0] > low[1] else "HL" if high[1] < low[0] else "neither way"
+    if found != SHIFTERS[spec.family]:
+        raise LibertyError(f"{spec.name} is recorded as an {SHIFTERS[spec.family]} level shifter, but it takes "
+                           f"{data.name} at {data.supply} {_range(ranges, data.supply)} to {output.name} at "
+                           f"{output.supply} {_range(ranges, output.supply)}, which shifts {found}")
+    return data, output
 
 
 def evaluate(function, values, spec):
@@ -100,14 +127,20 @@ def clamp_condition(spec, output):
 
 
 def cell_liberty(spec, area, ranges):
+    for port in spec.signals:
+        if port.supply not in ranges:
+            raise LibertyError(f"{port.name} of {spec.name} is at {port.supply}, which no voltage_map names")
     lines = [f"  cell ({spec.name}) {{", f"    area : {_number(area)} ;"]
+
+    # synthesis maps no logic onto the cells that cross supplies
+    if spec.family in CROSSING:
+        lines.append("    dont_use : true ;")
     shifter = SHIFTERS.get(spec.family)
     if shifter:
-        (data,) = [port for port in spec.signals if port.direction == "input"]
-        (output,) = [port for port in spec.signals if port.direction == "output"]
+        data, output = shifter_ports(spec, ranges)
         lines += ["    is_level_shifter : true ;", f"    level_shifter_type : {shifter} ;",
-                  "    input_voltage_range (%s, %s) ;" % tuple(_number(value) for value in ranges[data.supply]),
-                  "    output_voltage_range (%s, %s) ;" % tuple(_number(value) for value in ranges[output.supply])]
+                  f"    input_voltage_range {_range(ranges, data.supply)} ;",
+                  f"    output_voltage_range {_range(ranges, output.supply)} ;"]
     if spec.family == "clamp":
         lines.append("    is_isolation_cell : true ;")
 
@@ -115,7 +148,7 @@ def cell_liberty(spec, area, ranges):
     for supply in spec.supplies:
         kind = "primary_ground" if supply == "VSS" else "primary_power"
         lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply} ;", f"      pg_type : {kind} ;"]
-        if supply == "VDD" and shifter:
+        if supply == "VDD" and spec.family in CROSSING:
             lines.append("      std_cell_main_rail : true ;")
         lines.append("    }")
 
@@ -126,7 +159,7 @@ def cell_liberty(spec, area, ranges):
                   f"      related_power_pin : {related} ;", "      related_ground_pin : VSS ;"]
         if shifter or port.supply != related:
             lines.append(f"      {port.direction}_signal_level : {port.supply} ;")
-        if port.direction == "input" and shifter:
+        if shifter and port.name == data.name:
             lines.append("      level_shifter_data_pin : true ;")
         if port.direction == "input" and spec.family == "clamp":
             role = "enable" if port.name == spec.enable else "data"

@@ -96,7 +96,7 @@ def cell_verilog(cell_spec):
     if missing:
         raise VerilogError(f"{cell_spec.name} has no function for {', '.join(missing)}")
 
-    # supplies are ports only under USE_POWER_PINS, as simulators of logic expect them absent
+    # supply ports only under USE_POWER_PINS, so that a netlist without supply nets still binds
     signals = [port.name for port in cell_spec.signals]
     supplies = list(cell_spec.supplies)
     header = [f"module {cell_spec.name} ({', '.join(signals)}", "`ifdef USE_POWER_PINS",
