@@ -666,7 +666,7 @@ Section `Reviews`_ says who read which change.
      - Each signal input carries ``ANTENNAMODEL OXIDE1`` and its gate area and each output its source and
        drain area, on every layer of its PORT, from the extraction of the cell's GDS. ``doc/template.rst``
        describes them.
-     - ``tests/test_lef.py``, against sums by hand for ``wevolt_inv_1``, ``wevolt_upshift_1`` and
+     - ``tests/test_lef.py``, against sums written out for ``wevolt_inv_1``, ``wevolt_upshift_1`` and
        ``wevolt_clamp_1``, against the kit's own LEF figures for six kit cells, through OpenROAD's reading of
        the LEF and through its ``check_antennas`` on wired instances (row 85). The block's run comes with the
        routed block.
@@ -684,7 +684,7 @@ Section `Reviews`_ says who read which change.
      - minor
      - No change. The kit's technology LEF has only OXIDE1 and its deck counts every gate alike, and the LEF
        follows them. ``doc/template.rst`` states the sums, so that a block can keep a margin on these pins.
-     - Reading, and the hand sums of ``tests/test_lef.py``.
+     - Reading, and the written-out sums of ``tests/test_lef.py``.
    * - 83
      - ``check_antenna_data`` took ``nan``, ``inf`` and any positive number, a second or another antenna
        model, and gate areas before the model. No test showed that the LEF writer refuses its own LEF.

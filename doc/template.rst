@@ -220,11 +220,11 @@ metal. The kit's deck passes such wiring too. The LEF gives no ``ANTENNAPARTIALM
 a cell is not counted in a block's antenna ratios.
 
 ``tests/test_lef.py`` compares the written areas of ``wevolt_inv_1``, ``wevolt_upshift_1`` and
-``wevolt_clamp_1`` with sums made by hand from the schematics' sizes and from the contact rules, which give a
-source or drain 0.34 um long at a device end and 0.38 um long between two gates. Every pin of every cell is
-compared with a second extraction that takes the antenna deck's own derivations of gate and diffusion. Each
-written figure equals them within 5e-5 um2. The project's extraction of six of the kit's cells gives the
-figures of the kit's own standard-cell LEF. OpenROAD reads the LEF after the kit's technology LEF with no
+``wevolt_clamp_1`` with sums written out in the test from the schematics' sizes and from the contact rules,
+which give a source or drain 0.34 um long at a device end and 0.38 um long between two gates. Every pin of
+every cell is compared with a second extraction that takes the antenna deck's own derivations of gate and
+diffusion. Each written figure equals them within 5e-5 um2. The project's extraction of six of the kit's
+cells gives the figures of the kit's own standard-cell LEF. OpenROAD reads the LEF after the kit's technology LEF with no
 warning and holds the same areas, and its ``check_antennas`` finds 300 um of Metal3 on the A input of
 ``wevolt_inv_1`` past the ratio of 200 and 250 um within it. On a net driven by that cell's Y it requires the
 ratio of 14279.6 that the technology LEF gives for 0.714 um2 of diffusion.

@@ -478,7 +478,7 @@ def antenna_figures(text, cell, pin):
     return gate, diffusion
 
 
-# The gate areas are summed by hand from the schematics' w and l, and each source or drain region from the
+# The gate areas are written out from the schematics' w and l, and each source or drain region from the
 # rules: an end region is Cnt.c + Cnt.a + Cnt.f = 0.34 um long, one between two gates Cnt.a + 2 Cnt.f = 0.38 um.
 HAND = {
     ("wevolt_inv_1", "A"): ("gate", (0.8 + 1.3) * 0.13),

@@ -96,6 +96,14 @@ def attributes(body):
     return dict(re.findall(r"^\s+(\w+) : (.*?) ;$", body, re.M))
 
 
+def cell_text(name, cell=None):
+    return "\n".join(cell_liberty(cell or CELLS[name], 1.0, RANGES)[1:-1]) + "\n"
+
+
+def pins_of(block):
+    return {pin: attributes(body) for pin, body in groups(block, "pin").items()}
+
+
 def limit(corner, key):
     return corner["params"]["vddh"] if key == "vddh" else corner[key]
 
@@ -250,8 +258,7 @@ def test_vdd_only_cells(libraries, name):
     ("wevolt_tielo", {"L_LO": "0"}),
 ])
 def test_output_functions(name, functions):
-    block = "\n".join(cell_liberty(CELLS[name], 1.0, RANGES)[1:-1]) + "\n"
-    pins = {pin: attributes(body) for pin, body in groups(block, "pin").items()}
+    pins = pins_of(cell_text(name))
     outputs = {pin: values["function"] for pin, values in pins.items() if values["direction"] == "output"}
     assert outputs == {pin: f'"{function}"' for pin, function in functions.items()}
     assert all("function" not in values for values in pins.values() if values["direction"] == "input")
@@ -259,20 +266,12 @@ def test_output_functions(name, functions):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_related_power_pin_is_a_pg_pin_of_the_cell(name):
-    block = "\n".join(cell_liberty(CELLS[name], 1.0, RANGES)[1:-1]) + "\n"
+    block = cell_text(name)
     supplies = set(groups(block, "pg_pin"))
     for pin, body in groups(block, "pin").items():
         values = attributes(body)
         assert values["related_power_pin"] in supplies, pin
         assert values["related_ground_pin"] in supplies, pin
-
-
-def cell_text(name, cell=None):
-    return "\n".join(cell_liberty(cell or CELLS[name], 1.0, RANGES)[1:-1]) + "\n"
-
-
-def pins_of(block):
-    return {pin: attributes(body) for pin, body in groups(block, "pin").items()}
 
 
 def test_down_shifter_input_relates_to_vdd_at_the_vddh_level(libraries):

@@ -31,7 +31,7 @@ def number(value):
     return "0" if text == "-0" else text
 
 
-def square_microns(value):
+def four_places(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
@@ -215,9 +215,9 @@ def antenna_lines(areas, layers):
     lines = []
     if gate:
         lines.append(f"    ANTENNAMODEL {ANTENNA_MODEL} ;")
-        lines += [f"      ANTENNAGATEAREA {square_microns(gate)} LAYER {metal} ;" for metal in layers]
+        lines += [f"      ANTENNAGATEAREA {four_places(gate)} LAYER {metal} ;" for metal in layers]
     if diffusion:
-        lines += [f"    ANTENNADIFFAREA {square_microns(diffusion)} LAYER {metal} ;" for metal in layers]
+        lines += [f"    ANTENNADIFFAREA {four_places(diffusion)} LAYER {metal} ;" for metal in layers]
     return lines
 
 

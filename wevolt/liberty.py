@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .lef import DATABASE_UNITS, LefError, cell_size, read_cell
+from .lef import DATABASE_UNITS, LefError, cell_size, four_places, read_cell
 from .library import CELLS
 from .rules import RuleError, kit_rules
 from .template import TEMPLATE
@@ -46,10 +46,6 @@ def voltage_ranges(found):
     return {supply: (min(values), max(values)) for supply, values in levels.items()}
 
 
-def _number(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")
-
-
 def _liberty_function(function):
     return function.replace("&", "*").replace("|", "+")
 
@@ -74,7 +70,7 @@ def related_power(spec, port):
 
 
 def _range(ranges, supply):
-    return "(%s, %s)" % tuple(_number(value) for value in ranges[supply])
+    return "(%s, %s)" % tuple(four_places(value) for value in ranges[supply])
 
 
 def shifter_ports(spec, ranges):
@@ -130,7 +126,7 @@ def cell_liberty(spec, area, ranges):
     for port in spec.signals:
         if port.supply not in ranges:
             raise LibertyError(f"{port.name} of {spec.name} is at {port.supply}, which no voltage_map names")
-    lines = [f"  cell ({spec.name}) {{", f"    area : {_number(area)} ;"]
+    lines = [f"  cell ({spec.name}) {{", f"    area : {four_places(area)} ;"]
 
     # synthesis maps no logic onto the cells that cross supplies
     if spec.family in CROSSING:
@@ -195,16 +191,16 @@ def library_liberty(corner_name, corner, areas, ranges):
         "  output_threshold_pct_rise : 50 ;",
         "  output_threshold_pct_fall : 50 ;",
         "  nom_process : 1 ;",
-        f"  nom_voltage : {_number(corner['vdd'])} ;",
-        f"  nom_temperature : {_number(corner['temp'])} ;",
-        f"  voltage_map (VDD, {_number(corner['vdd'])}) ;",
-        f"  voltage_map (VDDH, {_number(corner['vddh'])}) ;",
+        f"  nom_voltage : {four_places(corner['vdd'])} ;",
+        f"  nom_temperature : {four_places(corner['temp'])} ;",
+        f"  voltage_map (VDD, {four_places(corner['vdd'])}) ;",
+        f"  voltage_map (VDDH, {four_places(corner['vddh'])}) ;",
         "  voltage_map (VSS, 0) ;",
         f"  /* models of the kit's {corner['process']} process */",
         f"  operating_conditions ({corner_name}) {{",
         "    process : 1 ;",
-        f"    voltage : {_number(corner['vdd'])} ;",
-        f"    temperature : {_number(corner['temp'])} ;",
+        f"    voltage : {four_places(corner['vdd'])} ;",
+        f"    temperature : {four_places(corner['temp'])} ;",
         "  }",
         f"  default_operating_conditions : {corner_name} ;",
     ]
