@@ -598,10 +598,10 @@ def strip_line(text, cell, pattern):
     (r"^      ANTENNAGATEAREA \S+ LAYER Metal2 ;\n", "input A of wevolt_inv_1 .* no ANTENNAGATEAREA on Metal2"),
     (r"^    ANTENNAMODEL OXIDE1 ;\n", "input A of wevolt_inv_1 .* no ANTENNAMODEL OXIDE1"),
     (r"^    ANTENNADIFFAREA \S+ LAYER Metal1 ;\n", "output Y of wevolt_inv_1 .* no ANTENNADIFFAREA on Metal1"),
-    (r"^  PIN Y\n.*?^  END Y\n", "MACRO wevolt_inv_1 of the LEF holds no PIN Y"),
+    (r"^  PIN Y\n(?s:.*?)^  END Y\n", "MACRO wevolt_inv_1 of the LEF holds no PIN Y"),
 ])
 def test_antenna_data_missing_refused(drawn_lef, pattern, message):
-    text = strip_line(drawn_lef, "wevolt_inv_1", pattern.replace(".*?", "(?s:.*?)"))
+    text = strip_line(drawn_lef, "wevolt_inv_1", pattern)
     with pytest.raises(LefError, match=message):
         check_antenna_data(text, CELLS)
 
