@@ -16,7 +16,7 @@ SETUP := $(filter $(VENV),$(PYTHON))
 IO := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
 REFERENCE := build/reference/sg13g2_LevelUp.spice
 
-.PHONY: all gds lef liberty verilog views test pytest signoff clean
+.PHONY: all gds lef extracted characterise liberty verilog views test pytest signoff clean
 
 # a failed install must not leave an interpreter that make takes for a finished venv
 .DELETE_ON_ERROR:
@@ -34,11 +34,18 @@ gds: | $(SETUP)
 lef: gds
 	$(RUN) -m wevolt.lef --gds build/gds --out build/lef
 
-liberty: gds
-	$(RUN) -m wevolt.liberty --gds build/gds --out build/lib
+# the netlists that the sign-off simulates, which the characterisation must use too
+extracted: gds
+	signoff extract signoff/wevolt.toml
 
-verilog: | $(SETUP)
-	$(RUN) -m wevolt.verilog --out build/verilog
+characterise: extracted
+	$(RUN) -m wevolt.characterise --netlists build/extracted --out build/characterise
+
+liberty: gds characterise
+	$(RUN) -m wevolt.liberty --gds build/gds --figures build/characterise --out build/lib
+
+verilog: liberty
+	$(RUN) -m wevolt.verilog --liberty build/lib/wevolt_tt.lib --out build/verilog
 
 # the kit's LevelUp, extracted for the benches to compare with
 $(REFERENCE): wevolt/measure/reference.py $(IO)/gds/sg13g2_io.gds $(IO)/cdl/sg13g2_io.cdl | $(SETUP)
@@ -56,7 +63,8 @@ test: pytest signoff
 pytest: | $(SETUP)
 	$(RUN) -m pytest -q tests
 
-signoff: all
+# judges what make built last; it does not build again, since the characterisation takes minutes
+signoff:
 	signoff run signoff/wevolt.toml
 
 clean:

@@ -36,9 +36,11 @@ def test_a_failing_stage_keeps_its_exit_status():
 def test_ci_runs_the_stages_in_order_and_prints_the_pending_list():
     text = (ROOT / ".ci/run").read_text()
     stages = [line.split()[1] for line in text.splitlines() if line.startswith("stage ")]
-    assert stages == ["install", "build", "test"]
+    assert stages == ["install", "build", "characterise", "test"]
     assert 'echo "nproc: $(nproc)"' in text
     assert "cat signoff/pending" in text
+    assert "stage build make gds lef extracted" in text
+    assert "stage characterise make all" in text
     assert "stage test make test" in text
 
 
@@ -51,12 +53,52 @@ def test_make_clean_needs_no_kit():
     assert make_without_kit("clean").returncode == 0
 
 
-@pytest.mark.parametrize("goal", ["all", "gds", "test"])
+@pytest.mark.parametrize("goal", ["all", "gds", "characterise", "test", "signoff"])
 def test_other_goals_refuse_a_missing_kit(goal):
     result = make_without_kit(goal)
     assert result.returncode != 0
     assert "PDK_ROOT is not set" in result.stderr
 
+
+def dry_run(*goals):
+    """The commands that make would run for the goals, with python3 for the venv's interpreter."""
+    result = subprocess.run(["make", "-n", "PYTHON=python3", *goals], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "nokit")})
+    assert result.returncode == 0, result.stderr
+    return [line.split() for line in result.stdout.splitlines() if line.strip()]
+
+
+def step(words):
+    return words[words.index("-m") + 1] if "-m" in words else " ".join(words[:2])
+
+
+def option(commands, name, key):
+    (words,) = [words for words in commands if step(words) == name]
+    return words[words.index(key) + 1]
+
+
+def test_build_stage_stops_before_the_characterisation():
+    assert [step(words) for words in dry_run("gds", "lef", "extracted")] == [
+        "wevolt.build", "wevolt.lef", "signoff extract"]
+
+
+def test_liberty_and_verilog_follow_the_characterisation():
+    commands = dry_run("all")
+    assert [step(words) for words in commands][:6] == [
+        "wevolt.build", "wevolt.lef", "signoff extract", "wevolt.characterise", "wevolt.liberty", "wevolt.verilog"]
+    assert option(commands, "wevolt.characterise", "--netlists") == "build/extracted"
+    assert option(commands, "wevolt.liberty", "--figures") == option(commands, "wevolt.characterise", "--out")
+    liberty = Path(option(commands, "wevolt.verilog", "--liberty"))
+    assert liberty.parent == Path(option(commands, "wevolt.liberty", "--out"))
+    assert liberty.name == "wevolt_tt.lib"
+
+
+def test_signoff_builds_nothing():
+    assert dry_run("signoff") == [["signoff", "run", "signoff/wevolt.toml"]]
+
+
+def test_test_goal_runs_pytest_and_the_signoff_only():
+    assert [step(words) for words in dry_run("test")] == ["pytest", "signoff run"]
 
 
 def test_goals_run_no_install_for_another_interpreter():

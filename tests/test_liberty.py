@@ -1,5 +1,8 @@
+import copy
 import dataclasses
 import itertools
+import json
+import math
 import re
 import shutil
 import subprocess
@@ -11,9 +14,11 @@ import gdstk
 import pytest
 
 from wevolt import build
-from wevolt.liberty import LibertyError, cell_liberty, corners, main, voltage_ranges
+from wevolt.characterise import LOADS_FF, SLEWS_NS, arcs, input_states
+from wevolt.liberty import LibertyError, cell_liberty, corners, library_liberty, main, voltage_ranges
 from wevolt.library import CELLS
 from wevolt.rules import kit_rules
+from wevolt.tables import read_library, table_values, template_index
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wevolt.limits.toml"
@@ -28,6 +33,10 @@ GRID = 0.005
 # site counts of three drawn cells and the areas printed for them
 AREAS = {UP: (43, "190.7136"), TAP: (2, "8.8704"), FILL: (1, "4.4352")}
 
+# the corners that the tests write, beside those of the limits file
+WRITTEN_CORNERS = (*CORNERS, "slow_hot", "cold")
+KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+
 # header fields and the corner value behind each
 FIELDS = {
     "nom_voltage": "vdd",
@@ -39,10 +48,55 @@ FIELDS = {
 }
 
 
+def made_up_table(cell_number, arc_number, kind):
+    """Entries of five digits, one each for the load, the slew and the table and two for the cell and
+    the arc, so that no two entries of a library are alike and each prints as it is."""
+    return [[round(load + 1 + slew / 10 + (KINDS.index(kind) + 1) / 100 + (2 * cell_number + arc_number) / 10000, 4)
+             for load in range(len(LOADS_FF))] for slew in range(len(SLEWS_NS))]
+
+
+def made_up_figures():
+    """Well-formed figures on the characterisation's grid for every cell with signal pins."""
+    cells = {}
+    for number, (name, spec) in enumerate(CELLS.items(), 1):
+        if not spec.signals:
+            continue
+        senses = {(arc.pin, arc.output): "negative_unate" if arc.inverting else "positive_unate" for arc in arcs(spec)}
+        cells[name] = {
+            "leakage": [{"when": state, "value": round(number + index / 10, 1)}
+                        for index, state in enumerate(input_states(spec))],
+            "pins": {pin: {"capacitance": number / 2, "rise_capacitance": number / 2, "fall_capacitance": number / 4}
+                     for pin in spec.inputs},
+            "arcs": [{"pin": pin, "output": output, "sense": sense,
+                      **{kind: made_up_table(number, arc_number, kind) for kind in KINDS}}
+                     for arc_number, ((pin, output), sense) in enumerate(senses.items())],
+        }
+    return {"slews_ns": list(SLEWS_NS), "loads_ff": list(LOADS_FF), "cells": cells}
+
+
+def write_figures(folder, names):
+    for name in names:
+        (folder / f"{name}.json").write_text(json.dumps(made_up_figures(), indent=1) + "\n")
+    return folder
+
+
 @pytest.fixture(scope="module")
-def libraries(library_gds, tmp_path_factory):
+def figures_folder(tmp_path_factory):
+    """The same made-up figures under the name of every corner that the tests write."""
+    return write_figures(tmp_path_factory.mktemp("figures"), WRITTEN_CORNERS)
+
+
+@pytest.fixture
+def figures(figures_folder, tmp_path):
+    """A copy of the made-up figures that a test may spoil."""
+    return Path(shutil.copytree(figures_folder, tmp_path / "figures"))
+
+
+@pytest.fixture(scope="module")
+def libraries(library_gds, figures_folder, tmp_path_factory):
     out = tmp_path_factory.mktemp("lib")
-    assert main(["--gds", str(library_gds), "--out", str(out), "--limits", str(LIMITS), *DRAWN]) == 0
+    assert main(["--gds", str(library_gds), "--out", str(out), "--limits", str(LIMITS),
+                 "--figures", str(figures_folder), *DRAWN]) == 0
     return {path.name: path.read_text() for path in out.iterdir()}
 
 
@@ -93,7 +147,9 @@ def groups(block, kind):
 
 
 def attributes(body):
-    return dict(re.findall(r"^\s+(\w+) : (.*?) ;$", body, re.M))
+    """The simple attributes of a group's body, without those of the groups inside it."""
+    indent = re.match(r" *", body).group(0)
+    return dict(re.findall(rf"^{indent}(\w+) : (.*?) ;$", body, re.M))
 
 
 def cell_text(name, cell=None):
@@ -124,8 +180,8 @@ def write_limits(path, corners):
     return path
 
 
-def run(gds, out, *cells, limits=LIMITS):
-    return main(["--gds", str(gds), "--out", str(out), "--limits", str(limits), *cells])
+def run(gds, out, *cells, figures, limits=LIMITS):
+    return main(["--gds", str(gds), "--out", str(out), "--limits", str(limits), "--figures", str(figures), *cells])
 
 
 def outline(path, name, size=None):
@@ -158,10 +214,10 @@ def test_header_states_the_corner(libraries, corner):
     assert float(fields["voltage_map VSS"]) == 0
 
 
-def test_header_states_the_process_of_a_renamed_corner(gds, out):
+def test_header_states_the_process_of_a_renamed_corner(gds, out, figures):
     limits = write_limits(out.parent / "limits.toml", [
         {"name": "slow_hot", "process": "ss", "vdd": 1.08, "temp": 125, "params": {"vddh": 3.0}}])
-    run(gds, out, *DRAWN, limits=limits)
+    run(gds, out, *DRAWN, figures=figures, limits=limits)
     assert re.search(r"\bss\b", header((out / "wevolt_slow_hot.lib").read_text()))
 
 
@@ -194,10 +250,10 @@ def test_a_corner_differing_in_vddh_alone(libraries):
         ]
 
 
-def test_negative_temperature_and_whole_volts(gds, out):
+def test_negative_temperature_and_whole_volts(gds, out, figures):
     limits = write_limits(out.parent / "limits.toml", [
         {"name": "cold", "process": "ff", "vdd": 1.32, "temp": -40, "params": {"vddh": 4}}])
-    assert run(gds, out, TAP, limits=limits) == 0
+    assert run(gds, out, TAP, figures=figures, limits=limits) == 0
     fields = header_fields((out / "wevolt_cold.lib").read_text())
     assert fields["nom_temperature"] == fields["operating temperature"] == "-40"
     assert fields["voltage_map VDDH"] == "4"
@@ -217,11 +273,14 @@ def test_up_shifter_supplies_and_pins(libraries):
             "VSS": {"voltage_name": "VSS", "pg_type": "primary_ground"},
         }
         pins = {name: attributes(body) for name, body in groups(block, "pin").items()}
+
+        # the made-up capacitances of the first cell of the library
         assert pins == {
             "A": {"direction": "input", "related_power_pin": "VDD", "related_ground_pin": "VSS",
-                  "input_signal_level": "VDD", "level_shifter_data_pin": "true"},
+                  "input_signal_level": "VDD", "level_shifter_data_pin": "true",
+                  "capacitance": "0.5", "rise_capacitance": "0.5", "fall_capacitance": "0.25"},
             "Y": {"direction": "output", "related_power_pin": "VDDH", "related_ground_pin": "VSS",
-                  "output_signal_level": "VDDH", "function": '"A"'},
+                  "output_signal_level": "VDDH", "function": '"A"', "max_capacitance": "100"},
         }
 
 
@@ -509,6 +568,7 @@ def read_with(tool, library_path, tmp_path):
 def test_readers_take_the_library_without_warning(libraries, tmp_path, tool, corner):
     path = tmp_path / f"wevolt_{corner}.lib"
     path.write_text(library(libraries, corner))
+    assert "cell_rise (delay_template)" in path.read_text() and "rise_power (energy_template)" in path.read_text()
     assert read_with(tool, path, tmp_path) == []
 
 
@@ -547,9 +607,9 @@ def test_area_printed(library_gds, libraries, name):
         assert attributes(cell_block(library(libraries, corner), name))["area"] == printed
 
 
-def test_outline_of_two_sites(gds, out):
+def test_outline_of_two_sites(gds, out, figures):
     outline(gds / f"{FILL}.gds", FILL, (2 * SITE_WIDTH, ROW_HEIGHT))
-    assert run(gds, out, FILL) == 0
+    assert run(gds, out, FILL, figures=figures) == 0
     assert attributes(cell_block((out / "wevolt_tt.lib").read_text(), FILL))["area"] == "8.8704"
 
 
@@ -559,10 +619,341 @@ def test_outline_of_two_sites(gds, out):
     (SITE_WIDTH, ROW_HEIGHT + GRID, "not the row height 9.24"),
     (SITE_WIDTH, ROW_HEIGHT - GRID, "not the row height 9.24"),
 ], ids=["wide", "narrow", "tall", "short"])
-def test_outline_off_the_site_grid_refused(gds, out, width, height, message):
+def test_outline_off_the_site_grid_refused(gds, out, figures, width, height, message):
     outline(gds / f"{FILL}.gds", FILL, (width, height))
     with pytest.raises(SystemExit, match=message):
-        run(gds, out, TAP, FILL)
+        run(gds, out, TAP, FILL, figures=figures)
+    assert list(out.iterdir()) == []
+
+
+# figures
+
+
+CLAMP = "wevolt_clamp_1"
+TT = corners(LIMITS)["tt"]
+TIMING_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SIGNALLED = [name for name, spec in CELLS.items() if spec.signals]
+
+
+def liberty_of(figures, *names):
+    return library_liberty("tt", TT, {name: 1.0 for name in names or (CLAMP,)}, RANGES, figures)
+
+
+def refuse(figures, message, *names):
+    with pytest.raises(LibertyError, match=message):
+        liberty_of(figures, *names)
+
+
+def read_back(text):
+    return read_library(text, "the written library")
+
+
+def clamp_figures(figures):
+    return figures["cells"][CLAMP]
+
+
+def clamp_arc(figures, pin):
+    return next(arc for arc in clamp_figures(figures)["arcs"] if arc["pin"] == pin)
+
+
+def arc_groups(library, name, output, pin):
+    """The timing and the internal_power group of one arc of a cell read back from Liberty text."""
+    (cell,) = library.find("cell", name)
+    (found,) = cell.find("pin", output)
+    (timing,) = [group for group in found.find("timing") if group.attributes["related_pin"] == pin]
+    (power,) = [group for group in found.find("internal_power") if group.attributes["related_pin"] == pin]
+    return timing, power
+
+
+def state_of(when):
+    return {word.lstrip("!"): int(not word.startswith("!")) for word in when.split(" * ")}
+
+
+def test_tables_hold_the_figures_at_a_grid_point():
+    figures = made_up_figures()
+    slew, load = SLEWS_NS.index(0.2), LOADS_FF.index(5)
+    written = {"cell_rise": 0.3652, "rise_transition": 0.4127, "cell_fall": 0.0913, "fall_transition": 0.0588,
+               "rise_power": 12.71, "fall_power": 3.084}
+    for kind, value in written.items():
+        clamp_arc(figures, "ISO")[kind][slew][load] = value
+    timing, power = arc_groups(read_back(liberty_of(figures)), CLAMP, "Y", "ISO")
+    assert timing.attributes["timing_sense"] == "negative_unate"
+    for kind, value in written.items():
+        (table,) = (timing if kind in TIMING_KINDS else power).find(kind)
+        assert table_values(table, kind)[slew][load] == value, kind
+
+
+def test_templates_index_the_grid():
+    library = read_back(liberty_of(made_up_figures()))
+    for template in ("delay_template", "energy_template"):
+        assert template_index(library, template, "the written library") == [list(SLEWS_NS), list(LOADS_FF)]
+
+
+@pytest.mark.parametrize("name", SIGNALLED)
+def test_every_figure_is_written(name):
+    figures = made_up_figures()
+    measured = figures["cells"][name]
+    library = read_back(liberty_of(figures, name))
+    (cell,) = library.find("cell", name)
+
+    # tables
+    for arc in measured["arcs"]:
+        timing, power = arc_groups(library, name, arc["output"], arc["pin"])
+        assert timing.attributes["timing_sense"] == arc["sense"]
+        for kind in KINDS:
+            template = "delay_template" if kind in TIMING_KINDS else "energy_template"
+            (table,) = (timing if kind in TIMING_KINDS else power).find(kind, template)
+            assert table_values(table, kind) == arc[kind], (arc["pin"], kind)
+    written = [group for output in CELLS[name].outputs for group in cell.find("pin", output)[0].find("timing")]
+    assert len(written) == len(measured["arcs"])
+
+    # pins and leakage
+    for pin, values in measured["pins"].items():
+        (group,) = cell.find("pin", pin)
+        assert {key: float(group.attributes[key]) for key in values} == values, pin
+    leakage = [entry["value"] for entry in measured["leakage"]]
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(sum(leakage) / len(leakage), rel=1e-4)
+    states = [(state_of(group.attributes["when"]), float(group.attributes["value"]))
+              for group in cell.find("leakage_power")]
+    expected = [(entry["when"], entry["value"]) for entry in measured["leakage"]] if CELLS[name].inputs else []
+    assert states == expected
+
+
+def test_clamp_leakage_states_are_named():
+    (cell,) = read_back(liberty_of(made_up_figures())).find("cell", CLAMP)
+    assert [group.attributes["when"] for group in cell.find("leakage_power")] == [
+        "!A * !ISO", "!A * ISO", "A * !ISO", "A * ISO"]
+
+
+def test_cells_without_signal_pins_need_no_figures():
+    figures = made_up_figures()
+    assert not {TAP, FILL} & set(figures["cells"])
+    text = liberty_of(figures, TAP, FILL)
+    for name in (TAP, FILL):
+        assert "leakage" not in cell_block(text, name)
+
+
+@pytest.mark.parametrize("key", ["slews_ns", "loads_ff", "cells"])
+def test_figures_without_the_grid_or_the_cells_refused(key):
+    figures = made_up_figures()
+    del figures[key]
+    refuse(figures, "the figures of tt lack the grid or the cells")
+
+
+def test_cell_missing_from_the_figures_refused():
+    figures = made_up_figures()
+    del figures["cells"]["wevolt_inv_1"]
+    refuse(figures, "the figures of tt hold no wevolt_inv_1", CLAMP, "wevolt_inv_1")
+
+
+@pytest.mark.parametrize("key", ["leakage", "pins", "arcs"])
+def test_cell_figures_without_a_part_refused(key):
+    figures = made_up_figures()
+    del clamp_figures(figures)[key]
+    refuse(figures, f"the figures of {CLAMP} lack '{key}'")
+
+
+def test_pin_without_capacitance_refused():
+    figures = made_up_figures()
+    del clamp_figures(figures)["pins"]["ISO"]
+    refuse(figures, f"the figures of {CLAMP} lack 'ISO'")
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_missing_table_refused(kind):
+    figures = made_up_figures()
+    del clamp_arc(figures, "ISO")[kind]
+    refuse(figures, f"the figures of {CLAMP} lack '{kind}'")
+
+
+def short_row(table):
+    table[2].pop()
+
+
+def long_row(table):
+    table[5].append(table[5][-1])
+
+
+def missing_row(table):
+    table.pop()
+
+
+def extra_row(table):
+    table.append(list(table[-1]))
+
+
+@pytest.mark.parametrize("reshape", [short_row, long_row, missing_row, extra_row], ids=lambda reshape: reshape.__name__)
+def test_table_of_the_wrong_shape_refused(reshape):
+    figures = made_up_figures()
+    reshape(clamp_arc(figures, "A")["cell_fall"])
+    refuse(figures, f"the cell_fall table of A to Y of {CLAMP} is not 8 by 8")
+
+
+def in_a_table(figures, value):
+    clamp_arc(figures, "A")["rise_power"][3][4] = value
+
+
+def in_the_leakage(figures, value):
+    clamp_figures(figures)["leakage"][2]["value"] = value
+
+
+def in_a_capacitance(figures, value):
+    clamp_figures(figures)["pins"]["ISO"]["fall_capacitance"] = value
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, "0.1", True, None], ids=repr)
+@pytest.mark.parametrize("place", [in_a_table, in_the_leakage, in_a_capacitance], ids=lambda place: place.__name__)
+def test_entry_that_is_not_a_finite_number_refused(place, value):
+    figures = made_up_figures()
+    place(figures, value)
+    refuse(figures, f"of {CLAMP} is {re.escape(repr(value))}, not a finite number")
+
+
+@pytest.mark.parametrize("value", [0, -0.01])
+@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+def test_slew_of_zero_or_less_refused(kind, value):
+    figures = made_up_figures()
+    clamp_arc(figures, "ISO")[kind][6][1] = value
+    refuse(figures, f"the {kind} table of ISO to Y of {CLAMP} holds a slew of {value}")
+
+
+@pytest.mark.parametrize("value", [0, -0.5])
+@pytest.mark.parametrize("key", ["capacitance", "rise_capacitance", "fall_capacitance"])
+def test_capacitance_of_zero_or_less_refused(key, value):
+    figures = made_up_figures()
+    clamp_figures(figures)["pins"]["A"][key] = value
+    refuse(figures, f"the {key} of A of {CLAMP} is {value}, not positive")
+
+
+@pytest.mark.parametrize("key, value", [("slews_ns", 0), ("slews_ns", -0.01), ("loads_ff", 0), ("loads_ff", -1),
+                                        ("slews_ns", math.nan), ("loads_ff", math.inf), ("slews_ns", "0.01"),
+                                        ("loads_ff", True)], ids=repr)
+def test_grid_value_refused(key, value):
+    figures = made_up_figures()
+    figures[key][0] = value
+    with pytest.raises(LibertyError):
+        liberty_of(figures)
+
+
+@pytest.mark.parametrize("key", ["slews_ns", "loads_ff"])
+def test_grid_out_of_order_or_repeated_refused(key):
+    for spoil in (lambda index: index.reverse(), lambda index: index.__setitem__(1, index[0])):
+        figures = made_up_figures()
+        spoil(figures[key])
+        with pytest.raises(LibertyError, match=f"the {key} of the figures .* not rising finite numbers"):
+            liberty_of(figures)
+
+
+def missing_state(leakage):
+    leakage.pop(1)
+
+
+def repeated_state(leakage):
+    leakage[1]["when"] = dict(leakage[0]["when"])
+
+
+def state_given_twice(leakage):
+    leakage.append(copy.deepcopy(leakage[0]))
+
+
+def state_of_another_pin(leakage):
+    leakage[3]["when"] = {"A": 1, "EN": 1}
+
+
+@pytest.mark.parametrize("spoil", [missing_state, repeated_state, state_given_twice, state_of_another_pin],
+                         ids=lambda spoil: spoil.__name__)
+def test_leakage_states_other_than_each_input_state_once_refused(spoil):
+    figures = made_up_figures()
+    spoil(clamp_figures(figures)["leakage"])
+    refuse(figures, f"the leakage figures of {CLAMP} hold the states .*, not each input state once")
+
+
+def arc_to_another_output(found):
+    found[0]["output"] = "X"
+
+
+def arc_from_another_pin(found):
+    found[0]["pin"] = "EN"
+
+
+def arc_of_the_other_sense(found):
+    found[1]["sense"] = "positive_unate"
+
+
+def arc_given_twice(found):
+    found.append(copy.deepcopy(found[0]))
+
+
+def missing_arc(found):
+    found.pop(1)
+
+
+def no_arc(found):
+    found.clear()
+
+
+@pytest.mark.parametrize("spoil", [arc_to_another_output, arc_from_another_pin, arc_of_the_other_sense,
+                                   arc_given_twice, missing_arc, no_arc], ids=lambda spoil: spoil.__name__)
+def test_arcs_other_than_the_function_gives_refused(spoil):
+    figures = made_up_figures()
+    spoil(clamp_figures(figures)["arcs"])
+    refuse(figures, f"the figures of {CLAMP} hold the arcs .*, but its function gives")
+
+
+def test_arc_on_a_tie_cell_refused():
+    figures = made_up_figures()
+    figures["cells"]["wevolt_tiehi"]["arcs"] = copy.deepcopy(clamp_figures(figures)["arcs"][:1])
+    refuse(figures, "the figures of wevolt_tiehi hold the arcs", "wevolt_tiehi")
+
+
+def missing_corner_file(folder):
+    (folder / "ss.json").unlink()
+    return "cannot read the figures .*ss.json"
+
+
+def truncated_corner_file(folder):
+    path = folder / "ss.json"
+    path.write_text(path.read_text()[:2000])
+    return "cannot read the figures .*ss.json"
+
+
+def corner_file_of_words(folder):
+    (folder / "ss.json").write_text("figures of the ss corner\n")
+    return "cannot read the figures .*ss.json"
+
+
+def empty_corner_file(folder):
+    (folder / "ss.json").write_text("")
+    return "cannot read the figures .*ss.json"
+
+
+def corner_file_of_bytes(folder):
+    (folder / "ss.json").write_bytes(bytes(range(128, 256)))
+    return "cannot read the figures .*ss.json"
+
+
+def corner_file_holding_a_list(folder):
+    (folder / "ss.json").write_text("[]\n")
+    return "the figures of ss lack the grid or the cells"
+
+
+def corner_file_with_nan(folder):
+    path = folder / "ss.json"
+    figures = json.loads(path.read_text())
+    figures["cells"]["wevolt_inv_1"]["arcs"][0]["cell_rise"][0][0] = math.nan
+    path.write_text(json.dumps(figures))
+    return "a cell_rise entry of A to Y of wevolt_inv_1 is nan, not a finite number"
+
+
+@pytest.mark.parametrize("spoil", [
+    missing_corner_file, truncated_corner_file, corner_file_of_words, empty_corner_file,
+    corner_file_of_bytes, corner_file_holding_a_list, corner_file_with_nan,
+], ids=lambda spoil: spoil.__name__)
+def test_refused_corner_file_writes_nothing(gds, out, figures, spoil):
+    message = spoil(figures)
+    with pytest.raises(SystemExit, match=message) as refused:
+        run(gds, out, *DRAWN, figures=figures)
+    assert str(refused.value.code).startswith("wevolt.liberty: ")
     assert list(out.iterdir()) == []
 
 
@@ -626,42 +1017,51 @@ def corner_named_twice(gds, out):
     missing_gds, garbled_gds, gds_of_another_cell, gds_without_outline, missing_limits, garbled_limits,
     limits_without_corners, corner_without_vddh, corner_with_words_for_volts, corner_named_twice,
 ], ids=lambda spoil: spoil.__name__)
-def test_refused_input_writes_nothing(gds, out, spoil):
+def test_refused_input_writes_nothing(gds, out, figures, spoil):
     limits, message = spoil(gds, out)
     with pytest.raises(SystemExit, match=message) as refused:
-        run(gds, out, *DRAWN, limits=limits)
+        run(gds, out, *DRAWN, figures=figures, limits=limits)
     assert str(refused.value.code).startswith("wevolt.liberty: ")
     assert list(out.iterdir()) == []
 
 
 @pytest.mark.parametrize("name", ["wevolt_nosuch_1", "WEVOLT_TAP"])
-def test_unknown_cell_refused(gds, out, name):
+def test_unknown_cell_refused(gds, out, figures, name):
     with pytest.raises(SystemExit, match=f"{name} is not a wevolt cell"):
-        run(gds, out, TAP, name)
+        run(gds, out, TAP, name, figures=figures)
     assert list(out.iterdir()) == []
 
 
-def test_cell_not_drawn_refused(gds, out):
+def test_cell_not_drawn_refused(gds, out, figures):
     (gds / "wevolt_inv_1.gds").unlink()
     with pytest.raises(SystemExit, match="cannot read the GDS file .*wevolt_inv_1.gds"):
-        run(gds, out, TAP, "wevolt_inv_1")
+        run(gds, out, TAP, "wevolt_inv_1", figures=figures)
     assert list(out.iterdir()) == []
 
 
 # command line
 
 
-def test_command_line_reads_the_project_limits(library_gds, libraries, tmp_path):
+def test_command_line_reads_the_project_limits(library_gds, figures_folder, libraries, tmp_path):
     out = tmp_path / "lib"
-    result = subprocess.run([sys.executable, "-m", "wevolt.liberty", "--gds", str(library_gds), "--out", str(out), *DRAWN],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "wevolt.liberty", "--gds", str(library_gds), "--out", str(out),
+                             "--figures", str(figures_folder), *DRAWN], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert {path.name: path.read_text() for path in out.iterdir()} == libraries
 
 
-def test_command_line_failure(library_gds, out):
+def test_command_line_failure(library_gds, figures_folder, out):
     result = subprocess.run([sys.executable, "-m", "wevolt.liberty", "--gds", str(library_gds), "--out", str(out),
-                             TAP, "wevolt_nosuch_1"], cwd=ROOT, capture_output=True, text=True)
+                             "--figures", str(figures_folder), TAP, "wevolt_nosuch_1"], cwd=ROOT, capture_output=True,
+                            text=True)
     assert result.returncode != 0
     assert "wevolt.liberty: wevolt_nosuch_1 is not a wevolt cell" in result.stderr
+    assert list(out.iterdir()) == []
+
+
+def test_command_line_without_figures_fails(library_gds, out):
+    result = subprocess.run([sys.executable, "-m", "wevolt.liberty", "--gds", str(library_gds), "--out", str(out),
+                             "--figures", str(out.parent / "absent"), TAP], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert re.search(r"^wevolt.liberty: cannot read the figures .*absent/tt.json", result.stderr, re.M)
     assert list(out.iterdir()) == []

@@ -1,5 +1,7 @@
 import argparse
 import itertools
+import json
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -8,13 +10,10 @@ from .lef import DATABASE_UNITS, LefError, cell_size, four_places, read_cell
 from .library import CELLS
 from .rules import RuleError, kit_rules
 from .template import TEMPLATE
+from .tables import LibertyError
 from .verilog import Parser, VerilogError
 
 LIMITS = "signoff/wevolt.limits.toml"
-
-
-class LibertyError(Exception):
-    pass
 
 
 def corners(limits_path=LIMITS):
@@ -102,6 +101,32 @@ def evaluate(function, values, spec):
     return eval(expression, {"__builtins__": {}}) & 1
 
 
+def sensitising_states(spec, pin, output):
+    """Each state of the other inputs in which the pin switches the output, with whether it inverts there.
+    A pin that inverts in some states and not in others is refused, since one timing sense describes it."""
+    others = [name for name in spec.inputs if name != pin]
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        low, high = (evaluate(spec.functions[output], {**side, pin: level}, spec) for level in (0, 1))
+        if low != high:
+            found.append((tuple(side.items()), low > high))
+    if len({inverting for _, inverting in found}) > 1:
+        raise LibertyError(f"{pin} to {output} of {spec.name} is positive in some states and negative in others, "
+                           f"which no one timing sense describes")
+    return found
+
+
+def arc_senses(spec):
+    """The timing sense of each input to output pair that has an arc."""
+    senses = {}
+    for output in spec.outputs:
+        for pin in spec.inputs:
+            if states := sensitising_states(spec, pin, output):
+                senses[(pin, output)] = "negative_unate" if states[0][1] else "positive_unate"
+    return senses
+
+
 def clamp_condition(spec, output):
     """The clamp attribute of an isolation cell's output: which level of the enable pin holds it, and at what."""
     if not spec.enable:
@@ -122,11 +147,94 @@ def clamp_condition(spec, output):
     return f"clamp_{value}_function", condition
 
 
-def cell_liberty(spec, area, ranges):
+TEMPLATES = {"delay": "delay_template", "power": "energy_template"}
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+def number(value):
+    return f"{value:.5g}"
+
+
+def table_lines(kind, template, rows, indent):
+    body = [f'{indent}    "{", ".join(number(value) for value in row)}"' for row in rows]
+    return [f"{indent}{kind} ({template}) {{", f"{indent}  values ( \\",
+            *(line + (", \\" if index < len(body) - 1 else " ) ;") for index, line in enumerate(body)),
+            f"{indent}}}"]
+
+
+def condition(state):
+    return " * ".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def check_figures(spec, figures, grid):
+    """Refuse figures that lack a table, a capacitance or a leakage state that the cell needs, or that hold a
+    value that is not a finite number, a slew or capacitance of zero or less, or a table of another shape."""
+    def finite(value, what):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LibertyError(f"{what} of {spec.name} is {value!r}, not a finite number")
+        return value
+
+    slews, loads = grid
+    try:
+        for pin in spec.inputs:
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if not finite(figures["pins"][pin][key], f"the {key} of {pin}") > 0:
+                    raise LibertyError(f"the {key} of {pin} of {spec.name} is {figures['pins'][pin][key]}, not positive")
+        states = [dict(entry["when"]) for entry in figures["leakage"]]
+        for entry in figures["leakage"]:
+            finite(entry["value"], "a leakage figure")
+        wanted = [dict(zip(spec.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(spec.inputs))]
+        if sorted(map(sorted, map(dict.items, states))) != sorted(map(sorted, map(dict.items, wanted))):
+            raise LibertyError(f"the leakage figures of {spec.name} hold the states {states}, not each input state once")
+        pairs = arc_senses(spec)
+        found = {(arc["pin"], arc["output"]): arc["sense"] for arc in figures["arcs"]}
+        if len(found) != len(figures["arcs"]) or found != pairs:
+            raise LibertyError(f"the figures of {spec.name} hold the arcs {sorted(found.items())}, but its "
+                               f"function gives {sorted(pairs.items())}")
+        for arc in figures["arcs"]:
+            for kind in (*TIMING_TABLES, *POWER_TABLES):
+                rows = arc[kind]
+                if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+                    raise LibertyError(f"the {kind} table of {arc['pin']} to {arc['output']} of {spec.name} is not "
+                                       f"{len(slews)} by {len(loads)}")
+                for row in rows:
+                    for value in row:
+                        finite(value, f"a {kind} entry of {arc['pin']} to {arc['output']}")
+                        if kind.endswith("transition") and value <= 0:
+                            raise LibertyError(f"the {kind} table of {arc['pin']} to {arc['output']} of "
+                                               f"{spec.name} holds a slew of {value}")
+    except (KeyError, TypeError) as error:
+        raise LibertyError(f"the figures of {spec.name} lack {error}") from None
+
+
+def timing_lines(spec, figures, output):
+    lines = []
+    for arc in figures["arcs"]:
+        if arc["output"] != output:
+            continue
+        lines += ["      timing () {", f"        related_pin : \"{arc['pin']}\" ;",
+                  f"        timing_sense : {arc['sense']} ;", "        timing_type : combinational ;"]
+        for kind in TIMING_TABLES:
+            lines += table_lines(kind, TEMPLATES["delay"], arc[kind], "        ")
+        lines += ["      }", "      internal_power () {", f"        related_pin : \"{arc['pin']}\" ;"]
+        for kind in POWER_TABLES:
+            lines += table_lines(kind, TEMPLATES["power"], arc[kind], "        ")
+        lines.append("      }")
+    return lines
+
+
+def cell_liberty(spec, area, ranges, figures=None):
     for port in spec.signals:
         if port.supply not in ranges:
             raise LibertyError(f"{port.name} of {spec.name} is at {port.supply}, which no voltage_map names")
     lines = [f"  cell ({spec.name}) {{", f"    area : {four_places(area)} ;"]
+    if figures:
+        leakage = figures["leakage"]
+        lines.append(f"    cell_leakage_power : {number(sum(entry['value'] for entry in leakage) / len(leakage))} ;")
+        for entry in leakage if spec.inputs else ():
+            lines += ["    leakage_power () {", f"      when : \"{condition(entry['when'])}\" ;",
+                      f"      value : {number(entry['value'])} ;", "    }"]
 
     # synthesis maps no logic onto the cells that cross supplies
     if spec.family in CROSSING:
@@ -164,15 +272,40 @@ def cell_liberty(spec, area, ranges):
             lines.append(f"      function : \"{_liberty_function(spec.functions[port.name])}\" ;")
         if port.direction == "output" and spec.family == "clamp":
             lines.append("      %s : \"%s\" ;" % clamp_condition(spec, port.name))
+        if figures and port.direction == "input":
+            lines += [f"      {key} : {number(figures['pins'][port.name][key])} ;"
+                      for key in ("capacitance", "rise_capacitance", "fall_capacitance")]
+        if figures and port.direction == "output":
+            lines.append(f"      max_capacitance : {number(figures['loads'][-1])} ;")
+            lines += timing_lines(spec, figures, port.name)
         lines.append("    }")
     lines.append("  }")
     return lines
 
 
-def library_liberty(corner_name, corner, areas, ranges):
+def library_liberty(corner_name, corner, areas, ranges, figures):
+    """A corner's library. figures holds the grid and each characterised cell's figures, as
+    python -m wevolt.characterise writes them."""
+    try:
+        slews, loads, measured = figures["slews_ns"], figures["loads_ff"], figures["cells"]
+    except (KeyError, TypeError):
+        raise LibertyError(f"the figures of {corner_name} lack the grid or the cells") from None
+    for name, index in (("slews_ns", slews), ("loads_ff", loads)):
+        if not isinstance(index, list) or not index or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                and value > 0 for value in index) or sorted(set(index)) != index:
+            raise LibertyError(f"the {name} of the figures of {corner_name} are {index!r}, not rising finite "
+                               f"numbers above zero")
+    for name in areas:
+        if CELLS[name].signals and name not in measured:
+            raise LibertyError(f"the figures of {corner_name} hold no {name}")
+        if name in measured:
+            check_figures(CELLS[name], measured[name], (slews, loads))
+    index = [f'    index_1 ("{", ".join(number(value) for value in slews)}") ;',
+             f'    index_2 ("{", ".join(number(value) for value in loads)}") ;']
     lines = [
-        "/* generated by python -m wevolt.liberty from the cells' GDS files and the corners of the",
-        "   specification; the timing tables come with the characterisation runs */",
+        "/* generated by python -m wevolt.liberty from the cells' GDS files, the corners of the",
+        "   specification and the figures of python -m wevolt.characterise */",
         f"library (wevolt_{corner_name}) {{",
         "  technology (cmos) ;",
         "  delay_model : table_lookup ;",
@@ -203,9 +336,20 @@ def library_liberty(corner_name, corner, areas, ranges):
         f"    temperature : {four_places(corner['temp'])} ;",
         "  }",
         f"  default_operating_conditions : {corner_name} ;",
+        f"  lu_table_template ({TEMPLATES['delay']}) {{",
+        "    variable_1 : input_net_transition ;",
+        "    variable_2 : total_output_net_capacitance ;",
+        *index,
+        "  }",
+        f"  power_lut_template ({TEMPLATES['power']}) {{",
+        "    variable_1 : input_transition_time ;",
+        "    variable_2 : total_output_net_capacitance ;",
+        *index,
+        "  }",
     ]
     for name, area in areas.items():
-        lines += cell_liberty(CELLS[name], area, ranges)
+        cell_figures = measured.get(name)
+        lines += cell_liberty(CELLS[name], area, ranges, cell_figures and {**cell_figures, "loads": loads})
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -223,11 +367,23 @@ def cell_areas(gds_folder, names):
     return areas
 
 
+def read_figures(folder, corner_name):
+    path = Path(folder) / f"{corner_name}.json"
+    try:
+        return json.loads(path.read_text())
+    except OSError as error:
+        raise LibertyError(f"cannot read the figures {path}: {error.strerror}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LibertyError(f"cannot read the figures {path}: {error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wevolt.liberty",
                                      description="Write the Liberty files of wevolt cells, one for each corner.")
     parser.add_argument("--gds", type=Path, required=True, help="folder holding CELL.gds for each cell")
     parser.add_argument("--out", type=Path, required=True, help="folder to write wevolt_CORNER.lib into")
+    parser.add_argument("--figures", type=Path, required=True,
+                        help="folder holding CORNER.json from python -m wevolt.characterise")
     parser.add_argument("--limits", default=LIMITS, help="the specification's corners")
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write (default: every cell of the library)")
     options = parser.parse_args(argv)
@@ -237,7 +393,8 @@ def main(argv=None):
         areas = cell_areas(options.gds, options.cells)
         found = corners(options.limits)
         ranges = voltage_ranges(found)
-        texts = {name: library_liberty(name, corner, areas, ranges) for name, corner in found.items()}
+        texts = {name: library_liberty(name, corner, areas, ranges, read_figures(options.figures, name))
+                 for name, corner in found.items()}
     except (LibertyError, LefError, RuleError) as error:
         sys.exit(f"wevolt.liberty: {error}")
     options.out.mkdir(parents=True, exist_ok=True)
