@@ -62,7 +62,9 @@ def test_other_goals_refuse_a_missing_kit(goal):
 
 def dry_run(*goals):
     """The commands that make would run for the goals, with python3 for the venv's interpreter."""
-    result = subprocess.run(["make", "-n", "PYTHON=python3", *goals], cwd=ROOT, capture_output=True, text=True,
+    # under make test the outer make's level would add directory lines to the listing
+    result = subprocess.run(["make", "-n", "--no-print-directory", "PYTHON=python3", *goals], cwd=ROOT,
+                            capture_output=True, text=True,
                             env={**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "nokit")})
     assert result.returncode == 0, result.stderr
     return [line.split() for line in result.stdout.splitlines() if line.strip()]
