@@ -734,6 +734,49 @@ Section `Reviews`_ says who read which change.
      - The shifters and the clamp carry ``dont_use`` and their VDD ``std_cell_main_rail``.
      - ``test_opensta_reads_dont_use`` and
        ``test_cells_that_cross_supplies_carry_the_main_rail_and_dont_use`` in ``tests/test_liberty.py``.
+   * - 90
+     - With the characterisation in ``make all`` and ``make signoff`` depending on ``all``, CI would
+       characterise twice, once in its build and once more under ``make test``, for about 17 of the 24
+       core-minutes of the budget.
+     - moderate
+     - ``make signoff`` judges what ``make`` built last and builds nothing. ``.ci/run`` runs the stages
+       install, build (``make gds lef extracted``), characterise (``make all``) and test (``make test``).
+     - ``tests/test_ci.py`` on the stages and on dry runs of each goal, and the stage timings of
+       ``.ci/run``.
+   * - 91
+     - A fast edge of the down-shifter's A couples a dip into Y that passes 90 % of VDD before Y falls, so a
+       slew taken from the first passing of each threshold was 188.9 ps at tt, 10 ps and 0.5 fF, against
+       46.8 ps at 20 ps.
+     - moderate
+     - A slew runs from the last passing of its first threshold before the output's midpoint to the first
+       passing of the second after it.
+     - ``test_slew_taken_past_an_early_glitch`` in ``tests/test_characterise.py``, and the sign-off's arcs
+       items at the bends of the down-shifter's tables.
+   * - 92
+     - Leakage counted the supplies alone, so the up-shifter with A high gave 129.5 pW at tt where the
+       sign-off, which counts every source, found 165.3 pW, a ratio of 1.28 against its bound of 1.35.
+     - moderate
+     - The leakage of a state is the power of every source, the inputs' sources included, since the gate
+       leakage of a held input is drawn through its driver.
+     - ``test_leakage_against_a_held_transient`` in ``tests/test_cross_checks.py`` and the sign-off's arcs
+       leakage items.
+   * - 93
+     - ngspice prints errors on stderr and the point markers on stdout, which is block-buffered into the log,
+       so a failed operating point was reported before the marker of its point and named no point.
+     - minor
+     - ngspice runs under ``stdbuf -oL``.
+     - ``test_failed_operating_point_names_its_point`` in ``tests/test_characterise.py``.
+   * - 94
+     - The Liberty writer took the grid of the figures without a check, the Liberty reader took ``nan`` and
+       ``inf`` as table entries, the Verilog writer read a table of another shape than its template at the
+       wrong entry, and a figure file that is not UTF-8 text ended the Liberty writer with a traceback.
+     - minor
+     - The grid must be rising finite numbers above zero, table entries finite, each table of its
+       template's shape, and a figure file that cannot be decoded is refused with a message.
+     - ``test_grid_value_refused``, ``test_grid_out_of_order_or_repeated_refused`` and
+       ``test_refused_corner_file_writes_nothing`` in ``tests/test_liberty.py``,
+       ``test_table_entry_that_is_not_finite_refused`` in ``tests/test_tables.py`` and
+       ``test_table_of_another_shape_than_its_template_refused`` in ``tests/test_verilog.py``.
 
 Reviews
 -------
