@@ -38,7 +38,9 @@ lef: gds
 extracted: gds
 	signoff extract signoff/wevolt.toml
 
+# views of an earlier run must not outlive a failed one, since make signoff judges what is in build/
 characterise: extracted
+	rm -rf build/lib build/verilog
 	$(RUN) -m wevolt.characterise --netlists build/extracted --out build/characterise
 
 liberty: gds characterise

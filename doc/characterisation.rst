@@ -107,7 +107,16 @@ grid points.
    * - ``index_2``, load
      - 0.5, 1, 2, 5, 10, 20, 50 and 100 fF
 
-Each output has ``max_capacitance`` of 100 fF, the last load of the grid.
+The library's ``default_max_transition`` is the last input slew, 2 ns. Each output's ``max_capacitance`` is
+the greatest load of the grid up to which no arc of the output gives a transition beyond 2 ns, so that a
+cell it drives is never timed past its tables. That is 100 fF for every output but the clamp's at ss, where
+it is 50 fF.
+
+Some entries are below zero. A slow input edge of the down-shifter passes half of VDDH after its input stage
+has switched near half of VDD, so ``cell_rise`` reaches -0.335 ns at tt at 2 ns and 0.5 fF. An edge may give
+charge back to a supply through the gate and overlap capacitance, as the down-shifter's ``rise_power`` and
+the inverters' ``fall_power`` do. The rise plus fall energy of every grid point is above zero, and the
+Liberty writer refuses a table pair whose sum is not.
 
 Verilog delays
 --------------
@@ -129,7 +138,22 @@ A run fails with the cell, corner and point named when ngspice prints an error l
 missing, cut before its stop time or garbled, when an output does not cross a threshold or has not settled,
 or when a charge gives no capacitance. No figure file is written then, and the figures of an earlier run are
 removed first. The Liberty writer refuses figures with a missing table, state or arc, a table of another
-shape, a value that is not a finite number, or a slew or capacitance of zero or less.
+shape, a grid that is not rising finite numbers above zero, a value that is not a finite number, a slew or
+capacitance of zero or less, a rise plus fall energy below zero, or an output whose transition passes the last
+input slew at the least load. Each ngspice process reads an init file of its run folder that sets one thread,
+whatever init folder the user's environment names.
+
+Not characterised
+-----------------
+
+The Liberty files leave out three things that a later release may add. The clamp draws energy when A toggles
+with ISO high, about 11 fJ a cycle at tt, and when ISO toggles with A low, about 99 fJ a cycle at tt, while Y
+holds. No input pin carries an ``internal_power`` group for these states, so a power analysis counts nothing
+for them. The energy and the leakage of the cells on VDDH are given for all supplies together, with no
+``related_pg_pin``, so a per-rail analysis of a block cannot split VDD from VDDH. The leakage taken out of an
+edge's energy is the mean of the states before and after it over the whole half window, which moves a single
+edge's energy by up to 0.014 fJ with the window's length and cancels in the sum of both edges. The figures of
+this section come from the decks of the ninth review of the design review table.
 
 Checks
 ------

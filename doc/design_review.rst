@@ -777,6 +777,84 @@ Section `Reviews`_ says who read which change.
        ``test_refused_corner_file_writes_nothing`` in ``tests/test_liberty.py``,
        ``test_table_entry_that_is_not_finite_refused`` in ``tests/test_tables.py`` and
        ``test_table_of_another_shape_than_its_template_refused`` in ``tests/test_verilog.py``.
+   * - 95
+     - No test held the capacitance to the greatest over the other inputs' states. Taking the least gave the
+       clamp's A 3.92 fF in place of 6.74 fF, and the package tests and the sign-off's arcs check still passed.
+     - moderate
+     - The pick is ``greatest_capacitance``, tested with unequal states in both orders.
+     - ``test_greatest_capacitance_of_the_states_in_both_orders`` and the two tests after it in
+       ``tests/test_characterise.py``.
+   * - 96
+     - With every goal phony and ``make signoff`` building nothing, a failed characterisation left the views of
+       an earlier run in ``build/``, which ``make test`` then judged and ``[[rebuilt]]`` passed.
+     - moderate
+     - The characterise goal removes ``build/lib`` and ``build/verilog`` before it runs, and the characteriser
+       removes the figures of an earlier run. Goals on file targets, so that ``make test`` could build what
+       is stale at no cost, are not made, since every ``make gds`` writes the GDS again and would start the
+       characterisation each time. ``make test`` judges what ``make`` built last, as the README says.
+     - ``test_liberty_and_verilog_follow_the_characterisation`` in ``tests/test_ci.py``.
+   * - 97
+     - Under a user's ``SPICE_USERINIT_DIR`` the characteriser's ngspice ran two threads and took the user's
+       init file.
+     - minor
+     - The characteriser always writes the init file of its run folder and points ngspice at it, and every
+       run sets ``OMP_NUM_THREADS=1``.
+     - Reading.
+   * - 98
+     - The clamp's energy while Y holds, 11 fJ a cycle of A with ISO high and 99 fJ a cycle of ISO with A low
+       at tt, is in no Liberty group.
+     - minor
+     - Not changed. ``doc/characterisation.rst`` states it under Not characterised.
+     - Reading.
+   * - 99
+     - ``max_capacitance`` was 100 fF with no ``max_transition``, and the clamp at ss reaches a slew of
+       2.70 ns at 100 fF, so a cell that it drives was timed past its tables.
+     - minor
+     - ``default_max_transition`` is the last input slew, and each output's ``max_capacitance`` is the
+       greatest load up to which its transitions stay within it, 50 fF for the clamp at ss.
+     - ``test_max_capacitance_stops_where_a_transition_passes_the_last_slew`` and
+       ``test_transition_past_the_last_slew_at_the_least_load_refused`` in ``tests/test_liberty.py``.
+   * - 100
+     - Delays and energies below zero passed without a word, so an energy of the wrong sign would have passed
+       the writer.
+     - minor
+     - ``doc/characterisation.rst`` explains the negative entries. The writer refuses a rise plus fall energy
+       below zero at any grid point.
+     - ``test_cycle_energy_below_zero_refused`` in ``tests/test_liberty.py``.
+   * - 101
+     - The energy and leakage of the cells on VDDH give no ``related_pg_pin``, so a per-rail analysis cannot
+       split VDD from VDDH.
+     - minor
+     - Not changed. ``doc/characterisation.rst`` states it under Not characterised.
+     - Reading.
+   * - 102
+     - Taking the mean leakage of both states over the whole half window moves one edge's energy with the
+       window's length, by 0.014 fJ at sf for ``wevolt_inv_1`` when the window doubles.
+     - minor
+     - Not changed, since the effect cancels in the sum of both edges that the sign-off compares.
+       ``doc/characterisation.rst`` states it.
+     - Reading.
+   * - 103
+     - The Verilog writer wrote a path from a timing group without ``related_pin`` or with one that names no
+       input, and did not compare its paths with the cell's arcs.
+     - minor
+     - Such a group is refused, and the paths must equal the pairs of input and output that the functions
+       read.
+     - ``test_liberty_refused`` in ``tests/test_verilog.py``.
+   * - 104
+     - The package tests run after the characterisation, though the plan has them before it, so a failing
+       unit test waits behind about 5 minutes on two cores.
+     - minor
+     - Not changed. The README's test command runs the package tests and the sign-off together, and CI calls
+       it as its last stage. Running the tests before the characterisation as well would add 90 to 100 s on
+       two cores.
+     - The stage timings of ``.ci/run``.
+   * - 105
+     - The commit that named ``doc/characterisation.rst`` in the README did not hold it, and its draft held
+       placeholders for the commit.
+     - minor
+     - The document is committed and names the commits of the runs.
+     - Reading.
 
 Reviews
 -------
@@ -824,3 +902,11 @@ cells with the antenna deck's derivations, ran OpenROAD's ``check_antennas`` on 
 Yosys, Icarus Verilog and Verilator on the views, the package tests, the sign-off's lef, liberty, logic and
 rebuilt checks, and mutations of the writers and checks in a copy. Rows 82 to 89 hold that reviewer's
 findings. The fixes of rows 83 to 89 were not read by that reviewer.
+
+The characterisation, the Liberty reader, the Liberty tables, the specify blocks and the CI stage of the
+characterisation, as of commit 3cddf8d, were read by a ninth reviewer with no part in them. The reviewer
+rebuilt the views in a copy, ran the sign-off's liberty, arcs, logic and rebuilt checks, the package tests on
+two and six cores, mutations of the characteriser and of the Liberty files in a copy, decks of its own for the
+clamp's held states, doubled settling windows and a user's init file, and OpenSTA on the written libraries.
+Rows 95 to 105 hold that reviewer's findings. Rows 90 to 94 came from the work before the review. The fixes
+of rows 95 to 105 were not read by that reviewer.

@@ -8,7 +8,7 @@ import pytest
 from wevolt import characterise
 from wevolt.characterise import (CAPACITANCE_SLEW_NS, SETTLED, Arc, CharacterisationError, Edge, Job, arcs,
                                  cell_figures, check_log, crossing, edge, input_capacitance, integral, point_edges,
-                                 read_printed, read_table, settled, simulate, slowest, window)
+                                 greatest_capacitance, read_printed, read_table, settled, simulate, slowest, window)
 from wevolt.liberty import LibertyError, check_figures, corners
 from wevolt.library import CELLS
 
@@ -369,3 +369,21 @@ def test_binate_cell_refused():
     cell = dataclasses.replace(CLAMP, name="wevolt_xor_1", ports=ports, functions={"Y": "A ^ B"}, enable="")
     with pytest.raises(LibertyError, match="A to Y of wevolt_xor_1 is positive in some states and negative in others"):
         arcs(cell)
+
+
+# capacitance over the other inputs' states
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_capacitance_of_the_states_in_both_orders(order):
+    found = [(3.92, 3.95), (6.74, 6.71)][::order]
+    assert greatest_capacitance(found) == {"rise_capacitance": 6.74, "fall_capacitance": 6.71, "capacitance": 6.74}
+
+
+def test_greatest_capacitance_takes_each_edge_from_its_own_state():
+    assert greatest_capacitance([(5.0, 2.0), (4.0, 6.0)]) == {
+        "rise_capacitance": 5.0, "fall_capacitance": 6.0, "capacitance": 6.0}
+
+
+def test_greatest_capacitance_of_no_state_refused():
+    with pytest.raises(CharacterisationError, match="no state of the other inputs was measured"):
+        greatest_capacitance([])

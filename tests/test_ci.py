@@ -86,8 +86,10 @@ def test_build_stage_stops_before_the_characterisation():
 
 def test_liberty_and_verilog_follow_the_characterisation():
     commands = dry_run("all")
-    assert [step(words) for words in commands][:6] == [
-        "wevolt.build", "wevolt.lef", "signoff extract", "wevolt.characterise", "wevolt.liberty", "wevolt.verilog"]
+    assert [step(words) for words in commands][:7] == [
+        "wevolt.build", "wevolt.lef", "signoff extract", "rm -rf", "wevolt.characterise", "wevolt.liberty",
+        "wevolt.verilog"]
+    assert commands[3] == ["rm", "-rf", "build/lib", "build/verilog"]
     assert option(commands, "wevolt.characterise", "--netlists") == "build/extracted"
     assert option(commands, "wevolt.liberty", "--figures") == option(commands, "wevolt.characterise", "--out")
     liberty = Path(option(commands, "wevolt.verilog", "--liberty"))

@@ -280,7 +280,8 @@ def test_up_shifter_supplies_and_pins(libraries):
                   "input_signal_level": "VDD", "level_shifter_data_pin": "true",
                   "capacitance": "0.5", "rise_capacitance": "0.5", "fall_capacitance": "0.25"},
             "Y": {"direction": "output", "related_power_pin": "VDDH", "related_ground_pin": "VSS",
-                  "output_signal_level": "VDDH", "function": '"A"', "max_capacitance": "100"},
+                  # the made-up transitions pass the last input slew beyond the least load
+                  "output_signal_level": "VDDH", "function": '"A"', "max_capacitance": "0.5"},
         }
 
 
@@ -1065,3 +1066,34 @@ def test_command_line_without_figures_fails(library_gds, out):
     assert result.returncode != 0
     assert re.search(r"^wevolt.liberty: cannot read the figures .*absent/tt.json", result.stderr, re.M)
     assert list(out.iterdir()) == []
+
+
+# output limits from the tables
+
+def test_max_capacitance_stops_where_a_transition_passes_the_last_slew():
+    figures = made_up_figures()
+    slews, loads = figures["slews_ns"], figures["loads_ff"]
+    for arc in clamp_figures(figures)["arcs"]:
+        for kind in ("rise_transition", "fall_transition"):
+            arc[kind] = [[0.1] * len(loads) for _ in slews]
+    for row in clamp_figures(figures)["arcs"][0]["rise_transition"]:
+        row[4] = slews[-1] * 1.01
+    text = liberty_of(figures)
+    assert f"default_max_transition : {slews[-1]:g} ;" in text
+    assert re.search(rf"cell \({CLAMP}\).*?pin \(Y\).*?max_capacitance : {loads[3]:g} ;", text, re.S)
+
+
+def test_transition_past_the_last_slew_at_the_least_load_refused():
+    figures = made_up_figures()
+    arc = clamp_figures(figures)["arcs"][1]
+    arc["fall_transition"][0][0] = figures["slews_ns"][-1] * 1.01
+    with pytest.raises(LibertyError, match="gives a transition above the last input slew .* at the least load"):
+        liberty_of(figures)
+
+
+def test_cycle_energy_below_zero_refused():
+    figures = made_up_figures()
+    arc = clamp_figures(figures)["arcs"][0]
+    arc["rise_power"][2][3] = -arc["fall_power"][2][3] - 0.001
+    with pytest.raises(LibertyError, match="gives a rise plus fall energy of -0.001 fJ, below zero"):
+        liberty_of(figures)

@@ -241,8 +241,8 @@ def test_delays_are_rounded_to_the_picosecond(tmp_path):
     assert SPECIFY.findall(text)[0][5:] == ("0.069", "0.066")
 
 
-def timing_without_tables():
-    return made_up_liberty(()).replace('        related_pin : "A" ;\n', "")
+def timing_without_related_pin():
+    return made_up_liberty().replace('related_pin : "A" ;', "")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -252,14 +252,17 @@ def timing_without_tables():
     (made_up_liberty((("cell_rise", 0.3),)), "the arc from A to Y of wevolt_inv_1 has 0 cell_fall tables, not one"),
     (made_up_liberty((("cell_fall", 0.1),)), "the arc from A to Y of wevolt_inv_1 has 0 cell_rise tables, not one"),
     (made_up_liberty((*BOTH, ("cell_rise", 0.2))), "has 2 cell_rise tables, not one"),
-    (made_up_liberty().replace("      timing () {", "      timer () {"), "gives wevolt_inv_1 no timing arc"),
+    (made_up_liberty().replace("      timing () {", "      timer () {"), r"gives wevolt_inv_1 the arcs \[\], but its functions read \[\('A', 'Y'\)\]"),
+    (timing_without_related_pin(), "an arc of Y of wevolt_inv_1 relates to None, which is no input of the cell"),
+    (made_up_liberty().replace('related_pin : "A" ;', 'related_pin : "B" ;'),
+     "an arc of Y of wevolt_inv_1 relates to 'B', which is no input of the cell"),
     (made_up_liberty(slews="0.05, 0.2"), "the template delay_template has no entry at 0.1 ns and 10 fF"),
     (made_up_liberty(loads="5, 20"), "the template delay_template has no entry at 0.1 ns and 10 fF"),
     (made_up_liberty().replace("lu_table_template (delay_template)", "lu_table_template (slew_template)"),
      "defines the template delay_template 0 times"),
     (made_up_liberty().replace('"0.7, 0.3"', '"0.7, slow"'), "the cell_rise table holds no values that read as numbers"),
     (made_up_liberty().rstrip().removesuffix("}"), "ends inside a group"),
-], ids=["no cell", "cell twice", "no output pin", "no cell_fall", "no cell_rise", "cell_rise twice", "no timing",
+], ids=["no cell", "cell twice", "no output pin", "no cell_fall", "no cell_rise", "cell_rise twice", "no timing", "no related pin", "related pin no input",
         "template without the slew", "template without the load", "no template", "words in a table", "unclosed"])
 def test_liberty_refused(tmp_path, text, message):
     path = tmp_path / "made_up.lib"

@@ -353,6 +353,15 @@ def input_capacitance(waves, spec, corner, pin):
     return rise * 1e15, fall * 1e15
 
 
+def greatest_capacitance(found):
+    """The pin's figures from its (rise, fall) capacitance in each state of the other inputs: the greatest of
+    each edge, and the greater of the two."""
+    if not found:
+        raise CharacterisationError("no state of the other inputs was measured")
+    rise, fall = max(value[0] for value in found), max(value[1] for value in found)
+    return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall)}
+
+
 def slowest(measured):
     """For each grid point and each output edge, the edge of the side state whose delay is greatest.
     measured maps each side state to its list of (rise, fall) edges by grid point."""
@@ -390,7 +399,7 @@ def run_ngspice(folder, deck):
     # ngspice prints its errors on stderr and the point markers on stdout, which is block-buffered into a
     # file, so stdout is line-buffered to keep an error after the point that made it
     with open(folder / "deck.log", "w") as output:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, env=_environment(folder),
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, env=_environment(folder, own_init=True),
                               stdout=output, stderr=subprocess.STDOUT)
     text = check_log(folder / "deck.log")
     if done.returncode:
@@ -445,8 +454,7 @@ def cell_figures(spec, corner, static, sweeps):
     for pin in spec.inputs:
         found = [input_capacitance(capacitance_waves[name], spec, corner, pin)
                  for one, _, name in capacitance_runs(spec) if one == pin]
-        rise, fall = max(value[0] for value in found), max(value[1] for value in found)
-        figures["pins"][pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall)}
+        figures["pins"][pin] = greatest_capacitance(found)
 
     points = grid()
     by_pair = {}

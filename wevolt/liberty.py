@@ -204,8 +204,31 @@ def check_figures(spec, figures, grid):
                         if kind.endswith("transition") and value <= 0:
                             raise LibertyError(f"the {kind} table of {arc['pin']} to {arc['output']} of "
                                                f"{spec.name} holds a slew of {value}")
+            # one edge may give energy back to a supply, but a cycle of both edges must draw some
+            for row_rise, row_fall in zip(arc["rise_power"], arc["fall_power"]):
+                for rise, fall in zip(row_rise, row_fall):
+                    if rise + fall < 0:
+                        raise LibertyError(f"{arc['pin']} to {arc['output']} of {spec.name} gives a rise plus "
+                                           f"fall energy of {rise + fall:.4g} fJ, below zero")
     except (KeyError, TypeError) as error:
         raise LibertyError(f"the figures of {spec.name} lack {error}") from None
+
+
+def greatest_load(spec, figures, output):
+    """The greatest load of the grid up to which no arc of the output gives a transition beyond the last
+    input slew, so that the cells it drives are never timed past their tables."""
+    loads, top = figures["loads"], figures["slews"][-1]
+    tables = [arc[kind] for arc in figures["arcs"] if arc["output"] == output
+              for kind in ("rise_transition", "fall_transition")]
+    within = 0
+    for column in range(len(loads)):
+        if any(row[column] > top for table in tables for row in table):
+            break
+        within = column + 1
+    if not within:
+        raise LibertyError(f"{output} of {spec.name} gives a transition above the last input slew of {top} ns "
+                           f"at the least load of the grid")
+    return loads[within - 1]
 
 
 def timing_lines(spec, figures, output):
@@ -276,7 +299,7 @@ def cell_liberty(spec, area, ranges, figures=None):
             lines += [f"      {key} : {number(figures['pins'][port.name][key])} ;"
                       for key in ("capacitance", "rise_capacitance", "fall_capacitance")]
         if figures and port.direction == "output":
-            lines.append(f"      max_capacitance : {number(figures['loads'][-1])} ;")
+            lines.append(f"      max_capacitance : {number(greatest_load(spec, figures, port.name))} ;")
             lines += timing_lines(spec, figures, port.name)
         lines.append("    }")
     lines.append("  }")
@@ -336,6 +359,7 @@ def library_liberty(corner_name, corner, areas, ranges, figures):
         f"    temperature : {four_places(corner['temp'])} ;",
         "  }",
         f"  default_operating_conditions : {corner_name} ;",
+        f"  default_max_transition : {number(slews[-1])} ;",
         f"  lu_table_template ({TEMPLATES['delay']}) {{",
         "    variable_1 : input_net_transition ;",
         "    variable_2 : total_output_net_capacitance ;",
@@ -349,7 +373,8 @@ def library_liberty(corner_name, corner, areas, ranges, figures):
     ]
     for name, area in areas.items():
         cell_figures = measured.get(name)
-        lines += cell_liberty(CELLS[name], area, ranges, cell_figures and {**cell_figures, "loads": loads})
+        lines += cell_liberty(CELLS[name], area, ranges,
+                              cell_figures and {**cell_figures, "loads": loads, "slews": slews})
     lines.append("}")
     return "\n".join(lines) + "\n"
 

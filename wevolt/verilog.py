@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from wevolt.library import CELLS
+from wevolt.library import CELLS, function_inputs
 from wevolt.tables import LibertyError, read_library, table_values, template_index
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&|^()]))")
@@ -106,6 +106,9 @@ def specify_lines(cell_spec, library, source):
             raise VerilogError(f"{source}: {cell_spec.name} has {len(pins)} pins {output}, not one")
         for timing in pins[0].find("timing"):
             related = timing.attributes.get("related_pin")
+            if related not in cell_spec.inputs:
+                raise VerilogError(f"{source}: an arc of {output} of {cell_spec.name} relates to {related!r}, "
+                                   f"which is no input of the cell")
             delays = []
             for kind in ("cell_rise", "cell_fall"):
                 tables = timing.find(kind)
@@ -125,8 +128,11 @@ def specify_lines(cell_spec, library, source):
             lines += [f"        // cell_rise and cell_fall of {library.arguments[0]} at input slew "
                       f"{SPECIFY_SLEW_NS:g} ns and load {SPECIFY_LOAD_FF:g} fF",
                       f"        ({related} => {output}) = ({delays[0]:.3f}, {delays[1]:.3f});"]
-    if cell_spec.inputs and not lines:
-        raise VerilogError(f"{source} gives {cell_spec.name} no timing arc")
+    found = sorted(re.findall(r"\((\w+) => (\w+)\)", "\n".join(lines)))
+    wanted = sorted({(pin, output) for output in cell_spec.outputs
+                     for pin in function_inputs(cell_spec.functions[output])})
+    if found != wanted:
+        raise VerilogError(f"{source} gives {cell_spec.name} the arcs {found}, but its functions read {wanted}")
     return ["", "    specify", *lines, "    endspecify"] if lines else []
 
 

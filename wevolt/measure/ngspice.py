@@ -167,9 +167,11 @@ def kit_header(folder, process, temp, vdd, params, seed=None):
     return path
 
 
-def _environment(folder):
-    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
-    if "SPICE_USERINIT_DIR" not in environment:
+def _environment(folder, own_init=False):
+    """The environment of one ngspice run. Under the sign-off its own init folder is kept; own_init writes
+    this run's init in any case, so that a user's init cannot add threads or other models."""
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    if own_init or "SPICE_USERINIT_DIR" not in environment:
         osdi = sorted((Path(environment.get("PDK_ROOT", "")) / MODELS / "osdi").glob("*.osdi"))
         if not osdi:
             raise SimulationError("no OSDI models under PDK_ROOT, so ngspice can't load the kit's transistors")
