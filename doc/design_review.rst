@@ -842,7 +842,7 @@ Section `Reviews`_ says who read which change.
        read.
      - ``test_liberty_refused`` in ``tests/test_verilog.py``.
    * - 104
-     - The package tests run after the characterisation, though the plan has them before it, so a failing
+     - The package tests run after the characterisation, though they need only the extracted netlists, so a failing
        unit test waits behind about 5 minutes on two cores.
      - minor
      - Not changed. The README's test command runs the package tests and the sign-off together, and CI calls

@@ -8,9 +8,10 @@ import pytest
 from wevolt import characterise
 from wevolt.characterise import (CAPACITANCE_SLEW_NS, SETTLED, Arc, CharacterisationError, Edge, Job, arcs,
                                  cell_figures, check_log, crossing, edge, input_capacitance, integral, point_edges,
-                                 greatest_capacitance, read_printed, read_table, settled, simulate, slowest, window)
+                                 greatest_capacitance, read_table, settled, simulate, slowest, window)
 from wevolt.liberty import LibertyError, check_figures, corners
 from wevolt.library import CELLS
+from wevolt.measure.ngspice import SimulationError, read_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -264,18 +265,18 @@ def test_table_that_is_missing_garbled_or_cut_refused(tmp_path, text, message):
 
 
 def test_printed_values_read_once_each():
-    found = read_printed("Note: No compatibility mode selected!\n" + PRINTED, ["leakage_0", "leakage_1"], "deck.log")
+    found = read_values("Note: No compatibility mode selected!\n" + PRINTED, ["leakage_0", "leakage_1"], "deck.log")
     assert found == {"leakage_0": 4.27442e-11, "leakage_1": 8.797949e-11}
 
 
 @pytest.mark.parametrize("text, message", [
     (PRINTED.split("\n")[0], "ngspice printed no leakage_1; see deck.log"),
     (PRINTED + "leakage_0 = 4.274420e-11\n", "ngspice printed leakage_0 twice; see deck.log"),
-    (PRINTED.replace("8.797949e-11", "8.797949e-1l"), "ngspice printed leakage_1 as '8.797949e-1l'; see deck.log"),
+    (PRINTED.replace("8.797949e-11", "8.797949e-1l"), "ngspice printed no leakage_1; see deck.log"),
 ])
 def test_printed_value_missing_twice_or_garbled_refused(text, message):
-    with pytest.raises(CharacterisationError, match=message):
-        read_printed(text, ["leakage_0", "leakage_1"], "deck.log")
+    with pytest.raises(SimulationError, match=message):
+        read_values(text, ["leakage_0", "leakage_1"], "deck.log")
 
 
 def test_clean_log_read(tmp_path):

@@ -14,9 +14,9 @@ from pathlib import Path
 
 import numpy
 
-from .liberty import LIMITS, LibertyError, corners, sensitising_states
+from .liberty import LIMITS, LibertyError, corners, input_states, sensitising_states
 from .library import CELLS
-from .measure.ngspice import FAILURE, SimulationError, _environment, kit_header, subcircuit_ports
+from .measure.ngspice import FAILURE, SimulationError, _environment, kit_header, read_values, subcircuit_ports
 
 # the grid of every table, input slew (10 to 90 %) in ns by output load in fF
 SLEWS_NS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0)
@@ -61,10 +61,6 @@ def arcs(spec):
     switches the output."""
     return [Arc(spec.name, pin, output, side, inverting) for output in spec.outputs for pin in spec.inputs
             for side, inverting in sensitising_states(spec, pin, output)]
-
-
-def input_states(spec):
-    return [dict(zip(spec.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(spec.inputs))]
 
 
 def levels(spec, corner):
@@ -236,31 +232,19 @@ def read_table(path, names, stop_ns):
     return {name: table[:, column] for column, name in enumerate(wanted)}
 
 
-def read_printed(text, names, log):
-    """The values that ngspice printed as 'name = number', each once."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", line)
-        if match and match[1] in names:
-            if match[1] in found:
-                raise CharacterisationError(f"ngspice printed {match[1]} twice; see {log}")
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise CharacterisationError(f"ngspice printed {match[1]} as {match[2]!r}; see {log}") from None
-    if missing := [name for name in names if name not in found]:
-        raise CharacterisationError(f"ngspice printed no {', '.join(missing)}; see {log}")
-    return found
-
-
 # measurements
+
+def clipped(time, values, after, before):
+    """The samples within (after, before), with the waveform interpolated at both ends."""
+    inside = (time > after) & (time < before)
+    times = numpy.concatenate(([after], time[inside], [before]))
+    return times, numpy.interp(times, time, values)
+
 
 def crossing(time, voltage, level, rising, after, before, what, last=False):
     """The first time, or the last, within (after, before) at which the voltage passes the level in the given
     direction, interpolated between time points."""
-    inside = (time > after) & (time < before)
-    times = numpy.concatenate(([after], time[inside], [before]))
-    values = numpy.interp(times, time, voltage)
+    times, values = clipped(time, voltage, after, before)
     if rising:
         passing = numpy.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
     else:
@@ -276,9 +260,7 @@ def crossing(time, voltage, level, rising, after, before, what, last=False):
 
 def integral(time, values, after, before):
     """The integral of a waveform over (after, before), with the ends interpolated."""
-    inside = (time > after) & (time < before)
-    times = numpy.concatenate(([after], time[inside], [before]))
-    samples = numpy.interp(times, time, values)
+    times, samples = clipped(time, values, after, before)
     return float(numpy.sum((samples[1:] + samples[:-1]) * numpy.diff(times)) / 2)
 
 
@@ -426,7 +408,7 @@ def simulate(job, corner, netlists, folder):
         return waves
     text = run_ngspice(work, static_deck(spec, corner, netlist, header))
     states = input_states(spec)
-    printed = read_printed(text, [f"leakage_{index}" for index in range(len(states))], work / "deck.log")
+    printed = read_values(text, [f"leakage_{index}" for index in range(len(states))], work / "deck.log")
     stop = window(spec, CAPACITANCE_SLEW_NS)[2]
     waves = {name: read_table(work / name, [f"v({node(pin)})", f"i(v{node(pin)})"], stop)
              for pin, _, name in capacitance_runs(spec)}

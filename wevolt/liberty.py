@@ -167,11 +167,19 @@ def condition(state):
     return " * ".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def input_states(spec):
+    return [dict(zip(spec.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(spec.inputs))]
+
+
 def check_figures(spec, figures, grid):
     """Refuse figures that lack a table, a capacitance or a leakage state that the cell needs, or that hold a
     value that is not a finite number, a slew or capacitance of zero or less, or a table of another shape."""
     def finite(value, what):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not is_number(value):
             raise LibertyError(f"{what} of {spec.name} is {value!r}, not a finite number")
         return value
 
@@ -184,7 +192,7 @@ def check_figures(spec, figures, grid):
         states = [dict(entry["when"]) for entry in figures["leakage"]]
         for entry in figures["leakage"]:
             finite(entry["value"], "a leakage figure")
-        wanted = [dict(zip(spec.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(spec.inputs))]
+        wanted = input_states(spec)
         if sorted(map(sorted, map(dict.items, states))) != sorted(map(sorted, map(dict.items, wanted))):
             raise LibertyError(f"the leakage figures of {spec.name} hold the states {states}, not each input state once")
         pairs = arc_senses(spec)
@@ -314,9 +322,8 @@ def library_liberty(corner_name, corner, areas, ranges, figures):
     except (KeyError, TypeError):
         raise LibertyError(f"the figures of {corner_name} lack the grid or the cells") from None
     for name, index in (("slews_ns", slews), ("loads_ff", loads)):
-        if not isinstance(index, list) or not index or not all(
-                isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-                and value > 0 for value in index) or sorted(set(index)) != index:
+        if not isinstance(index, list) or not index or not all(is_number(value) and value > 0 for value in index) \
+                or sorted(set(index)) != index:
             raise LibertyError(f"the {name} of the figures of {corner_name} are {index!r}, not rising finite "
                                f"numbers above zero")
     for name in areas:
