@@ -109,11 +109,11 @@ grid points.
 
 The library's ``default_max_transition`` is the last input slew, 2 ns. Each output's ``max_capacitance`` is
 the greatest load of the grid up to which no arc of the output gives a transition beyond 2 ns, so that a
-cell it drives is never timed past its tables. That is 100 fF for every output but the clamp's at ss, where
+cell it drives is never timed past its tables. In the Liberty files of commit 6b9b606 that is 100 fF for every output but the clamp's at ss, where
 it is 50 fF.
 
 Some entries are below zero. A slow input edge of the down-shifter passes half of VDDH after its input stage
-has switched near half of VDD, so ``cell_rise`` reaches -0.335 ns at tt at 2 ns and 0.5 fF. An edge may give
+has switched near half of VDD, so ``cell_rise`` reaches -0.335 ns at tt at 2 ns and 0.5 fF in the same files. An edge may give
 charge back to a supply through the gate and overlap capacitance, as the down-shifter's ``rise_power`` and
 the inverters' ``fall_power`` do. The rise plus fall energy of every grid point is above zero, and the
 Liberty writer refuses a table pair whose sum is not.
