@@ -324,7 +324,7 @@ extracts. Every row of the table passes.
      - tt / ss
      - 2488 / 1476
    * - ``clamp_1_off``
-     - highest Y of ``wevolt_clamp_1`` while VDD is off and ISO is asserted (V)
+     - highest Y of ``wevolt_clamp_1`` while VDD is off and ISO is asserted, with VDDH ramped over 10 us (V)
      - tt / ss / sf
      - 0.074 / 0.057 / 0.056
    * - ``clamp_1_off_current``
@@ -336,9 +336,9 @@ extracts. Every row of the table passes.
      - tt / ss / sf
      - 0.011 / 0.010 / 0.012
 
-The highest Y with VDD off comes while VDDH ramps up from 0 V, before the clamp's devices conduct. The
-down-shifter's input capacitance, as the toggle bench measures it over the input's swing, is 7.2 fF at tt in
-the same run.
+The highest Y with VDD off comes while VDDH ramps up from 0 V over 10 us, before the clamp's devices conduct.
+A faster ramp of VDDH lifts Y higher through coupling. The down-shifter's input capacitance, as the toggle
+bench measures it over the input's swing, is 7.2 fF at tt in the same run.
 
 Sizes
 -----

@@ -146,14 +146,15 @@ whatever init folder the user's environment names.
 Not characterised
 -----------------
 
-The Liberty files leave out three things that a later release may add. The clamp draws energy when A toggles
-with ISO high, about 11 fJ a cycle at tt, and when ISO toggles with A low, about 99 fJ a cycle at tt, while Y
-holds. No input pin carries an ``internal_power`` group for these states, so a power analysis counts nothing
-for them. The energy and the leakage of the cells on VDDH are given for all supplies together, with no
-``related_pg_pin``, so a per-rail analysis of a block cannot split VDD from VDDH. The leakage taken out of an
-edge's energy is the mean of the states before and after it over the whole half window, which moves a single
-edge's energy by up to 0.014 fJ with the window's length and cancels in the sum of both edges. The figures of
-this section come from the decks of the ninth review of the design review table.
+The Liberty files leave out three things that a later release may add. While Y holds, the clamp draws about
+99 fJ a cycle at tt when ISO toggles with A low. With ISO high, it draws about 11 fJ at tt on a rise of A that
+finds N_S discharged, as after a long hold with A low, and far less on the cycles of A that follow, since N_S
+then stays charged. No input pin carries an ``internal_power`` group for these states, so a power analysis
+counts nothing for them. The energy and the leakage of the cells on VDDH are given for all supplies together,
+with no ``related_pg_pin``, so a per-rail analysis of a block cannot split VDD from VDDH. The leakage taken out
+of an edge's energy is the mean of the states before and after it over the whole half window, which moves a
+single edge's energy by up to 0.014 fJ with the window's length and cancels in the sum of both edges. The
+figures of this section come from the decks of the ninth review of the design review table.
 
 Checks
 ------

@@ -855,6 +855,12 @@ Section `Reviews`_ says who read which change.
      - minor
      - The document is committed and names the commits of the runs.
      - Reading.
+   * - 106
+     - The clamp's 11 fJ read as every cycle of A with ISO high, not only a rise finding N_S discharged, and
+       ``clamp_1_off`` named no VDDH ramp, though a faster ramp lifts Y higher.
+     - minor
+     - Both name their conditions.
+     - Reading.
 
 Reviews
 -------
